@@ -1,0 +1,59 @@
+mod_dc: whole modulator from power-up, DC input, trim at midscale
+* ==========================================================================
+* mod_dc.sp - ones density and power of the whole circuit
+* ==========================================================================
+.include ../circuits/int1.sp
+.include ../circuits/int2.sp
+.include ../circuits/clocks.sp
+.include ../circuits/plasd2.sp
+.include fixture_top.sp
+
+.param code_start = 32
+.param code_end   = 32
+.param t_code     = 1
+.param cal        = 0
+.param settle     = 32
+.param counted    = 128
+
+.csparam tper    = {tper}
+.csparam t0      = {t0}
+.csparam settle  = {settle}
+.csparam counted = {counted}
+.csparam vddd_v  = {vddd}
+.csparam vdd_v   = {vdd}
+
+.options method=gear reltol=1e-4
+.save v(bs) v(vdda) v(vddd) i(vsup_a) i(vsup_d) i(vref_p) i(vref_n) i(vref_cm)
++ v(src_refp) v(src_refn) v(src_cm) v(ibias)
+.tran 2n {t0 + (settle + counted) * tper}
+
+.control
+set num_threads=1
+run
+rusage time
+
+* --------------------------------------------------------------------------
+* Bit stream, sampled late in each phi2
+* --------------------------------------------------------------------------
+echo "bs" > bits.txt
+echo "$&vddd_v" >> bits.txt
+echo "$&counted" >> bits.txt
+let k = $&settle
+while k < $&settle + $&counted
+  let tk = $&t0 + (k + 0.75) * $&tper
+  meas tran sample find v(bs) at=$&tk
+  echo "$&sample" >> bits.txt
+  let k = k + 1
+end
+
+* --------------------------------------------------------------------------
+* Power of supplies, references and bias over the counted cycles
+* --------------------------------------------------------------------------
+let tfrom = $&t0 + $&settle * $&tper
+let tto = $&t0 + ($&settle + $&counted) * $&tper
+let pwr = -v(vdda)*i(vsup_a) - v(vddd)*i(vsup_d) - v(src_refp)*i(vref_p) - v(src_refn)*i(vref_n) - v(src_cm)*i(vref_cm) + v(ibias)*10e-6
+meas tran pavg avg pwr from=$&tfrom to=$&tto
+let power_uw = pavg * 1e6
+echo "power_uw = $&power_uw"
+.endc
+.end

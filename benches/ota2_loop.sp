@@ -1,0 +1,202 @@
+ota2 loop gain in the phi2 integrating loop
+* ==========================================================================
+* ota2_loop.sp - ota2 loop gain and power
+* ==========================================================================
+* Loop gain by Tian's method: one run with the series voltage probe, one
+* with the shunt current probe, T = -(B + C)/(1 + B + C). The differential
+* probe sits between the summing nodes and the ota2 gates, the common-mode
+* probe across the series resistor between the CMFB sense node and the
+* gates that it steers. Large inductors carry only the DC operating point.
+
+.param vs = 0
+
+* --------------------------------------------------------------------------
+* Supplies, references and bias current
+* --------------------------------------------------------------------------
+vdda     vdda     0 {vdd}
+vdda1    vdda_ota vdda 0
+vddd     vddd     0 {vddd}
+
+vcm_src  vcm_s    0 1.5
+vrefp_src vrefp_s 0 2.125
+vrefn_src vrefn_s 0 0.875
+xrcm     vcm_s    vcm   0 rppd w=6u l=1u
+xrrp     vrefp_s  vrefp 0 rppd w=6u l=1u
+xrrn     vrefn_s  vrefn 0 rppd w=6u l=1u
+
+* 10 uA with about 5 MOhm of output resistance
+ibias    vdda     ibias 10u
+xrbias   vdda     ibias 0 rhigh w=0.5u l=1690u
+
+* --------------------------------------------------------------------------
+* Phases held at their phi2 levels
+* --------------------------------------------------------------------------
+vhigh    hi_s     0 {vdd}
+vlow     lo_s     0 0
+xrp1     lo_s     p1    0 rppd w=6u l=1u
+xrp1b    hi_s     p1_b  0 rppd w=6u l=1u
+xrp2     hi_s     p2    0 rppd w=6u l=1u
+xrp2b    lo_s     p2_b  0 rppd w=6u l=1u
+
+* --------------------------------------------------------------------------
+* Blocks
+* --------------------------------------------------------------------------
+xbias ibias ib_ota1 ib_ota2 ib_nr ib_trim vdda 0 bias
+xota  gp gn outp outn ib_ota2 vcm p1 p1_b p2 p2_b vdda_ota 0 ota2
+vnr   vdda ib_nr 0
+vo1   vdda ib_ota1 0
+vtr   vdda ib_trim 0
+
+* --------------------------------------------------------------------------
+* Integrating network, one side each
+* --------------------------------------------------------------------------
+* Cs2 top plates on vcm and Cd2 top plates on the references, each
+* through its switch resistance
+xrtp  vcm   tpp 0 rppd w=1u l=1u
+xrtn  vcm   tpn 0 rppd w=1u l=1u
+xrdp  vrefp tdp 0 rppd w=1u l=1u
+xrdn  vrefn tdn 0 rppd w=1u l=1u
+xcs2p1 tpp bpp cap_cmim w=12.86u l=12.86u
+xcs2p2 tpp bpp cap_cmim w=12.86u l=12.86u
+xcd2p  tdp bpp cap_cmim w=12.86u l=12.86u
+xcs2n1 tpn bpn cap_cmim w=12.86u l=12.86u
+xcs2n2 tpn bpn cap_cmim w=12.86u l=12.86u
+xcd2n  tdn bpn cap_cmim w=12.86u l=12.86u
+cw_bpp bpp 0 30f
+cw_bpn bpn 0 30f
+
+* bottom-plate switches closed in p2
+xswp  bpp p2 sump 0 sg13_hv_nmos w=2u l=0.45u ng=1
+xswn  bpn p2 sumn 0 sg13_hv_nmos w=2u l=0.45u ng=1
+
+* Ci2 from each summing node to the opposite output
+xci2p1 sump outn cap_cmim w=12.86u l=12.86u
+xci2p2 sump outn cap_cmim w=12.86u l=12.86u
+xci2p3 sump outn cap_cmim w=12.86u l=12.86u
+xci2p4 sump outn cap_cmim w=12.86u l=12.86u
+xci2p5 sump outn cap_cmim w=12.86u l=12.86u
+xci2p6 sump outn cap_cmim w=12.86u l=12.86u
+xci2p7 sump outn cap_cmim w=12.86u l=12.86u
+xci2p8 sump outn cap_cmim w=12.86u l=12.86u
+xci2n1 sumn outp cap_cmim w=12.86u l=12.86u
+xci2n2 sumn outp cap_cmim w=12.86u l=12.86u
+xci2n3 sumn outp cap_cmim w=12.86u l=12.86u
+xci2n4 sumn outp cap_cmim w=12.86u l=12.86u
+xci2n5 sumn outp cap_cmim w=12.86u l=12.86u
+xci2n6 sumn outp cap_cmim w=12.86u l=12.86u
+xci2n7 sumn outp cap_cmim w=12.86u l=12.86u
+xci2n8 sumn outp cap_cmim w=12.86u l=12.86u
+cw_sump sump 0 20f
+cw_sumn sumn 0 20f
+
+* output wiring and the comparator gates
+cw_outp outp 0 330f
+cw_outn outn 0 330f
+
+* --------------------------------------------------------------------------
+* Probes
+* --------------------------------------------------------------------------
+vtp   gp sump dc 0 ac 0.5
+vtn   gn sumn dc 0 ac 0.5 180
+itp   0  sump dc 0 ac 0
+itn   0  sumn dc 0 ac 0 180
+vtc   xota.cmg xota.cms dc 0 ac 0
+itc   0  xota.cms dc 0 ac 0
+
+* --------------------------------------------------------------------------
+* DC operating point
+* --------------------------------------------------------------------------
+* The outputs return to the summing nodes with a shift of vs, which sets
+* outp - vcm = vs. The CMFB sense node is held where the switched
+* capacitors settle, vout_cm - vcm + v(ib).
+vfp   fbp outn dc {vs}
+vfn   fbn outp dc {-vs}
+lfp   fbp sump 1e9
+lfn   fbn sumn 1e9
+ecm   cmset 0 vol='(v(outp)+v(outn))/2 - v(vcm) + v(ib_ota2)'
+lcm   cmset xota.cms 1e9
+
+* Without the nodeset the fast corner can converge to a nonphysical point
+* with the outputs at vdda and the ib node above the supply.
+.nodeset v(outp)=1.5 v(outn)=1.5 v(sump)=1.5 v(sumn)=1.5
+
+.options method=gear reltol=1e-4
+.save v(sump) v(sumn) v(gp) v(gn) v(outp) v(outn) v(vcm) v(vdda)
+.save v(xota.cms) i(vdda1) i(vtp) i(vtn) i(vtc)
+
+.control
+set num_threads=1
+set noaskquit
+
+* ------------------------------------------------------------------------
+* Operating point and power
+* ------------------------------------------------------------------------
+op
+let power = -i(vdda1) * v(vdda) * 1e6
+let vocm = (v(outp) + v(outn)) / 2
+echo "ota2 output common mode $&vocm V"
+if power > 0
+  echo "power_uw = $&power"
+end
+
+* ------------------------------------------------------------------------
+* Differential loop at rest
+* ------------------------------------------------------------------------
+ac dec 20 10 1g
+let bdm = v(sump) - v(sumn)
+let adm = (v(outp) - v(outn)) / (v(gp) - v(gn))
+alter @vtp[acmag] = 0
+alter @vtn[acmag] = 0
+alter @itp[acmag] = 1
+alter @itn[acmag] = 1
+ac dec 20 10 1g
+let cdm = -(i(vtp) - i(vtn)) / 2
+let tdm = -(ac1.bdm + cdm) / (1 + ac1.bdm + cdm)
+let tdm_mag = mag(tdm)
+let tdm_ph = 180 / pi * cph(tdm)
+let gain = 20 * log10(mag(ac1.adm))
+let fu = -1
+let pm = -1
+let a0 = -1
+meas ac fu when tdm_mag = 1 fall = 1
+meas ac pm find tdm_ph at = $&fu
+meas ac a0 find gain at = 10
+let pm = 180 + pm
+let fu = fu / 1e6
+if a0 > 0
+  echo "dc_gain_db = $&a0"
+end
+if fu > 0
+  echo "unity_mhz = $&fu"
+  echo "phase_margin_deg = $&pm"
+end
+
+* ------------------------------------------------------------------------
+* Common-mode loop
+* ------------------------------------------------------------------------
+alter @itp[acmag] = 0
+alter @itn[acmag] = 0
+alter @vtc[acmag] = 1
+ac dec 20 10 1g
+let bcm = v(xota.cms)
+alter @vtc[acmag] = 0
+alter @itc[acmag] = 1
+ac dec 20 10 1g
+let ccm = -i(vtc)
+let tcm = -(ac3.bcm + ccm) / (1 + ac3.bcm + ccm)
+let tcm_mag = mag(tcm)
+let tcm_ph = 180 / pi * cph(tcm)
+let fucm = -1
+let pmcm = -1
+meas ac fucm when tcm_mag = 1 fall = 1
+meas ac pmcm find tcm_ph at = $&fucm
+let pmcm = 180 + pmcm
+let fucm = fucm / 1e6
+if fucm > 0
+  echo "cm_unity_mhz = $&fucm"
+  echo "cm_phase_margin_deg = $&pmcm"
+end
+
+.endc
+
+.end

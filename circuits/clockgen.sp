@@ -1,0 +1,96 @@
+* ==========================================================================
+* clockgen.sp - non-overlapping switch phases at VDDD
+* ==========================================================================
+.subckt clockgen clk d cal_short p1 p1i p1s p1b pr ps pz p2 p2p p2n pc pch
++ bs vddd vss
+
+* --------------------------------------------------------------------------
+* Delay taps
+* --------------------------------------------------------------------------
+* Each tap is one rppd into cap_cmim units followed by one gate. Nominal
+* delays are 9 ns for the gap (25.5 kOhm, 0.5 pF) and 36 ns for p1b
+* (51 kOhm, 1 pF). R and C both track the corners, slow is about 1.2 times
+* nominal and fast about 0.8 times.
+xclkb  clkb   clk    vddd vss sg13g2_inv_1
+
+* clk delayed by one gap (ca)
+xrga   clkb   rga    vss  rppd w=0.5u l=50u
+xcga1  rga    vss    cap_cmim w=12.86u l=12.86u
+xcga2  rga    vss    cap_cmim w=12.86u l=12.86u
+xca    ca     rga    vddd vss sg13g2_inv_1
+
+* clk delayed by two gaps, inverted (cbn)
+xrgb   ca     rgb    vss  rppd w=0.5u l=50u
+xcgb1  rgb    vss    cap_cmim w=12.86u l=12.86u
+xcgb2  rgb    vss    cap_cmim w=12.86u l=12.86u
+xcbn   cbn    rgb    vddd vss sg13g2_inv_1
+
+* clk delayed by one gap and the p1b width, inverted (cpn)
+xrgp   ca     rgp    vss  rppd w=0.5u l=100u
+xcgp1  rgp    vss    cap_cmim w=12.86u l=12.86u
+xcgp2  rgp    vss    cap_cmim w=12.86u l=12.86u
+xcgp3  rgp    vss    cap_cmim w=12.86u l=12.86u
+xcgp4  rgp    vss    cap_cmim w=12.86u l=12.86u
+xcpn   cpn    rgp    vddd vss sg13g2_inv_1
+
+* clk delayed by two gaps and the p1b width (cq)
+xrgq   cpn    rgq    vss  rppd w=0.5u l=50u
+xcgq1  rgq    vss    cap_cmim w=12.86u l=12.86u
+xcgq2  rgq    vss    cap_cmim w=12.86u l=12.86u
+xcq    cq     rgq    vddd vss sg13g2_inv_1
+
+xcan   can    ca     vddd vss sg13g2_inv_1
+
+* --------------------------------------------------------------------------
+* Phase 1 group
+* --------------------------------------------------------------------------
+* p1, p1i, p1s and pc rise one gap after clk rises and fall one gap after it
+* falls. pz rises with them and falls with clk, which is the sampling instant.
+xp1    p1     can    vddd vss sg13g2_inv_1
+xpc    pc     can    vddd vss sg13g2_inv_1
+xp1i   p1i    can    cal     vddd vss sg13g2_nor2_1
+xp1s   p1s    can    cal_b   vddd vss sg13g2_nor2_1
+xpz    pz     clkb   can     vddd vss sg13g2_nor2_1
+
+* p1b from ca to cpn, pr low from cpn falling until cbn rises
+xp1b   p1b    ca     cpn     vddd vss sg13g2_and2_1
+xpr    pr     cpn    cbn     vddd vss sg13g2_or2_1
+xps    ps     clkb   cq      vddd vss sg13g2_nor2b_1
+
+* --------------------------------------------------------------------------
+* Phase 2 group
+* --------------------------------------------------------------------------
+* p2 and both DAC phases fall with clk and rise two gaps after clk falls.
+xdn    d_b    d      vddd vss sg13g2_inv_1
+xp2    p2     clkb   cbn     vddd vss sg13g2_and2_1
+xp2p   p2p    clkb   cbn     d       vddd vss sg13g2_and3_1
+xp2n   p2n    clkb   cbn     d_b     vddd vss sg13g2_and3_1
+
+* --------------------------------------------------------------------------
+* Flip-flops
+* --------------------------------------------------------------------------
+* The flip-flops take the rising edge of p2, two gaps after the falling clock
+* edge. cal then changes only while p1 is low, and pch toggles while nramp is
+* held in reset by pr.
+xffbs  bs     bs_b   p2      d         vddd vddd vss sg13g2_dfrbp_1
+xffcal cal    cal_b  p2      cal_short vddd vddd vss sg13g2_dfrbp_1
+xffch  pch    pch_b  p2      pch_b     vddd vddd vss sg13g2_dfrbp_1
+
+* wire loads
+cw_clk clk vss 10f
+cw_d   d   vss 10f
+cw_cal cal_short vss 10f
+cw_p1  p1  vss 5f
+cw_p1i p1i vss 5f
+cw_p1s p1s vss 5f
+cw_p1b p1b vss 5f
+cw_pr  pr  vss 5f
+cw_ps  ps  vss 5f
+cw_pz  pz  vss 5f
+cw_p2  p2  vss 8f
+cw_p2p p2p vss 5f
+cw_p2n p2n vss 5f
+cw_pc  pc  vss 5f
+cw_pch pch vss 5f
+cw_bs  bs  vss 5f
+.ends clockgen

@@ -1,0 +1,119 @@
+.. ==========================================================================
+.. design_review.rst - review of the plasd2 plan and its cover
+.. ==========================================================================
+
+=======================
+plasd2 design review
+=======================
+
+1. Scope
+========
+
+The plan of the modulator was read against the specification before any
+circuit was drawn. Each finding below names the case that fails, how serious
+it is, the change made to the plan and the test or run that covers it. The
+last column says whether that test exists in the project yet. Findings R1 to
+R10 come from the first review of the plan. S1 comes from a second reading of
+the plan and the specification.
+
+2. Findings
+===========
+
+The table below lists every finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 27 20 8
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - test exists
+   * - R1
+     - Cc blocks DC, so an open-loop nramp integrated its own offset and the
+       summing-node offset on the 9 pF node toward a rail, and the sampled
+       noise rose above plain sampling.
+     - serious
+     - nramp's inputs and outputs are reset to VCM during pr (phi2 and p1b),
+       and it senses only while ps is high.
+     - nr_loop (9 pF node excursion at pz over 64 cycles), mod_dc from
+       power-up
+     - partly: nr_loop prints the excursion with the summing nodes held at
+       VCM; the run at trim codes 0 and 63 is pending
+   * - R2
+     - With a1 = 0.5 the first integrator swung 0.8 V per side at -3 dBFS,
+       where the OTA gain fell to 46 dB.
+     - serious
+     - a1 = b1 = 0.25 (Ci1 = 4 pF), separate Cd2 in the second integrator,
+       model gain taken from a DC sweep against output.
+     - ota1_loop prints the gain at +-0.5 V per side, sndr prints the peak
+       swing
+     - ota1_loop yes, sndr pending
+   * - R3
+     - Keeping the smaller signed sum after the search always kept the
+       negative one, and code 63 wrapped to 0 as its neighbour.
+     - serious
+     - Compare magnitudes, keep the lower code on a tie, clamp the neighbour
+       at 63, 24-bit signed sums.
+     - logic_bench cases at 0.1 and 0.9 LSB, offsets beyond both ends
+     - pending
+   * - R4
+     - Non-overlap gaps from delay-cell chains needed about 130 cells and
+       would not fit the CPU time of the whole-circuit run.
+     - serious
+     - Gaps and p1b from RC delays (rppd into cap_cmim) with one gate each.
+     - mod_dc prints its CPU seconds, clock_phases prints the gaps
+     - yes
+   * - R5
+     - nramp's flicker noise needed input devices so large that their
+       capacitance doubled the flicker terms.
+     - serious
+     - nramp is one pair, chopped at the clock rate, with small inputs.
+     - noise itemises each term at 85 C, ktc runs with the chopper toggling
+     - yes
+   * - R6
+     - With a fixed trim current, gm1 moving over the corners breaks either
+       the range or the LSB of the trim.
+     - minor
+     - The trim unit current comes from a replica of the ota1 pair driven by
+       a fixed fraction of the references.
+     - trim_sweep prints LSB and range per corner, calibration per seed
+     - trim_sweep yes, calibration pending
+   * - R7
+     - At Cc = 0.25 pF the noise reduction over both phases sat just below
+       2 dB.
+     - minor
+     - Cc = 0.125 pF (two units in series), ktc reports both figures.
+     - ktc (reduction_db, total_reduction_db)
+     - yes
+   * - R8
+     - Quantization noise alone capped the SNDR near 83 dB.
+     - minor
+     - Reference of R10, margin stated in the budget, stretch row printed.
+     - sndr prints the ideal-loop figure beside the modelled one
+     - pending
+   * - R9
+     - A change of cal_short inside phi1 stepped the top plates while the
+       noise-reduction loop was closed.
+     - minor
+     - cal_short is retimed on the falling clock edge.
+     - clock_phases toggles cal_short and checks its retimed edges
+     - yes
+   * - R10
+     - A 1 V reference overloaded the loop at full scale.
+     - serious
+     - 1.25 V differential reference, full scale at densities 0.1 to 0.9.
+     - model density and integrator peaks at +-1.0 of full scale, a crossing
+       run at +-0.9
+     - pending
+   * - S1
+     - Nothing at transistor level exercised the trim direction or the input
+       short. Crossed trim wires would pass mod_dc at code 32 and drive the
+       search to code 63, and a dead short would null the user's signal.
+     - serious
+     - The whole circuit is run with cal_short high and 0.3 of full scale at
+       its input, at trim code 0 and then 63.
+     - cal_polarity (rows input_short and trim_polarity)
+     - yes
