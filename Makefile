@@ -26,7 +26,7 @@ signoff: setup
 	signoff run $(CONFIG)
 
 results:
-	$(PYTHON) scripts/results_table.py build/signoff/plasd2/report.json README.md
+	$(PYTHON) scripts/results_table.py build/signoff/plasd2 README.md
 
 # --------------------------------------------------------------------------
 # One bench at one corner (make ota1_loop CORNER=slow)

@@ -26,9 +26,12 @@ cal_polarity: input short and trim direction of the whole modulator
 .csparam resettle = {resettle}
 .csparam vddd_v   = {vddd}
 
+* A 10 ns step ceiling keeps the predictor close at the delayed clock
+* edges. Larger steps stopped at the reference nodes with a timestep
+* too small.
 .options method=gear reltol=1e-4
 .save v(bs)
-.tran 2n {t0 + (settle + 2 * window + resettle) * tper}
+.tran 10n {t0 + (settle + 2 * window + resettle) * tper} 0 10n
 
 .control
 set num_threads=1

@@ -68,6 +68,12 @@ meas tran qb_neg find v(qb) at=9.4u
 let d_neg  = -1
 meas tran d_neg  find v(d)  at=11.4u
 
+* level shifter delays on the same edges
+let shift_delay = -1
+meas tran shift_delay trig v(clk_in) val=$&half_d rise=2 targ v(pc) val=$&half_a rise=2
+let down_delay = -1
+meas tran down_delay trig v(q) val=$&half_a rise=1 td=4.8u targ v(d) val=$&half_d rise=1 td=4.8u
+
 * average power of comparator and both shifters over two whole cycles
 let ia = 0
 let id = 0
@@ -77,13 +83,17 @@ let power = -1e6 * (ia * half_a * 2 + id * half_d * 2)
 
 let right_pos = (q_pos gt half_a) and (qb_pos lt half_a) and (d_pos gt half_d)
 let right_neg = (q_neg lt half_a) and (qb_neg gt half_a) and (d_neg lt half_d)
-if (delay_pos gt 0) and (delay_neg gt 0) and right_pos and right_neg
+if (delay_pos gt 0) and (delay_neg gt 0) and right_pos and right_neg and (shift_delay gt 0) and (down_delay gt 0)
   let delay_pos_ns = delay_pos * 1e9
   let delay_neg_ns = delay_neg * 1e9
   let delay_ns = max(delay_pos_ns, delay_neg_ns)
   echo "delay_pos_ns = $&delay_pos_ns"
   echo "delay_neg_ns = $&delay_neg_ns"
   echo "delay_ns = $&delay_ns"
+  let shift_delay_ns = shift_delay * 1e9
+  let down_delay_ns = down_delay * 1e9
+  echo "shift_delay_ns = $&shift_delay_ns"
+  echo "down_delay_ns = $&down_delay_ns"
   echo "power_uw = $&power"
 else
   echo "comparator_delay: no valid decision (pos $&delay_pos $&right_pos, neg $&delay_neg $&right_neg)"

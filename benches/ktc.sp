@@ -13,6 +13,9 @@ ktc: sampled noise of sampler1 with and without noise reduction
 * windows that set the sampled charge (p1b fall and pz fall) and coarse
 * elsewhere, with sigma = sqrt(S / (2 dt)) per segment so the low-frequency
 * density is the same everywhere.
+*
+* The middle node of each Cc pair floats at DC, so rshunt gives the
+* operating point a path; its 1 Tohm leaks nothing within a cycle.
 
 .param tck   = 3906.25n
 .param thalf = 1953.125n
@@ -116,9 +119,13 @@ xdhi   vdda   hi    vss rppd w=4u l=0.5u
 xnr in_nr_p in_nr_n vrefp vrefn vcm sum_nr_p sum_nr_n int_nr_p int_nr_n
 + nri_nr_p nri_nr_n nro_nr_p nro_nr_n p1i p1i_b lo hi p1b p1b_b ps ps_b pz pz_b
 + p2 p2_b p2p p2p_b p2n p2n_b vdda vss sampler1
-* nramp noise, input referred, one source per side
-vnamp_p nri_nr_p nra_nr_p pwl(0 0 1u 0)
-vnamp_n nri_nr_n nra_nr_n pwl(0 0 1u 0)
+* ps switch noise on the fine grid, nramp noise (input referred) on a
+* uniform 10 ns grid; a wide-band source at the gate would push unphysical
+* current through the gate capacitance onto the bottom plate
+vnps_p  nri_nr_p nrs_nr_p pwl(0 0 1u 0)
+vnps_n  nri_nr_n nrs_nr_n pwl(0 0 1u 0)
+vnamp_p nrs_nr_p nra_nr_p pwl(0 0 1u 0)
+vnamp_n nrs_nr_n nra_nr_n pwl(0 0 1u 0)
 xanr nra_nr_p nra_nr_n nro_nr_p nro_nr_n ib_nr vcm pr pr_b pch pch_b vdda vss
 + nramp
 
@@ -142,7 +149,7 @@ irep  ib_rep vss 5u
 lrep_p rep_op vcm_s 1k
 lrep_n rep_on vcm_s 1k
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12
 
 .csparam tck   = {tck}
 .csparam thalf = {thalf}
@@ -177,26 +184,27 @@ echo "density input leg $&s_in, bottom plate $&s_bp, pz $&s_pz, nramp $&s_amp V^
 * ------------------------------------------------------------------------
 * PWL noise grid, one cycle of segments repeated
 * ------------------------------------------------------------------------
-* segment: 0 coarse to 36 ns, 1 fine across the p1b fall, 2 coarse,
-* 3 fine across the pz fall, 4 coarse through phi2
+* Segments: 0 coarse to 38 ns, 1 fine across the p1b fall, 2 coarse while
+* the loop runs, 3 fine across the pz fall, 4 sparse through phi2, where
+* the input leg is open and nramp is in reset.
 let seg_n  = vector(5)
 let seg_t0 = vector(5)
 let seg_dt = vector(5)
-let seg_n[0] = 8
+let seg_n[0]  = 9
 let seg_t0[0] = 0
 let seg_dt[0] = 4.5n
-let seg_n[1] = 200
-let seg_t0[1] = 36n
+let seg_n[1]  = 150
+let seg_t0[1] = 38n
 let seg_dt[1] = 0.1n
-let seg_t0[2] = 56n
-let seg_dt[2] = 5n
-let seg_n[2] = floor(($&thalf - 6n - 56n)/5n)
-let seg_n[3] = 360
-let seg_t0[3] = $&thalf - 6n
-let seg_dt[3] = 0.025n
-let seg_t0[4] = $&thalf + 3n
-let seg_dt[4] = 5n
-let seg_n[4] = floor(($&tck - $&thalf - 3n)/5n)
+let seg_t0[2] = 53n
+let seg_dt[2] = 10n
+let seg_n[2]  = floor((thalf - 4n - 53n)/10n)
+let seg_n[3]  = 200
+let seg_t0[3] = thalf - 4n
+let seg_dt[3] = 0.03n
+let seg_t0[4] = thalf + 2n
+let seg_dt[4] = 50n
+let seg_n[4]  = floor((tck - thalf - 2n)/50n)
 let per = seg_n[0] + seg_n[1] + seg_n[2] + seg_n[3] + seg_n[4]
 let npts = per*ncyc + 1
 
@@ -205,7 +213,6 @@ let k = vector(2*npts)
 let odd = k - 2*floor(k/2)
 let idx = floor(k/2)
 let tgk = 0*k
-let sgk = 0*k
 let cyck = floor(idx/per)
 let qk = idx - per*cyck
 let start = 0
@@ -220,11 +227,16 @@ while s < 5
   let s = s + 1
 end
 let tgk = cyck*$&tck + tqk
+* p1b opens near 51 ns and pz near thalf + 1 ns. The p1b and pz switch
+* noise is added to the input leg while each switch is closed: all three
+* sit in one series loop with Cs1, so one source carries their sum.
 let onbk = tqk lt 51n
-let onzk = (tqk ge 51n)*(tqk lt $&thalf)
+let onzk = (tqk ge 51n)*(tqk lt thalf + 1n)
 let sk_pl = sqrt((s_in + onbk*s_bp)/(2*dqk))
 let sk_nr = sqrt((s_in + onbk*s_bp + onzk*s_pz)/(2*dqk))
-let sk_amp = sqrt((s_amp/2 + s_pz)/(2*dqk))
+* ps is off at t = 0; its density is scaled from pz by the width ratio
+let s_ps = 20*s_pz
+let sk_ps = onzk*sqrt(s_ps/(2*dqk))
 
 let pw = (1 - odd)*tgk + odd*sk_nr*sgauss(k)
 alter @vn_nrp[pwl] = pw
@@ -234,9 +246,18 @@ let pw = (1 - odd)*tgk + odd*sk_pl*sgauss(k)
 alter @vn_plp[pwl] = pw
 let pw = (1 - odd)*tgk + odd*sk_pl*sgauss(k)
 alter @vn_pln[pwl] = pw
-let pw = (1 - odd)*tgk + odd*sk_amp*sgauss(k)
+let pw = (1 - odd)*tgk + odd*sk_ps*sgauss(k)
+alter @vnps_p[pwl] = pw
+let pw = (1 - odd)*tgk + odd*sk_ps*sgauss(k)
+alter @vnps_n[pwl] = pw
+
+let namp = floor(ncyc*tck/10n) + 1
+let ka = vector(2*namp)
+let odda = ka - 2*floor(ka/2)
+let sk_amp = sqrt(s_amp/2/(2*10n))
+let pw = (1 - odda)*floor(ka/2)*10n + odda*sk_amp*sgauss(ka)
 alter @vnamp_p[pwl] = pw
-let pw = (1 - odd)*tgk + odd*sk_amp*sgauss(k)
+let pw = (1 - odda)*floor(ka/2)*10n + odda*sk_amp*sgauss(ka)
 alter @vnamp_n[pwl] = pw
 
 * ------------------------------------------------------------------------
@@ -245,12 +266,18 @@ alter @vnamp_n[pwl] = pw
 let tstop = ncyc*$&tck
 save xnr.tpp xnr.bpp xnr.tpn xnr.bpn xpl.tpp xpl.bpp xpl.tpn xpl.bpn
 + nro_nr_p nro_nr_n
-tran 1n $&tstop 0 5n
+tran 10p $&tstop 0 10n
+let tend = time[length(time) - 1]
+if tend < 0.999*tstop
+  echo "ktc: transient stopped early"
+  quit 1
+end
 
 * ------------------------------------------------------------------------
 * Sampled charge after p1i opens, per cycle
 * ------------------------------------------------------------------------
-* The first four cycles are dropped. Deterministic terms that follow the
+* Read between the p1i fall (done at +7 ns) and the p2 rise (+10 ns),
+* while both plates float. The first four cycles are dropped. Deterministic terms that follow the
 * chopper and DAC pattern repeat every second cycle, so the mean is taken
 * out of even and odd cycles separately.
 let nuse = ncyc - 4
@@ -258,7 +285,9 @@ let q_nr = vector(nuse)
 let q_pl = vector(nuse)
 let n = 0
 while n < nuse
-  let tm = (n + 4)*$&tck + $&thalf + 20n
+  let tm = (n + 4)*$&tck + $&thalf + 8.5n
+  let a_nr = 1e9
+  let a_pl = 1e9
   meas tran a_nr find v(xnr.tpp) at=$&tm
   meas tran b_nr find v(xnr.bpp) at=$&tm
   meas tran c_nr find v(xnr.tpn) at=$&tm
@@ -267,6 +296,10 @@ while n < nuse
   meas tran b_pl find v(xpl.bpp) at=$&tm
   meas tran c_pl find v(xpl.tpn) at=$&tm
   meas tran d_pl find v(xpl.bpn) at=$&tm
+  if a_nr > 1e8 | a_pl > 1e8
+    echo "ktc: a plate reading failed"
+    quit 1
+  end
   let q_nr[n] = (a_nr - b_nr) - (c_nr - d_nr)
   let q_pl[n] = (a_pl - b_pl) - (c_pl - d_pl)
   let n = n + 1
@@ -274,14 +307,14 @@ end
 
 let w = vector(nuse)
 let par = w - 2*floor(w/2)
-let m_nr_odd = sum(par*q_nr)/sum(par)
-let m_nr_even = sum((1 - par)*q_nr)/sum(1 - par)
-let m_pl_odd = sum(par*q_pl)/sum(par)
-let m_pl_even = sum((1 - par)*q_pl)/sum(1 - par)
+let m_nr_odd = mean(par*q_nr)/mean(par)
+let m_nr_even = mean((1 - par)*q_nr)/mean(1 - par)
+let m_pl_odd = mean(par*q_pl)/mean(par)
+let m_pl_even = mean((1 - par)*q_pl)/mean(1 - par)
 let r_nr = q_nr - par*m_nr_odd - (1 - par)*m_nr_even
 let r_pl = q_pl - par*m_pl_odd - (1 - par)*m_pl_even
-let var_nr = sum(r_nr^2)/(nuse - 2)
-let var_pl = sum(r_pl^2)/(nuse - 2)
+let var_nr = mean(r_nr^2)*nuse/(nuse - 2)
+let var_pl = mean(r_pl^2)*nuse/(nuse - 2)
 if var_nr le 0 | var_pl le 0
   echo "ktc: sampled variance is not positive"
   quit 1

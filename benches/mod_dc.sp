@@ -22,10 +22,13 @@ mod_dc: whole modulator from power-up, DC input, trim at midscale
 .csparam vddd_v  = {vddd}
 .csparam vdd_v   = {vdd}
 
+* A 10 ns step ceiling keeps the predictor close at the delayed clock
+* edges. Larger steps stopped at the reference nodes with a timestep
+* too small.
 .options method=gear reltol=1e-4
 .save v(bs) v(vdda) v(vddd) i(vsup_a) i(vsup_d) i(vref_p) i(vref_n) i(vref_cm)
 + v(src_refp) v(src_refn) v(src_cm) v(ibias)
-.tran 2n {t0 + (settle + counted) * tper}
+.tran 10n {t0 + (settle + counted) * tper} 0 10n
 
 .control
 set num_threads=1

@@ -9,9 +9,9 @@ noise: input-referred noise estimate of the modulator at the deck temperature
 *
 * The integrator gets its DC point from 1e15 H inductors across Ci1 and
 * from the outputs into the CMFB sense node. They resonate with Ci1 near
-* 2.5 mHz, far below the band, and add no noise. Resistors of the same
-* role (1 Tohm) lost to the kit's junction leakage at 85 C and moved the
-* output common mode by 0.8 V.
+* 2.5 mHz, far below the band, and add no noise. Resistors in the same
+* place (1 Tohm) lost to the kit's leakage at 85 C, which moved the output
+* common mode by up to 0.85 V.
 
 * --------------------------------------------------------------------------
 * Supplies, references and bias current
@@ -173,10 +173,13 @@ set num_threads=1
 set noaskquit
 
 * ------------------------------------------------------------------------
-* Constants
+* Device groups
 * ------------------------------------------------------------------------
-
-* noise-carrying devices by group, named as in the flattened netlist
+* Noise-carrying devices by group, as named in the flattened netlist. The
+* sources of each device are summed one by one because the per-device
+* total that ngspice reports for the kit's OSDI devices inside subcircuits
+* can exceed the sum of its sources by orders of magnitude.
+set mos_sources = ( flicker idid igig rbulk rgate rwell ibd ibs rjund rjuns )
 set ota_pmos  = ( xmb0 xmb1 xmb3 xmb6 xmb8 xm0 xm1 xm2 xm7 xm8 xm9 xm10 xm11 xm12 xs2pb xs2nb xs3pb xs3nb xs4pb xs4nb )
 set ota_nmos  = ( xmb2 xmb4 xmb5 xmb7 xm3 xm4 xm5 xm6 xs1p xs1n xs2p xs2n xs3p xs3n xs4p xs4n )
 set ota_res   = ( xrcm )
@@ -221,7 +224,8 @@ alter @vcpx[acmag] = 0
 noise v(intp, intn) vsig dec 20 1 1e3 1
 let refs = 0
 foreach d $bench_refs
-  let refs = refs + "onoise_total_n.{$d}.nr1 "^2
+  let refs = refs + "onoise_total_n.{$d}.nr1_body 1/f noise"^2 + "onoise_total_n.{$d}.nr1_body thermal noise"^2
+  let refs = refs + "onoise_total_n.{$d}.nr1_end 1 resistance thermal noise"^2 + "onoise_total_n.{$d}.nr1_end 2 resistance thermal noise"^2
 end
 let refs = refs / $g2_v^2
 set refs_v = "$&refs"
@@ -236,28 +240,49 @@ set refs_v = "$&refs"
 noise v(sump, sumn) vsig dec 20 1 1e3 1
 let ota_lf = 0
 foreach d $ota_pmos
-  let ota_lf = ota_lf + "onoise_total_n.xota.{$d}.nsg13_hv_pmos "^2
+  foreach k $mos_sources
+    let ota_lf = ota_lf + "onoise_total_n.xota.{$d}.nsg13_hv_pmos_{$k}"^2
+  end
 end
 foreach d $ota_nmos
-  let ota_lf = ota_lf + "onoise_total_n.xota.{$d}.nsg13_hv_nmos "^2
+  foreach k $mos_sources
+    let ota_lf = ota_lf + "onoise_total_n.xota.{$d}.nsg13_hv_nmos_{$k}"^2
+  end
 end
 foreach d $ota_res
-  let ota_lf = ota_lf + "onoise_total_n.xota.{$d}.nr1 "^2
+  let ota_lf = ota_lf + "onoise_total_n.xota.{$d}.nr1_body 1/f noise"^2 + "onoise_total_n.xota.{$d}.nr1_body thermal noise"^2
+  let ota_lf = ota_lf + "onoise_total_n.xota.{$d}.nr1_end 1 resistance thermal noise"^2 + "onoise_total_n.xota.{$d}.nr1_end 2 resistance thermal noise"^2
 end
-let pair_lf = "onoise_total_n.xota.xm1.nsg13_hv_pmos "^2 + "onoise_total_n.xota.xm2.nsg13_hv_pmos "^2
+let pair_lf = 0
+foreach d xm1 xm2
+  foreach k $mos_sources
+    let pair_lf = pair_lf + "onoise_total_n.xota.{$d}.nsg13_hv_pmos_{$k}"^2
+  end
+end
 let trim_lf = 0
 foreach d $trim_pmos
-  let trim_lf = trim_lf + "onoise_total_n.xtrim.{$d}.nsg13_hv_pmos "^2
+  foreach k $mos_sources
+    let trim_lf = trim_lf + "onoise_total_n.xtrim.{$d}.nsg13_hv_pmos_{$k}"^2
+  end
 end
 foreach d $trim_nmos
-  let trim_lf = trim_lf + "onoise_total_n.xtrim.{$d}.nsg13_hv_nmos "^2
+  foreach k $mos_sources
+    let trim_lf = trim_lf + "onoise_total_n.xtrim.{$d}.nsg13_hv_nmos_{$k}"^2
+  end
 end
 foreach d $trim_res
-  let trim_lf = trim_lf + "onoise_total_n.xtrim.{$d}.nr1 "^2
+  let trim_lf = trim_lf + "onoise_total_n.xtrim.{$d}.nr1_body 1/f noise"^2 + "onoise_total_n.xtrim.{$d}.nr1_body thermal noise"^2
+  let trim_lf = trim_lf + "onoise_total_n.xtrim.{$d}.nr1_end 1 resistance thermal noise"^2 + "onoise_total_n.xtrim.{$d}.nr1_end 2 resistance thermal noise"^2
 end
-let bias_lf = "onoise_total_n.xrbias.nr1 "^2
+let bias_lf = 0
+foreach d $bench_bias
+  let bias_lf = bias_lf + "onoise_total_n.{$d}.nr1_body 1/f noise"^2 + "onoise_total_n.{$d}.nr1_body thermal noise"^2
+  let bias_lf = bias_lf + "onoise_total_n.{$d}.nr1_end 1 resistance thermal noise"^2 + "onoise_total_n.{$d}.nr1_end 2 resistance thermal noise"^2
+end
 foreach d $bias_nmos
-  let bias_lf = bias_lf + "onoise_total_n.xbias.{$d}.nsg13_hv_nmos "^2
+  foreach k $mos_sources
+    let bias_lf = bias_lf + "onoise_total_n.xbias.{$d}.nsg13_hv_nmos_{$k}"^2
+  end
 end
 let sum_lf = onoise_total^2
 set ota_lf_v = "$&ota_lf"
@@ -269,14 +294,28 @@ set sum_lf_v = "$&sum_lf"
 * ------------------------------------------------------------------------
 * Wideband summing-node noise of ota1, sampled at the end of phi2
 * ------------------------------------------------------------------------
+* Only the ota1 devices count here, because the switches are the
+* integration kT/C term. The band runs to the switch bandwidth near 1 GHz,
+* and ngspice adds the induced gate noise of the pair without its
+* correlation to the drain noise, so the term errs high.
 noise v(sump, sumn) vsig dec 20 1e3 1e9 1
 let ota_hf = 0
 foreach d $ota_pmos
-  let ota_hf = ota_hf + "onoise_total_n.xota.{$d}.nsg13_hv_pmos "^2
+  foreach k $mos_sources
+    let ota_hf = ota_hf + "onoise_total_n.xota.{$d}.nsg13_hv_pmos_{$k}"^2
+  end
 end
 foreach d $ota_nmos
-  let ota_hf = ota_hf + "onoise_total_n.xota.{$d}.nsg13_hv_nmos "^2
+  foreach k $mos_sources
+    let ota_hf = ota_hf + "onoise_total_n.xota.{$d}.nsg13_hv_nmos_{$k}"^2
+  end
 end
+foreach d $ota_res
+  let ota_hf = ota_hf + "onoise_total_n.xota.{$d}.nr1_body 1/f noise"^2 + "onoise_total_n.xota.{$d}.nr1_body thermal noise"^2
+  let ota_hf = ota_hf + "onoise_total_n.xota.{$d}.nr1_end 1 resistance thermal noise"^2 + "onoise_total_n.xota.{$d}.nr1_end 2 resistance thermal noise"^2
+end
+let sum_hf = onoise_total^2
+set sum_hf_v = "$&sum_hf"
 
 * ------------------------------------------------------------------------
 * Budget
@@ -347,26 +386,28 @@ let int2_uv         = int2 * 1e6
 let sum_node_uv     = sqrt(sum_lf) * 1e6
 echo "deck temperature $temp C"
 echo "trimdac $&trim_uv uV, bias $&bias_uv uV, references $&refs_uv uV, int2 bound $&int2_uv uV"
-echo "all summing-node noise in band $&sum_node_uv uV"
+let grouped_uv = sqrt(ota_lf + trim_lf + bias_lf) * 1e6
+let sum_wide_uv = sqrt(sum_hf) * 1e6
+let ota_wide_uv = sqrt(ota_hf) * 1e6
+echo "summing node in band: all $&sum_node_uv uV, grouped $&grouped_uv uV"
+echo "summing node 1 kHz to 1 GHz: all $&sum_wide_uv uV, ota1 $&ota_wide_uv uV"
 
-let good = 1
-if cp_ff <= 0
-  let good = 0
-end
-if g1 <= 0
-  let good = 0
-end
-if g2 <= 0
-  let good = 0
-end
-if ota_thermal <= 0
-  let good = 0
-end
-if ota_flicker <= 0
-  let good = 0
-end
-if other <= 0
-  let good = 0
+* A NaN fails every comparison, so each value must pass a positive test.
+let good = 0
+if cp_ff > 0
+  if g1 > 0
+    if g2 > 0
+      if ota_thermal > 0
+        if ota_flicker > 0
+          if other > 0
+            if total > 0
+              let good = 1
+            end
+          end
+        end
+      end
+    end
+  end
 end
 if good > 0
   echo "cp_ff = $&cp_ff"

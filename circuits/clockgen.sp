@@ -7,10 +7,11 @@
 * --------------------------------------------------------------------------
 * Delay taps
 * --------------------------------------------------------------------------
-* Each tap is one rppd into cap_cmim units followed by one gate. Nominal
-* delays are 9 ns for the gap (25.5 kOhm, 0.5 pF) and 36 ns for p1b
-* (51 kOhm, 1 pF). R and C both track the corners, slow is about 1.2 times
-* nominal and fast about 0.8 times.
+* Each tap is one rppd into cap_cmim units followed by one gate, 25.5 kOhm
+* and 0.5 pF for a gap, 51 kOhm and 1 pF for p1b. At the switch gates the
+* gaps are 10 to 13 ns and p1b is 44 ns wide at the typical corner. R and C
+* move together over the corners, so the smallest gap is 8.7 ns at the fast
+* corner and the end of phi1 takes 38 ns at the slow corner.
 xclkb  clkb   clk    vddd vss sg13g2_inv_1
 
 * clk delayed by one gap (ca)
@@ -49,7 +50,7 @@ xcan   can    ca     vddd vss sg13g2_inv_1
 xp1    p1     can    vddd vss sg13g2_inv_1
 xpc    pc     can    vddd vss sg13g2_inv_1
 xp1i   p1i    can    cal     vddd vss sg13g2_nor2_1
-xp1s   p1s    can    cal_b   vddd vss sg13g2_nor2_1
+xp1s   p1s    can    cal     vddd vss sg13g2_nor2b_1
 xpz    pz     clkb   can     vddd vss sg13g2_nor2_1
 
 * p1b from ca to cpn, pr low from cpn falling until cbn rises
@@ -67,14 +68,17 @@ xp2p   p2p    clkb   cbn     d       vddd vss sg13g2_and3_1
 xp2n   p2n    clkb   cbn     d_b     vddd vss sg13g2_and3_1
 
 * --------------------------------------------------------------------------
-* Flip-flops
+* Decision, calibration and chopper state
 * --------------------------------------------------------------------------
-* The flip-flops take the rising edge of p2, two gaps after the falling clock
-* edge. cal then changes only while p1 is low, and pch toggles while nramp is
-* held in reset by pr.
-xffbs  bs     bs_b   p2      d         vddd vddd vss sg13g2_dfrbp_1
-xffcal cal    cal_b  p2      cal_short vddd vddd vss sg13g2_dfrbp_1
-xffch  pch    pch_b  p2      pch_b     vddd vddd vss sg13g2_dfrbp_1
+* All three take their timing from p2, which rises two gaps after the falling
+* clock edge. cal then changes only while p1 is low, and pch toggles while
+* nramp is held in reset by pr. bs and cal are latches open during p2, at
+* half the devices of a flip-flop. d stays still through phi2, and a change
+* of cal_short during phi2 passes while p1 is low, so both act as flip-flops
+* on the p2 rising edge.
+xlatbs  bs     d         p2     vddd vss sg13g2_dlhq_1
+xlatcal cal    cal_short p2     vddd vss sg13g2_dlhq_1
+xffch   pch    pch_b     p2     pch_b    vddd vddd vss sg13g2_dfrbp_1
 
 * wire loads
 cw_clk clk vss 10f

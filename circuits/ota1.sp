@@ -10,17 +10,18 @@
 * 5 uA reference diode
 xmb0  ib   ib   vdda vdda sg13_hv_pmos w=10u l=2u ng=1
 xmb1  vbn  ib   vdda vdda sg13_hv_pmos w=10u l=2u ng=1
-xmb2  vbn  vbn  vss  vss  sg13_hv_nmos w=5u l=6u ng=1
+* 10/8 um: same length as the sinks, 1/6.4 of their width
+xmb2  vbn  vbn  vss  vss  sg13_hv_nmos w=10u l=8u ng=1
 
 * long diode for the loads and the CMFB refresh level
-xmb7  vbp  vbn  vss  vss  sg13_hv_nmos w=5u l=6u ng=1
+xmb7  vbp  vbn  vss  vss  sg13_hv_nmos w=10u l=8u ng=1
 xmb8  vbp  vbp  vdda vdda sg13_hv_pmos w=10u l=8u ng=1
 
 * Narrow diodes set the cascode gates about 0.5 V above threshold, so the
 * folding nodes and the PMOS sources keep about 0.45 V across their sinks.
 xmb3  vnc  ib   vdda vdda sg13_hv_pmos w=10u l=2u ng=1
 xmb4  vnc  vnc  vss  vss  sg13_hv_nmos w=1u l=6u ng=1
-xmb5  vpc  vbn  vss  vss  sg13_hv_nmos w=5u l=6u ng=1
+xmb5  vpc  vbn  vss  vss  sg13_hv_nmos w=10u l=8u ng=1
 xmb6  vpc  vpc  vdda vdda sg13_hv_pmos w=1u l=3u ng=1
 
 * --------------------------------------------------------------------------
@@ -28,16 +29,19 @@ xmb6  vpc  vpc  vdda vdda sg13_hv_pmos w=1u l=3u ng=1
 * --------------------------------------------------------------------------
 * 40 uA tail, 8x the reference
 xm0   tail ib   vdda vdda sg13_hv_pmos w=80u l=2u ng=8
-* 80/2 um each: flicker area against summing-node load
-xm1   trimp inp tail tail sg13_hv_pmos w=80u l=2u ng=8
-xm2   trimn inn tail tail sg13_hv_pmos w=80u l=2u ng=8
+* 240/2 um each (480 um2, gm/Id about 12). The hv PMOS flicker needs the
+* area, and the 1.2 pF of gate per side only lowers the feedback factor,
+* since the summing node is never reset.
+xm1   trimp inp tail tail sg13_hv_pmos w=240u l=2u ng=24
+xm2   trimn inn tail tail sg13_hv_pmos w=240u l=2u ng=24
 
 * --------------------------------------------------------------------------
 * Folding sinks and cascodes
 * --------------------------------------------------------------------------
-* 32 uA sinks, 192 um2 each for flicker, strongly inverted for low gm
-xm3   trimp vbn vss  vss  sg13_hv_nmos w=32u l=6u ng=4
-xm4   trimn vbn vss  vss  sg13_hv_nmos w=32u l=6u ng=4
+* 33 uA sinks, 64/8 um (512 um2) each. They stay strongly inverted, so
+* gm is 0.75 of gm1 and their flicker sits below that of the pair.
+xm3   trimp vbn vss  vss  sg13_hv_nmos w=64u l=8u ng=8
+xm4   trimn vbn vss  vss  sg13_hv_nmos w=64u l=8u ng=8
 xm5   outn  vnc trimp vss sg13_hv_nmos w=20u l=1u ng=2
 xm6   outp  vnc trimn vss sg13_hv_nmos w=20u l=1u ng=2
 

@@ -41,8 +41,10 @@ xmpsp   bpp  ps    nrip vss  sg13_hv_nmos w=0.5u l=0.45u
 xccp_1  bpp  cmp  cap_cmim w=12.86u l=12.86u
 xccp_2  cxp  cmp  cap_cmim w=12.86u l=12.86u
 
-* correction switch to the 9 pF node, minimum size for low injection
-xmpzp   cxp  pz    nrop vss  sg13_hv_nmos w=0.5u l=0.45u
+* correction switch to the 9 pF node, 10/0.45 um: its injection lands on
+* the floating cx plate and cancels out, and a low resistance keeps its
+* noise in the input loop small
+xmpzp   cxp  pz    nrop vss  sg13_hv_nmos w=10u l=0.45u ng=2
 
 * Cnr, 36 units
 xcnrp_1  nrop  vss   cap_cmim w=12.86u l=12.86u
@@ -146,8 +148,10 @@ xmpsn   bpn  ps    nrin vss  sg13_hv_nmos w=0.5u l=0.45u
 xccn_1  bpn  cmn  cap_cmim w=12.86u l=12.86u
 xccn_2  cxn  cmn  cap_cmim w=12.86u l=12.86u
 
-* correction switch to the 9 pF node, minimum size for low injection
-xmpzn   cxn  pz    nron vss  sg13_hv_nmos w=0.5u l=0.45u
+* correction switch to the 9 pF node, 10/0.45 um: its injection lands on
+* the floating cx plate and cancels out, and a low resistance keeps its
+* noise in the input loop small
+xmpzn   cxn  pz    nron vss  sg13_hv_nmos w=10u l=0.45u ng=2
 
 * Cnr, 36 units
 xcnrn_1  nron  vss   cap_cmim w=12.86u l=12.86u

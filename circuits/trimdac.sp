@@ -11,8 +11,8 @@
 * width), so the unit current follows gm1 over the corners.
 xmt0  ib    ib    vdda  vdda  sg13_hv_pmos w=10u l=2u ng=1
 xmt1  rtail ib    vdda  vdda  sg13_hv_pmos w=20u l=2u ng=2
-xmra  da    ga    rtail rtail sg13_hv_pmos w=20u l=2u ng=2
-xmrb  db    gb    rtail rtail sg13_hv_pmos w=20u l=2u ng=2
+xmra  da    ga    rtail rtail sg13_hv_pmos w=60u l=2u ng=6
+xmrb  db    gb    rtail rtail sg13_hv_pmos w=60u l=2u ng=6
 
 * Divider across the references, 1.7 % of vrefp - vrefn (about 21 mV)
 * between ga and gb, centred on 1.5 V.

@@ -1,0 +1,113 @@
+#!/usr/bin/env python3
+# ==========================================================================
+# results_table.py - README results table from the sign-off report
+# ==========================================================================
+"""Rewrite the results table of README.md from a sign-off report.
+
+Usage: results_table.py REPORT_DIR README
+
+REPORT_DIR is the folder that `signoff run` leaves (build/signoff/plasd2),
+holding report.json and spec/values.csv.  The table lists every row of the
+configuration with its worst value, where it was found, the netlist it came
+from and the verdict.  A missing report, a row without a verdict or a
+garbled file stops the script with an error.
+"""
+
+import csv
+import json
+import sys
+import tomllib
+from pathlib import Path
+
+BEGIN = "<!-- results:begin -->"
+END = "<!-- results:end -->"
+
+
+def rows_of(config):
+    """Every [[spec]] row of a configuration and the files it includes."""
+    data = tomllib.loads(config.read_text())
+    rows = []
+    if "include" in data:
+        rows += rows_of(config.parent.parent / data["include"])
+    return rows + data.get("spec", [])
+
+
+def source_of(row, netlist):
+    about = row.get("about", "")
+    kind = about.split(":", 1)[0].strip()
+    if kind.startswith("model"):
+        return "model"
+    if netlist == "extracted":
+        return "extracted layout"
+    if kind.startswith("extracted"):
+        return "transistors (schematic; layout not drawn yet)"
+    if kind.startswith("estimate"):
+        return "transistors, .noise estimate"
+    return "transistors (schematic)"
+
+
+def limit_of(row):
+    unit = row.get("unit", "")
+    parts = []
+    if "min" in row:
+        parts.append(f"≥ {row['min']} {unit}".strip())
+    if "max" in row:
+        parts.append(f"≤ {row['max']} {unit}".strip())
+    return ", ".join(parts)
+
+
+def worst_of(values, name, row):
+    found = [entry for entry in values if entry["row"] == name]
+    if not found:
+        return None
+    if "min" in row:
+        return min(found, key=lambda entry: float(entry["value"]))
+    return max(found, key=lambda entry: float(entry["value"]))
+
+
+def table(report_dir, config):
+    report = json.loads((report_dir / "report.json").read_text())
+    items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+    with open(report_dir / "spec" / "values.csv", newline="") as stream:
+        values = list(csv.DictReader(stream))
+
+    lines = [f"Sign-off run of configuration {report['name']}, verdict {report['verdict']}.",
+             "",
+             "| row | limit | worst value | where | source | status |",
+             "|---|---|---|---|---|---|"]
+    for row in rows_of(config):
+        name = row["name"]
+        worst = worst_of(values, name, row)
+        item = items.get(name)
+        if item is None and not row.get("stretch"):
+            raise SystemExit(f"results_table: row {name} has no verdict in the report")
+        status = item["status"] if item else "stretch, not measured"
+        if row.get("stretch"):
+            status = f"stretch: {status}"
+        if worst is None:
+            value, where, source = "not measured", "", ""
+        else:
+            value = f"{float(worst['value']):.4g} {row.get('unit', '')}".strip()
+            where = worst["where"]
+            source = source_of(row, worst.get("netlist", ""))
+        lines.append(f"| {name} | {limit_of(row)} | {value} | {where} | {source} | {status} |")
+    return "\n".join(lines)
+
+
+def main(argv):
+    if len(argv) != 3:
+        print(__doc__, file=sys.stderr)
+        return 2
+    report_dir, readme = Path(argv[1]), Path(argv[2])
+    text = readme.read_text()
+    if BEGIN not in text or END not in text:
+        raise SystemExit(f"results_table: {readme} has no results markers")
+    body = table(report_dir, Path("signoff") / f"{report_dir.name}.toml")
+    head, rest = text.split(BEGIN, 1)
+    _, tail = rest.split(END, 1)
+    readme.write_text(f"{head}{BEGIN}\n{body}\n{END}{tail}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
