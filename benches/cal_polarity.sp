@@ -26,12 +26,12 @@ cal_polarity: input short and trim direction of the whole modulator
 .csparam resettle = {resettle}
 .csparam vddd_v   = {vddd}
 
-* A 10 ns step ceiling keeps the predictor close at the delayed clock
-* edges. Larger steps stopped at the reference nodes with a timestep
-* too small.
-.options method=gear reltol=1e-4
+* Every net carries 10 fF to ground (cshunt), an estimate of the wiring of
+* a drawn net. Without it Newton stopped at clock edges on nodes that have
+* no capacitance of their own in the device models.
+.options method=gear reltol=1e-4 cshunt=1e-14
 .save v(bs)
-.tran 10n {t0 + (settle + 2 * window + resettle) * tper} 0 10n
+.tran 10p {t0 + (settle + 2 * window + resettle) * tper} 0 10n
 
 .control
 set num_threads=1

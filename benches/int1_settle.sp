@@ -49,9 +49,12 @@ xint2 o1p o1n vrefp vrefn vcm o2p o2n ib_ota2
 + p1 p1_b p1b p1b_b p2 p2_b p2p p2p_b p2n p2n_b vdda 0 int2
 xcomp o2p o2n pc q qb vdda 0 comparator
 
-.options method=gear reltol=1e-4
+* Every net carries 10 fF to ground (cshunt), an estimate of the wiring of
+* a drawn net. Without it Newton stopped at clock edges on nodes that have
+* no capacitance of their own in the device models.
+.options method=gear reltol=1e-4 cshunt=1e-14
 .save v(o1p) v(o1n) v(p2) v(vdda)
-.tran 1n {t0 + (cycle + 2) * tper}
+.tran 10p {t0 + (cycle + 2) * tper} 0 10n
 
 .control
 set num_threads=1

@@ -22,13 +22,13 @@ mod_dc: whole modulator from power-up, DC input, trim at midscale
 .csparam vddd_v  = {vddd}
 .csparam vdd_v   = {vdd}
 
-* A 10 ns step ceiling keeps the predictor close at the delayed clock
-* edges. Larger steps stopped at the reference nodes with a timestep
-* too small.
-.options method=gear reltol=1e-4
+* Every net carries 10 fF to ground (cshunt), an estimate of the wiring of
+* a drawn net. Without it Newton stopped at clock edges on nodes that have
+* no capacitance of their own in the device models.
+.options method=gear reltol=1e-4 cshunt=1e-14
 .save v(bs) v(vdda) v(vddd) i(vsup_a) i(vsup_d) i(vref_p) i(vref_n) i(vref_cm)
 + v(src_refp) v(src_refn) v(src_cm) v(ibias)
-.tran 10n {t0 + (settle + counted) * tper} 0 10n
+.tran 10p {t0 + (settle + counted) * tper} 0 10n
 
 .control
 set num_threads=1

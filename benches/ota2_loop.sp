@@ -107,13 +107,24 @@ itc   0  xota.cms dc 0 ac 0
 * DC operating point
 * --------------------------------------------------------------------------
 * The outputs return to the summing nodes with a shift of vs, which sets
-* outp - vcm = vs. The CMFB sense node is held where the switched
-* capacitors settle, vout_cm - vcm + v(ib).
+* outp - vcm = vs.
 vfp   fbp outn dc {vs}
 vfn   fbn outp dc {-vs}
 lfp   fbp sump 1e9
 lfn   fbn sumn 1e9
-ecm   cmset 0 vol='(v(outp)+v(outn))/2 - v(vcm) + v(ib_ota2)'
+
+* The CMFB sense node is held where the switched capacitors settle,
+* vout_cm - vcm + v(ib). Two 30 MOhm resistors behind inductors take the
+* output common mode, and vcmfb adds v(ib) - vcm. iavg returns the
+* resistors' DC current to the outputs, so the operating point sees the
+* unloaded OTA. The control block sets both sources from an operating
+* point before the analyses.
+lavp  outp  avp   1e9
+lavn  outn  avn   1e9
+xravp avp   ocm   0 rhigh w=0.5u l=10140u
+xravn avn   ocm   0 rhigh w=0.5u l=10140u
+iavg  outn  outp  dc 0
+vcmfb cmset ocm   dc 0.5
 lcm   cmset xota.cms 1e9
 
 * Without the nodeset the fast corner can converge to a nonphysical point
@@ -122,16 +133,29 @@ lcm   cmset xota.cms 1e9
 
 .options method=gear reltol=1e-4
 .save v(sump) v(sumn) v(gp) v(gn) v(outp) v(outn) v(vcm) v(vdda)
-.save v(xota.cms) i(vdda1) i(vtp) i(vtn) i(vtc)
+.save v(xota.cms) v(ib_ota2) i(vdda1) i(vtp) i(vtn) i(vtc)
+.save i(lavp) i(lavn)
 
 .control
 set num_threads=1
 set noaskquit
 
 * ------------------------------------------------------------------------
-* Operating point and power
+* CMFB level and power
 * ------------------------------------------------------------------------
+* Each levelling plot is destroyed at once. Otherwise the AC plots take
+* later numbers and ac1.bdm and ac3.bcm below read nothing.
+repeat 2
+  op
+  let level = v(ib_ota2) - v(vcm)
+  let load = (i(lavp) - i(lavn)) / 2
+  alter @vcmfb[dc] = $&level
+  alter @iavg[dc] = $&load
+  destroy $curplot
+end
 op
+let residual = (v(xota.cms) - (v(outp) + v(outn)) / 2 + v(vcm) - v(ib_ota2)) * 1e6
+echo "cmfb level residual $&residual uV"
 let power = -i(vdda1) * v(vdda) * 1e6
 let vocm = (v(outp) + v(outn)) / 2
 echo "ota2 output common mode $&vocm V"

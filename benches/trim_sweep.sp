@@ -123,17 +123,29 @@ cw_outn outn 0 300f
 * --------------------------------------------------------------------------
 lfp   outn sump 1e9
 lfn   outp sumn 1e9
-ecm   cmset 0 vol='(v(outp)+v(outn))/2 - v(vcm) + v(xota.vbp)'
-lcm   cmset xota.cms 1e9
 vgp   gp sump 0
 vgn   gn sumn 0
+
+* The CMFB sense node is held where the switched capacitors settle,
+* vout_cm - vcm + v(vbp). Two 30 MOhm resistors behind inductors take the
+* output common mode, and vcmfb adds v(vbp) - vcm. iavg returns the
+* resistors' DC current to the outputs, so the operating point sees the
+* unloaded OTA. The control block sets both sources from an operating
+* point before the analyses.
+lavp  outp  avp   1e9
+lavn  outn  avn   1e9
+xravp avp   ocm   0 rhigh w=0.5u l=10140u
+xravn avn   ocm   0 rhigh w=0.5u l=10140u
+iavg  outn  outp  dc 0
+vcmfb cmset ocm   dc 0.58
+lcm   cmset xota.cms 1e9
 
 * Without the nodeset the fast corner can converge to a nonphysical point
 * with the outputs at vdda and the ib node above the supply.
 .nodeset v(outp)=1.5 v(outn)=1.5 v(sump)=1.5 v(sumn)=1.5
 
 .options method=gear reltol=1e-4
-.save v(sump) v(sumn) v(outp) v(outn)
+.save v(sump) v(sumn) v(outp) v(outn) v(vcm) v(xota.vbp) i(lavp) i(lavn)
 
 .control
 set num_threads=1
@@ -142,6 +154,14 @@ set noaskquit
 foreach c 0 1 31 32 33 62 63
   alterparam code = $c
   reset
+  repeat 2
+    op
+    let level = v(xota.vbp) - v(vcm)
+    let load = (i(lavp) - i(lavn)) / 2
+    alter @vcmfb[dc] = $&level
+    alter @iavg[dc] = $&load
+    destroy $curplot
+  end
   op
   let offset = (v(sump) - v(sumn)) * 1000
   echo "code $c offset $&offset mV"

@@ -25,7 +25,23 @@ The table below is written by scripts/results_table.py from the report of the la
 <!-- results:begin -->
 <!-- results:end -->
 
-## 3. Set-up and use
+## 3. Ports
+
+The top subcircuit plasd2 (circuits/plasd2.sp) has the ports below. The calibration controller sits outside it and drives trim and cal_short.
+
+| port | direction | level | function |
+|---|---|---|---|
+| vinp, vinn | in | 1.5 V ± 0.5 V | input, ±1 V differential full scale, from a 1 kΩ source in each leg |
+| vrefp, vrefn | in | 2.125 V, 0.875 V | DAC references (1.25 V differential) |
+| vcm | in | 1.5 V | common mode of inputs, summing nodes and outputs |
+| ibias | in | 10 µA | bias current into the chip |
+| clk | in | VDDD | 256 kHz, 50 % duty |
+| trim0 to trim5 | in | VDDD | trim code, 32 at midscale, a higher code moves the offset negative |
+| cal_short | in | VDDD | shorts the input to VCM, retimed inside so that it acts while p1 is low |
+| bs | out | VDDD | bit stream, changes 20 to 40 ns after the falling clock edge |
+| vdda, vddd, vss | supply | 3.0 to 3.6 V, 1.08 to 1.32 V, 0 V | |
+
+## 4. Set-up and use
 
 Two commands do all of the set-up on a fresh machine of this kind. The first runs the main job, the whole sign-off, and the second runs the tests:
 
@@ -38,7 +54,7 @@ make test
 
 The project needs `signoff`, the sign-off command installed on this kind of machine, together with ngspice, the IHP SG13G2 kit under PDK_ROOT and Python 3 with pytest. `signoff run signoff/plasd2.toml` judges every row of the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list of open items, which CI prints.
 
-## 4. Layout of the project
+## 5. Layout of the project
 
 The folders are listed below.
 
