@@ -71,23 +71,23 @@ la_on  a_nro_n vcm_s 1meg
 * The transient copy has its own supply and references, ramped from zero,
 * so the AC copy keeps its operating point and the integrator starts with
 * empty capacitors. The phases start at t0.
-vtdda  t_vdda   0 pwl(0 0 {tramp} {vdd})
-vtcm   t_vcm_s  0 pwl(0 0 {tramp} 1.5)
-vtrp   t_vrefp_s 0 pwl(0 0 {tramp} 2.125)
-vtrn   t_vrefn_s 0 pwl(0 0 {tramp} 0.875)
-xrtcm  t_vcm_s  t_vcm   vss rppd w=4u l=0.5u
+vtdda  t_vdda    0       pwl(0 0 {tramp} {vdd})
+vtcm   t_vcm_s   0       pwl(0 0 {tramp} 1.5)
+vtrp   t_vrefp_s 0       pwl(0 0 {tramp} 2.125)
+vtrn   t_vrefn_s 0       pwl(0 0 {tramp} 0.875)
+xrtcm  t_vcm_s   t_vcm   vss rppd w=4u l=0.5u
 xrtrp  t_vrefp_s t_vrefp vss rppd w=4u l=0.5u
 xrtrn  t_vrefn_s t_vrefn vss rppd w=4u l=0.5u
-xdtlo  vss      t_lo    vss rppd w=4u l=0.5u
-xdthi  t_vdda   t_hi    vss rppd w=4u l=0.5u
+xdtlo  vss       t_lo    vss rppd w=4u l=0.5u
+xdthi  t_vdda    t_hi    vss rppd w=4u l=0.5u
 
 * 10 uA into bias with about 5 MOhm across it
-ibt    vss      t_ibias pwl(0 0 {tramp} 10u)
-xribt  t_ibias  vss     vss rhigh w=0.5u l=3360u
+ibt    vss       t_ibias pwl(0 0 {tramp} 10u)
+xribt  t_ibias   vss     vss rhigh w=0.5u l=3360u
 
 * input held at VCM through 1 kOhm per leg
-xrtinp t_vcm_s  t_in_p  vss rppd w=1u l=3.6u
-xrtinn t_vcm_s  t_in_n  vss rppd w=1u l=3.6u
+xrtinp t_vcm_s   t_in_p  vss rppd w=1u l=3.6u
+xrtinn t_vcm_s   t_in_n  vss rppd w=1u l=3.6u
 
 * --------------------------------------------------------------------------
 * Trim code
@@ -108,7 +108,9 @@ xdc5   c5_s c5 vss rppd w=4u l=0.5u
 * --------------------------------------------------------------------------
 * Phases, first cycle starting inside p1b at t0
 * --------------------------------------------------------------------------
-* d alternates every cycle (p2p, then p2n), which keeps int1 bounded.
+* d alternates every cycle, which keeps int1 bounded. The trimmed summing
+* node offset still walks int1 by about 4 mV a cycle, so the first decision
+* is taken against that walk: p2p first at code 0, p2n first at code 63.
 vp1    p1_s    0 pulse({vdd} 0 {t0+thalf+5n} 2n 2n {thalf-2n} {tck})
 vp1b_  p1bar_s 0 pulse(0 {vdd} {t0+thalf+5n} 2n 2n {thalf-2n} {tck})
 vp1i   p1i_s   0 pulse({vdd} 0 {t0+thalf+5n} 2n 2n {thalf-2n} {tck})
@@ -117,10 +119,10 @@ vp1b   p1b_s   0 pulse({vdd} 0 {t0+50n} 2n 2n {tck-47n} {tck})
 vp1bb  p1bb_s  0 pulse(0 {vdd} {t0+50n} 2n 2n {tck-47n} {tck})
 vp2    p2_s    0 pulse(0 {vdd} {t0+thalf+10n} 2n 2n {thalf-12n} {tck})
 vp2b   p2b_s   0 pulse({vdd} 0 {t0+thalf+10n} 2n 2n {thalf-12n} {tck})
-vp2p   p2p_s   0 pulse(0 {vdd} {t0+thalf+10n} 2n 2n {thalf-12n} {2*tck})
-vp2pb  p2pb_s  0 pulse({vdd} 0 {t0+thalf+10n} 2n 2n {thalf-12n} {2*tck})
-vp2n   p2n_s   0 pulse(0 {vdd} {t0+tck+thalf+10n} 2n 2n {thalf-12n} {2*tck})
-vp2nb  p2nb_s  0 pulse({vdd} 0 {t0+tck+thalf+10n} 2n 2n {thalf-12n} {2*tck})
+vp2p   p2p_s   0 pulse(0 {vdd} {t0+thalf+10n+tck*bitval(code, 5)} 2n 2n {thalf-12n} {2*tck})
+vp2pb  p2pb_s  0 pulse({vdd} 0 {t0+thalf+10n+tck*bitval(code, 5)} 2n 2n {thalf-12n} {2*tck})
+vp2n   p2n_s   0 pulse(0 {vdd} {t0+thalf+10n+tck*(1-bitval(code, 5))} 2n 2n {thalf-12n} {2*tck})
+vp2nb  p2nb_s  0 pulse({vdd} 0 {t0+thalf+10n+tck*(1-bitval(code, 5))} 2n 2n {thalf-12n} {2*tck})
 vpch   pch_s   0 pulse(0 {vdd} {t0+thalf+500n} 2n 2n {tck-2n} {2*tck})
 vpchb  pchb_s  0 pulse({vdd} 0 {t0+thalf+500n} 2n 2n {tck-2n} {2*tck})
 vpz    pz_s    0 pulse({vdd} 0 {t0+thalf} 2n 2n {thalf+3n} {tck})
@@ -216,15 +218,16 @@ echo "phase_margin_deg = $&phase_margin_deg"
 * --------------------------------------------------------------------------
 setplot const
 let tstop = t0 + ncyc*tck
-save t_nro_p t_nro_n t_vcm o1p o1n
 set peak = 0
 foreach code 0 63
   if $code > 0
     alterparam code = $code
     reset
   end
+  save t_nro_p t_nro_n t_vcm o1p o1n
 
 * The bias inductors stall the transient; shrunk, they just pin xa at VCM.
+* Both are set again after every reset.
   alter la_rp 1u
   alter la_rn 1u
   alter la_op 1u

@@ -40,8 +40,7 @@ The table below lists every finding.
        and it senses only while ps is high.
      - nr_loop (9 pF node excursion at pz over 64 cycles), mod_dc from
        power-up
-     - partly: nr_loop prints the excursion with the summing nodes held at
-       VCM; the run at trim codes 0 and 63 is pending
+     - yes
    * - R2
      - With a1 = 0.5 the first integrator swung 0.8 V per side at -3 dBFS,
        where the OTA gain fell to 46 dB.
@@ -65,7 +64,8 @@ The table below lists every finding.
      - serious
      - Gaps and p1b from RC delays (rppd into cap_cmim) with one gate each.
      - mod_dc prints its CPU seconds, clock_phases prints the gaps
-     - yes
+     - yes; the 10-minute target is missed (about 45 CPU minutes per run,
+       see the failure note on the whole-circuit timestep)
    * - R5
      - nramp's flicker noise needed input devices so large that their
        capacitance doubled the flicker terms.

@@ -1,5 +1,5 @@
-# Whole-circuit transient stopped at the reference nodes
+# Whole-circuit transient stopped with a timestep too small
 
-Cause: with a 50 ns step ceiling (and also at 20 ns, or with the loosened tolerances reltol 1e-3 or trtol 20) the whole-circuit transient stopped with "timestep too small, trouble with node vrefp" (or vrefn, vcm), always within a few ns of a delayed clock edge, when the large step before the edge left Newton too far from the solution. The same deck ran when the DAC switches of sampler2 were fed from ideal sources, so the event is the DAC top plates switching onto the reference nodes, which see only 50 Ohm and junction capacitance.
+Cause: the first whole-circuit runs stopped with "timestep too small" a few ns after a clock edge (when p1 falls or p2 rises) or during the supply ramp at about 1.57 us, after anything from one to thirty cycles. The node named in the message was always one of the first free nodes of the netlist (vrefp, vrefn, vcm, or clkb when the instances were reordered), so it named no culprit. The failure did not go away with a 5 or 10 ns step ceiling, a 10 ps print step, trapezoidal or backward-Euler integration, looser or tighter tolerances (reltol, vntol, abstol, trtol, itl4), KLU, pivrel, rshunt down to 100 MOhm, or larger wire loads on the comparator and level-shifter latches. Removing single blocks only moved it. Since it stayed at steps of 1e-20 s, Newton had no solution near the last point, which points at nodes that have no capacitance of their own (internal nodes of the device models).
 
-Fix: the whole-circuit decks (mod_dc, cal_polarity) run with a 10 ns step ceiling and gear integration at reltol 1e-4. That passed 10 cycles at tt where 20 ns had failed. It costs about 1,560 time points, roughly 15 CPU seconds, per clock cycle, so a 160-cycle run takes about 40 CPU minutes against the 10-minute target of the plan.
+Fix: the whole-circuit decks (mod_dc, cal_polarity, int1_settle) set `cshunt=1e-14`, which puts 10 fF from every node to ground, as an estimate of the wiring of a drawn net. With it every 10-cycle test passed where 1e-16 and 1e-15 still failed. The decks keep gear integration at reltol 1e-4 with a 10 ns step ceiling. A 10-cycle run at tt costs about 19,500 time points and 173 CPU seconds, so a 160-cycle run takes about 45 CPU minutes against the 10-minute target of the plan.
