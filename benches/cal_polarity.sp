@@ -47,8 +47,13 @@ echo "$&window" >> bits_code0.txt
 let k = $&settle
 while k < $&settle + $&window
   let tk = $&t0 + (k + 0.75) * $&tper
+  let sample = -99
   meas tran sample find v(bs) at=$&tk
-  echo "$&sample" >> bits_code0.txt
+  if sample lt -1
+    echo "missing" >> bits_code0.txt
+  else
+    echo "$&sample" >> bits_code0.txt
+  end
   let k = k + 1
 end
 
@@ -58,8 +63,13 @@ echo "$&window" >> bits_code63.txt
 let k = $&settle + $&window + $&resettle
 while k < $&settle + 2 * $&window + $&resettle
   let tk = $&t0 + (k + 0.75) * $&tper
+  let sample = -99
   meas tran sample find v(bs) at=$&tk
-  echo "$&sample" >> bits_code63.txt
+  if sample lt -1
+    echo "missing" >> bits_code63.txt
+  else
+    echo "$&sample" >> bits_code63.txt
+  end
   let k = k + 1
 end
 .endc

@@ -44,8 +44,13 @@ echo "$&counted" >> bits.txt
 let k = $&settle
 while k < $&settle + $&counted
   let tk = $&t0 + (k + 0.75) * $&tper
+  let sample = -99
   meas tran sample find v(bs) at=$&tk
-  echo "$&sample" >> bits.txt
+  if sample lt -1
+    echo "missing" >> bits.txt
+  else
+    echo "$&sample" >> bits.txt
+  end
   let k = k + 1
 end
 
