@@ -42,7 +42,7 @@ def source_of(row, netlist):
     if kind.startswith("extracted"):
         return "transistors (schematic; layout not drawn yet)"
     if kind.startswith("estimate"):
-        return "transistors, .noise estimate"
+        return "transistors, estimate"
     return "transistors (schematic)"
 
 
@@ -65,9 +65,25 @@ def worst_of(values, name, row):
     return max(found, key=lambda entry: float(entry["value"]))
 
 
+def status_of(row, item, notes):
+    """The verdict that the report gives a row, as signoff words it."""
+    if row.get("stretch"):
+        prefix = f"stretch row {row['name']}, "
+        for note in notes:
+            if note.startswith(prefix):
+                return "stretch, " + note[len(prefix):].split(":", 1)[0]
+        raise SystemExit(f"results_table: stretch row {row['name']} has no note in the report")
+    if item is None:
+        raise SystemExit(f"results_table: row {row['name']} has no verdict in the report")
+    if item.get("pending"):
+        return f"{item['status']}, open"
+    return item["status"]
+
+
 def table(report_dir, config):
     report = json.loads((report_dir / "report.json").read_text())
-    items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+    spec = report["checks"]["spec"]
+    items = {item["name"]: item for item in spec["items"]}
     with open(report_dir / "spec" / "values.csv", newline="") as stream:
         values = list(csv.DictReader(stream))
 
@@ -78,12 +94,7 @@ def table(report_dir, config):
     for row in rows_of(config):
         name = row["name"]
         worst = worst_of(values, name, row)
-        item = items.get(name)
-        if item is None and not row.get("stretch"):
-            raise SystemExit(f"results_table: row {name} has no verdict in the report")
-        status = item["status"] if item else "stretch, not measured"
-        if row.get("stretch"):
-            status = f"stretch: {status}"
+        status = status_of(row, items.get(name), spec.get("notes", []))
         if worst is None:
             value, where, source = "not measured", "", ""
         else:

@@ -20,9 +20,38 @@ The modulator is built from the blocks below, each a hand-written SPICE subcircu
 
 ## 2. Results
 
-The table below is written by scripts/results_table.py from the report of the last whole sign-off run. Each figure names its source: transistors (schematic netlists in ngspice), model, or extracted layout.
+The table below is written by scripts/results_table.py from the report of the last whole sign-off run. Each figure names its source: transistors (schematic netlists in ngspice), model, or extracted layout. No block is drawn yet, so the rows that the specification holds to the extracted layout are met here on the schematic only. The worst value is taken over the corners tt, slow (ss, 3.0 V, 1.08 V, -40 C) and fast (ff, 3.6 V, 1.32 V, 85 C).
+
+The run was `.ci/run` in a fresh clone of commit 72408df with an empty HOME, on 8 cores, in 86 minutes. Its slow-corner mod_dc run at xin = -0.3 stopped in ngspice with a timestep too small, so the density row had no value there and the run ended in SIGNOFF FAIL. That row now stands in signoff/pending. Since that run the circuits are unchanged, and mod_dc and cal_polarity only mark a bit-stream sample whose measure failed, which no finished run met. The five other mod_dc runs gave a density error of 0.0028 at 635 uW (tt) and took 44 to 83 CPU minutes each.
 
 <!-- results:begin -->
+Sign-off run of configuration plasd2, verdict FAIL.
+
+| row | limit | worst value | where | source | status |
+|---|---|---|---|---|---|
+| density_typical | ≤ 0.03 | 0.002812 | tt xin=-0.3 | transistors (schematic) | pass |
+| density | ≤ 0.03 | not measured |  |  | error |
+| power | ≤ 1500 uW | 635 uW | tt xin=0.3 | transistors (schematic) | pass |
+| ota1_gain | ≥ 66 dB | 94.71 dB | fast | transistors (schematic; layout not drawn yet) | pass |
+| ota1_phase_margin | ≥ 55 deg | 82.17 deg | fast | transistors (schematic; layout not drawn yet) | pass |
+| ota1_cm_stability | ≥ 45 deg | 86.8 deg | fast | transistors (schematic; layout not drawn yet) | pass |
+| int1_settling | ≤ 1500 ns | 198.7 ns | slow | transistors (schematic; layout not drawn yet) | pass |
+| ota2_stability | ≥ 55 deg | 89.99 deg | fast | transistors (schematic) | pass |
+| ota2_cm_stability | ≥ 45 deg | 89.2 deg | fast | transistors (schematic) | pass |
+| nr_stability | ≥ 45 deg | 105.6 deg | slow | transistors (schematic; layout not drawn yet) | pass |
+| noise | ≤ 20 uV | 16 uV | slow temp=85 | transistors, estimate | pass |
+| ktc_reduction | ≥ 2 dB | 2.2 dB | tt | transistors, estimate | stretch, met on the schematic |
+| offset | ≤ 0.5 mV | not measured |  |  | fail, open |
+| sndr | ≥ 78 dB | not measured |  |  | fail, open |
+| sndr_stretch | ≥ 84 dB | not measured |  |  | stretch, not measured |
+| agreement | ≤ 0.02 | not measured |  |  | fail, open |
+| logic_bench | ≤ 0 | not measured |  |  | fail, open |
+| logic_reset | ≤ 0 | not measured |  |  | fail, open |
+| logic_route | ≤ 0 | not measured |  |  | fail, open |
+| logic_setup | ≥ 0 ns | not measured |  |  | fail, open |
+| logic_hold | ≥ 0 ns | not measured |  |  | fail, open |
+| input_short | ≤ 0.03 | 0.01042 | tt | transistors (schematic) | pass |
+| trim_polarity | ≥ 0.008 | 0.01894 | tt | transistors (schematic) | pass |
 <!-- results:end -->
 
 ## 3. Ports
