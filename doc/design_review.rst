@@ -64,7 +64,7 @@ The table below lists every finding.
      - serious
      - Gaps and p1b from RC delays (rppd into cap_cmim) with one gate each.
      - mod_dc prints its CPU seconds, clock_phases prints the gaps
-     - yes; the 10-minute target is missed (about 45 CPU minutes per run,
+     - yes; the 10-minute target is missed (44 to 83 CPU minutes per run,
        see the failure note on the whole-circuit timestep)
    * - R5
      - nramp's flicker noise needed input devices so large that their
