@@ -20,7 +20,6 @@ mod_dc: whole modulator from power-up, DC input, trim at midscale
 .csparam settle  = {settle}
 .csparam counted = {counted}
 .csparam vddd_v  = {vddd}
-.csparam vdd_v   = {vdd}
 
 * Every net carries 10 fF to ground (cshunt), an estimate of the wiring of
 * a drawn net. Without it Newton stopped at clock edges on nodes that have
