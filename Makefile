@@ -7,7 +7,7 @@ CORNER  ?= tt
 BENCHES := mod_dc cal_polarity ota1_loop ota2_loop nr_loop int1_settle noise ktc \
            trim_sweep clock_phases comparator_delay
 
-.PHONY: setup test signoff results clean $(BENCHES)
+.PHONY: setup test signoff results layout clean $(BENCHES)
 
 # --------------------------------------------------------------------------
 # Set-up and tests
@@ -27,6 +27,17 @@ signoff: setup
 
 results:
 	$(PYTHON) scripts/results_table.py build/signoff/plasd2 README.md
+
+# --------------------------------------------------------------------------
+# Drawn first integrator (GDS in build/layout, picture in doc)
+# --------------------------------------------------------------------------
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl > build/layout/magic.log 2>&1
+	$(KLAYOUT_PYTHON) scripts/gds_extblock.py build/layout/*.gds
 
 # --------------------------------------------------------------------------
 # One bench at one corner (make ota1_loop CORNER=slow)

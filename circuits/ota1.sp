@@ -89,14 +89,5 @@ xs4pb crpb  p2_b cms  vdda sg13_hv_pmos w=2u l=0.45u ng=1
 xs4n  crnb  p2   cms  vss  sg13_hv_nmos w=1u l=0.45u ng=1
 xs4nb crnb  p2_b cms  vdda sg13_hv_pmos w=2u l=0.45u ng=1
 
-* --------------------------------------------------------------------------
-* Wire loads
-* --------------------------------------------------------------------------
-cw_cms   cms   vss 10f
-cw_crpb  crpb  vss 4f
-cw_crnb  crnb  vss 4f
-cw_trimp trimp vss 15f
-cw_trimn trimn vss 15f
-cw_tail  tail  vss 10f
 
 .ends
