@@ -56,12 +56,4 @@ xmro1p outp pr_b vcm vdda sg13_hv_pmos w=2u l=0.45u
 xmro2n outn pr   vcm vss  sg13_hv_nmos w=2u l=0.45u
 xmro2p outn pr_b vcm vdda sg13_hv_pmos w=2u l=0.45u
 
-* --------------------------------------------------------------------------
-* Wire loads
-* --------------------------------------------------------------------------
-cw_g1   g1   vss 3f
-cw_g2   g2   vss 3f
-cw_d1   d1   vss 5f
-cw_d2   d2   vss 5f
-cw_tail tail vss 5f
 .ends nramp

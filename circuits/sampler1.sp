@@ -102,15 +102,6 @@ xcip_14 sump  intp  cap_cmim w=12.86u l=12.86u
 xcip_15 sump  intp  cap_cmim w=12.86u l=12.86u
 xcip_16 sump  intp  cap_cmim w=12.86u l=12.86u
 
-* wire loads
-cw_tpp  tpp  vss 20f
-cw_bpp  bpp  vss 15f
-cw_cmp  cmp  vss 6f
-cw_cxp  cxp  vss 4f
-cw_nrip nrip vss 5f
-cw_nrop nrop vss 40f
-cw_sump sump vss 30f
-cw_intp intp vss 50f
 
 * --------------------------------------------------------------------------
 * Negative side
@@ -209,13 +200,4 @@ xcin_14 sumn  intn  cap_cmim w=12.86u l=12.86u
 xcin_15 sumn  intn  cap_cmim w=12.86u l=12.86u
 xcin_16 sumn  intn  cap_cmim w=12.86u l=12.86u
 
-* wire loads
-cw_tpn  tpn  vss 20f
-cw_bpn  bpn  vss 15f
-cw_cmn  cmn  vss 6f
-cw_cxn  cxn  vss 4f
-cw_nrin nrin vss 5f
-cw_nron nron vss 40f
-cw_sumn sumn vss 30f
-cw_intn intn vss 50f
 .ends sampler1

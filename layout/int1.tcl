@@ -92,6 +92,7 @@ proc begin_cell {name} {
     set ::pins [dict create]
     set ::channels [list]
     set ::ports [list]
+    set ::xleft 0.0
 }
 
 # A pin is a stub end: net, layer, x, y. The stub runs from y into the
@@ -132,7 +133,7 @@ proc fixed_bbox {def} {
 proc mos_def {type w l nf} {
     set finger [expr {double($w) / $nf}]
     set def [generate sg13_hv_${type}mos [list w $finger l $l nf $nf \
-        guard 1]]
+        guard 1 viagate 0]]
     return $def
 }
 
@@ -164,6 +165,11 @@ proc mos_wire {def up down x y w l nf d g s b} {
     for {set k 0} {$k <= $nf} {incr k} {
         set xk [expr {$x0 + $k * $pitch}]
         if {$k % 2 == 0} {column_via $xk $yd} else {column_via $xk $ys}
+
+        # A short column is lengthened upwards to the Metal2 minimum area.
+        if {$wf < 1.0} {
+            rect metal2 [expr {$xk - 0.1}] [expr {$y - 0.2}] [expr {$xk + 0.1}] [expr {$y + 0.56}]
+        }
     }
     set xdl [expr {$x0 + 2 * ($nf / 2) * $pitch}]
     hwire metal3 $yd [expr {$x0 - 0.15}] [expr {$xdl + 0.15}]
@@ -176,18 +182,16 @@ proc mos_wire {def up down x y w l nf d g s b} {
     # gates joined on Metal1 along the lower contact row, out from the first
     set xg0 [expr {$x0 + $pitch / 2.0}]
     set xgl [expr {$x0 + ($nf - 0.5) * $pitch}]
-    if {$nf > 1} {
-        rect metal1 [expr {$xg0 - 0.2}] [expr {$yg - 0.105}] [expr {$xgl + 0.2}] [expr {$yg + 0.105}]
+    # Both contact rows get Metal1 of the minimum area, and a strap where
+    # there are several fingers.
+    set ygt [expr {$y + $wf / 2.0 + 0.22}]
+    foreach yrow [list $yg $ygt] {
+        rect metal1 [expr {$xg0 - 0.22}] [expr {$yrow - 0.105}] [expr {$xgl + 0.22}] [expr {$yrow + 0.105}]
     }
+    rect metal2 [expr {$xg0 - 0.115}] [expr {$yg - 0.145}] [expr {$xg0 + 0.115}] [expr {$yg + 0.145}]
+    rect via1 [expr {$xg0 - 0.115}] [expr {$yg - 0.1}] [expr {$xg0 + 0.115}] [expr {$yg + 0.1}]
     add_pin $down $g metal2 $xg0 $yg
 
-    # The upper gate contacts are left unused, so their Metal2 is grown to
-    # the minimum area.
-    set ygt [expr {$y + $wf / 2.0 + 0.22}]
-    for {set i 0} {$i < $nf} {incr i} {
-        set xgi [expr {$xg0 + $i * $pitch}]
-        rect metal2 [expr {$xgi - 0.115}] [expr {$ygt - 0.1}] [expr {$xgi + 0.115}] [expr {$ygt + 0.6}]
-    }
 
     # ring, from its left side
     set xb [expr {$x - $fx}]
@@ -261,6 +265,7 @@ proc row {name ybase devices} {
     set ndown [row_nets $devices down]
     set y [expr {$ybase + 1.0 + $ndown * $::track_pitch + 1.0 + $height}]
     set x [expr {-$width / 2.0}]
+    set ::xleft [expr {min($::xleft, $x)}]
     foreach device $devices entry $defs {
         lassign $device kind inst params nets
         lassign $entry def hx
@@ -305,7 +310,7 @@ proc finish_cell {ports} {
     # tracks of each channel, in order of first use
     set tracks [list]
     set count [dict create]
-    set xmin 0.0
+    set xmin $::xleft
     foreach channel $::channels {
         lassign $channel name edge direction
         if {![dict exists $::pins $name]} continue
@@ -333,9 +338,14 @@ proc finish_cell {ports} {
             incr index
         }
     }
+    # A port that no device uses still gets a labelled piece of Metal5.
+    set taps [dict create]
     foreach port $ports {
         if {![dict exists $spines $port]} {
-            error "port $port of $::cell has no pin"
+            set xspine [expr {$xmin - 3.0 - $index * $::spine_pitch}]
+            dict set spines $port $xspine
+            dict set taps $port [list 0.0 1.0]
+            incr index
         }
     }
 
@@ -374,6 +384,24 @@ proc finish_cell {ports} {
             port make
         }
     }
+}
+
+# Sampler capacitors: a row of Cnr for one side, a row of the common-centroid
+# array, and a row of Cnr for the other side, mirrored
+proc cap_row {left middle right} {
+    set devices [list]
+    set index 0
+    foreach net $left {
+        lappend devices [list cap xl[incr index]_$::capcount {12.86 12.86} [list $net vss]]
+    }
+    foreach unit $middle {
+        lappend devices [list cap xm[incr index]_$::capcount {12.86 12.86} $unit]
+    }
+    foreach net $right {
+        lappend devices [list cap xr[incr index]_$::capcount {12.86 12.86} [list $net vss]]
+    }
+    incr ::capcount
+    return $devices
 }
 
 proc write_cell {} {
@@ -452,6 +480,128 @@ set y [row caps $y {
 }]
 
 finish_cell {inp inn outp outn trimp trimn ib vcm p1 p1_b p2 p2_b vdda vss}
+write_cell
+
+# ==========================================================================
+# sampler1
+# ==========================================================================
+begin_cell sampler1
+set capcount 0
+
+# switches of both sides mirrored about the cell's axis
+set y [row nsw 0.0 {
+    {nmos xminpn {10 0.45 2}  {vinp p1i tpp vss}}
+    {nmos xmshpn {10 0.45 2}  {vcm p1s tpp vss}}
+    {nmos xmrapn {10 0.45 2}  {vrefp p2p tpp vss}}
+    {nmos xmrbpn {10 0.45 2}  {vrefn p2n tpp vss}}
+    {nmos xmbvp  {20 0.45 4}  {bpp p1b vcm vss}}
+    {nmos xmbsp  {20 0.45 4}  {bpp p2 sump vss}}
+    {nmos xmpsp  {0.5 0.45 1} {bpp ps nrip vss}}
+    {nmos xmpzp  {10 0.45 2}  {cxp pz nrop vss}}
+    {nmos xmpzn  {10 0.45 2}  {cxn pz nron vss}}
+    {nmos xmpsn  {0.5 0.45 1} {bpn ps nrin vss}}
+    {nmos xmbsn  {20 0.45 4}  {bpn p2 sumn vss}}
+    {nmos xmbvn  {20 0.45 4}  {bpn p1b vcm vss}}
+    {nmos xmrbnn {10 0.45 2}  {vrefp p2n tpn vss}}
+    {nmos xmrann {10 0.45 2}  {vrefn p2p tpn vss}}
+    {nmos xmshnn {10 0.45 2}  {vcm p1s tpn vss}}
+    {nmos xminnn {10 0.45 2}  {vinn p1i tpn vss}}
+}]
+set y [row psw $y {
+    {pmos xminpp {20 0.45 4}  {vinp p1i_b tpp vdda}}
+    {pmos xmshpp {20 0.45 4}  {vcm p1s_b tpp vdda}}
+    {pmos xmrapp {20 0.45 4}  {vrefp p2p_b tpp vdda}}
+    {pmos xmrbpp {20 0.45 4}  {vrefn p2n_b tpp vdda}}
+    {pmos xmrbnp {20 0.45 4}  {vrefp p2n_b tpn vdda}}
+    {pmos xmranp {20 0.45 4}  {vrefn p2p_b tpn vdda}}
+    {pmos xmshnp {20 0.45 4}  {vcm p1s_b tpn vdda}}
+    {pmos xminnp {20 0.45 4}  {vinn p1i_b tpn vdda}}
+}]
+
+# Cc, two units in series on each side
+set y [row cc $y {
+    {cap xccp_1 {12.86 12.86} {bpp cmp}}
+    {cap xccp_2 {12.86 12.86} {cxp cmp}}
+    {cap xccn_2 {12.86 12.86} {cxn cmn}}
+    {cap xccn_1 {12.86 12.86} {bpn cmn}}
+}]
+
+# Cs1 (A, B) and Ci1 (P, N) in a common-centroid array inside a ring of
+# shorted dummies, with six Cnr units of each side on either hand
+set A {bpp tpp}
+set B {bpn tpn}
+set P {sump intp}
+set N {sumn intn}
+set D {vss vss}
+set cnrp [lrepeat 6 nrop]
+set cnrn [lrepeat 6 nron]
+set array [list \
+    [list $D $D $D $D $D $D $D $D $D $D] \
+    [list $D $P $N $P $N $N $P $N $P $D] \
+    [list $D $N $P $A $B $B $A $P $N $D] \
+    [list $D $P $N $N $P $P $N $N $P $D] \
+    [list $D $N $P $B $A $A $B $P $N $D] \
+    [list $D $P $N $P $N $N $P $N $P $D] \
+    [list $D $D $D $D $D $D $D $D $D $D]]
+set index 0
+foreach units $array {
+    if {$index < 6} {
+        set y [row array$index $y [cap_row $cnrp $units $cnrn]]
+    } else {
+        set y [row array$index $y [cap_row {} $units {}]]
+    }
+    incr index
+}
+
+finish_cell {vinp vinn vrefp vrefn vcm sump sumn intp intn nrip nrin nrop nron
+    p1i p1i_b p1s p1s_b p1b p1b_b ps ps_b pz pz_b p2 p2_b p2p p2p_b p2n p2n_b
+    vdda vss}
+write_cell
+
+# ==========================================================================
+# nramp
+# ==========================================================================
+begin_cell nramp
+
+# Pair ABBA with a shorted dummy at each end, tail and switches mirrored
+# about the pair so both outputs see the same wiring
+set y [row nmos 0.0 {
+    {nmos xmri1  {1 0.45 1}   {inp pr vcm vss}}
+    {nmos xmci1  {0.5 0.45 1} {inp pch g1 vss}}
+    {nmos xmci3  {0.5 0.45 1} {inp pch_b g2 vss}}
+    {nmos xmco1n {2 0.45 1}   {d1 pch outp vss}}
+    {nmos xmco3n {2 0.45 1}   {d2 pch_b outp vss}}
+    {nmos xmro1n {2 0.45 1}   {outp pr vcm vss}}
+    {nmos xmnb   {1 2 1}      {nb nb vss vss}}
+    {nmos xmd1   {6 0.5 1}    {vss vss vss vss}}
+    {nmos xmn1a  {24 0.5 4}   {d1 g1 tail vss}}
+    {nmos xmn2a  {24 0.5 4}   {d2 g2 tail vss}}
+    {nmos xmn2b  {24 0.5 4}   {d2 g2 tail vss}}
+    {nmos xmn1b  {24 0.5 4}   {d1 g1 tail vss}}
+    {nmos xmd2   {6 0.5 1}    {vss vss vss vss}}
+    {nmos xmnt   {12 2 12}    {tail nb vss vss}}
+    {nmos xmro2n {2 0.45 1}   {outn pr vcm vss}}
+    {nmos xmco4n {2 0.45 1}   {d1 pch_b outn vss}}
+    {nmos xmco2n {2 0.45 1}   {d2 pch outn vss}}
+    {nmos xmci4  {0.5 0.45 1} {inn pch_b g1 vss}}
+    {nmos xmci2  {0.5 0.45 1} {inn pch g2 vss}}
+    {nmos xmri2  {1 0.45 1}   {inn pr vcm vss}}
+}]
+
+set y [row pmos $y {
+    {pmos xmro1p {2 0.45 1}   {outp pr_b vcm vdda}}
+    {pmos xmco1p {4 0.45 1}   {d1 pch_b outp vdda}}
+    {pmos xmco3p {4 0.45 1}   {d2 pch outp vdda}}
+    {pmos xmpl1  {12 2 6}     {d1 ib vdda vdda}}
+    {pmos xmpd   {4 2 2}      {ib ib vdda vdda}}
+    {pmos xmpb   {2 2 1}      {nb ib vdda vdda}}
+    {pmos xmpl2  {12 2 6}     {d2 ib vdda vdda}}
+    {pmos xmco4p {4 0.45 1}   {d1 pch outn vdda}}
+    {pmos xmco2p {4 0.45 1}   {d2 pch_b outn vdda}}
+    {pmos xmro2p {2 0.45 1}   {outn pr_b vcm vdda}}
+}]
+
+finish_cell {inp inn outp outn ib vcm pr pr_b pch pch_b vdda vss}
 write_cell
 
 quit -noprompt
