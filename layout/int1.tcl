@@ -6,6 +6,8 @@
 # Writes build/layout/{ota1,sampler1,nramp,int1}.gds
 
 if {![info exists out_dir]} {set out_dir build/layout}
+set portpos [dict create]
+set bbox [dict create]
 file mkdir $out_dir
 
 # --------------------------------------------------------------------------
@@ -343,8 +345,9 @@ proc finish_cell {ports} {
     foreach port $ports {
         if {![dict exists $spines $port]} {
             set xspine [expr {$xmin - 3.0 - $index * $::spine_pitch}]
+            set yfree [expr {-3.0 - [dict size $taps] * 1.0}]
             dict set spines $port $xspine
-            dict set taps $port [list 0.0 1.0]
+            dict set taps $port [list $yfree]
             incr index
         }
     }
@@ -378,6 +381,7 @@ proc finish_cell {ports} {
         set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
         vwire metal5 $xspine $y1 $y2
         if {[lsearch -exact $ports $net] >= 0} {
+            dict set ::portpos $::cell $net [list $xspine [expr {$y2 - 0.3}]]
             box values [q [expr {$xspine - 0.1}]] [q [expr {$y2 - 0.5}]] \
                 [q [expr {$xspine + 0.1}]] [q [expr {$y2 - 0.3}]]
             label $net c metal5
@@ -407,6 +411,7 @@ proc cap_row {left middle right} {
 proc write_cell {} {
     select top cell
     port renumber
+    dict set ::bbox $::cell [box values]
     gds write $::out_dir/$::cell.gds
 }
 
@@ -602,6 +607,73 @@ set y [row pmos $y {
 }]
 
 finish_cell {inp inn outp outn ib vcm pr pr_b pch pch_b vdda vss}
+write_cell
+
+# ==========================================================================
+# int1
+# ==========================================================================
+# The leaves are stacked with their port spines on the left. Each port's
+# top track is carried left on Metal4 to a Metal5 bus of the int1 net.
+begin_cell int1
+
+set leaves {
+    sampler1 xsampler {vinp vinp vinn vinn vrefp vrefp vrefn vrefn vcm vcm
+                       sump sump sumn sumn intp outp intn outn nrip nrip
+                       nrin nrin nrop nrop nron nron p1i p1i p1i_b p1i_b
+                       p1s p1s p1s_b p1s_b p1b p1b p1b_b p1b_b ps ps ps_b ps_b
+                       pz pz pz_b pz_b p2 p2 p2_b p2_b p2p p2p p2p_b p2p_b
+                       p2n p2n p2n_b p2n_b vdda vdda vss vss}
+    ota1     xota     {inp sump inn sumn outp outn outn outp trimp trimp
+                       trimn trimn ib ib_ota vcm vcm p1 p1 p1_b p1_b p2 p2
+                       p2_b p2_b vdda vdda vss vss}
+    nramp    xnr      {inp nrip inn nrin outp nrop outn nron ib ib_nr vcm vcm
+                       pr pr pr_b pr_b pch pch pch_b pch_b vdda vdda vss vss}
+}
+
+set int1_ports {vinp vinn vrefp vrefn vcm outp outn trimp trimn ib_ota ib_nr
+    p1 p1_b p1i p1i_b p1s p1s_b p1b p1b_b pr pr_b ps ps_b pz pz_b
+    p2 p2_b p2p p2p_b p2n p2n_b pch pch_b vdda vss}
+
+# leaf placement, left edges on x = 0
+set ybase 0.0
+set joins [dict create]
+foreach {leaf inst map} $leaves {
+    lassign [dict get $bbox $leaf] x1 y1 x2 y2
+    set xoff [expr {-$x1}]
+    set yoff [expr {$ybase - $y1}]
+    box values 0 0 0 0
+    getcell $leaf child 0 0 parent [q $xoff] [q $yoff]
+    identify $inst
+    dict for {port net} $map {
+        lassign [dict get $portpos $leaf $port] xs ys
+        dict lappend joins $net [list [expr {$xs + $xoff}] [expr {$ys + $yoff}]]
+    }
+    set ybase [expr {$ybase + ($y2 - $y1) + 10.0}]
+}
+
+# one Metal5 bus per net, left of the leaves
+set index 0
+foreach net [lsort [dict keys $joins]] {
+    set xbus [expr {-4.0 - $index * $spine_pitch}]
+    set ys [list]
+    foreach point [dict get $joins $net] {
+        lassign $point xs ys1
+        via 4 $xs $ys1
+        via 4 $xbus $ys1
+        hwire metal4 $ys1 [expr {$xbus - 0.15}] [expr {$xs + 0.15}]
+        lappend ys $ys1
+    }
+    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
+    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+    vwire metal5 $xbus $y1 $y2
+    if {[lsearch -exact $int1_ports $net] >= 0} {
+        box values [q [expr {$xbus - 0.1}]] [q [expr {$y2 - 0.5}]] \
+            [q [expr {$xbus + 0.1}]] [q [expr {$y2 - 0.3}]]
+        label $net c metal5
+        port make
+    }
+    incr index
+}
 write_cell
 
 quit -noprompt

@@ -2,12 +2,16 @@
 # gds_extblock.py - add EXTBlock over the poly resistors of a GDS
 # ==========================================================================
 """Magic writes rppd without the EXTBlock layer (111/0) that the kit's LVS
-and DRC expect, so the layout step adds it over each resistor's poly."""
+and DRC expect, so the layout step adds it over each resistor's poly.
+
+In a second GDS written in the same Magic session the resistor's pSD comes
+out as a ring around the body, so the ring is filled again."""
 import sys
 
 import klayout.db as db
 
 POLY       = (5, 0)
+PSD        = (14, 0)
 POLYRES    = (128, 0)
 EXTBLOCK   = (111, 0)
 OVERHANG   = 0.2
@@ -19,6 +23,7 @@ def add_extblock(path):
     poly = layout.layer(*POLY)
     marker = layout.layer(*POLYRES)
     block = layout.layer(*EXTBLOCK)
+    implant = layout.layer(*PSD)
     grow = int(round(OVERHANG / layout.dbu))
     for cell in layout.each_cell():
         bodies = db.Region(cell.shapes(marker))
@@ -26,6 +31,9 @@ def add_extblock(path):
             continue
         heads = db.Region(cell.shapes(poly)).interacting(bodies)
         cell.shapes(block).insert((heads + bodies).merged().sized(grow))
+        implant_region = db.Region(cell.shapes(implant))
+        cell.shapes(implant).clear()
+        cell.shapes(implant).insert(db.Region(implant_region.bbox()))
     layout.write(path)
 
 
