@@ -1,9 +1,8 @@
 # ==========================================================================
 # int1.tcl - drawn first integrator and its leaf cells
 # ==========================================================================
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/int1.tcl
-# Writes build/layout/{ota1,sampler1,nramp,int1}.gds
+# Run by make layout from the project root, in Magic with the kit's
+# magicrc; writes build/layout/{ota1,sampler1,nramp,int1}.gds
 
 if {![info exists out_dir]} {set out_dir build/layout}
 set portpos [dict create]
@@ -19,7 +18,6 @@ file mkdir $out_dir
 # tracks are Metal4, and nets that meet in several channels or leave the
 # cell are joined by Metal5 spines on the left, which carry the port labels.
 set track_pitch  0.8
-set track_width  0.3
 set thin_width   0.3
 set device_gap   2.5
 set cap_gap      3.0
@@ -263,7 +261,6 @@ proc row {name ybase devices} {
     }
 
     # room below for the stubs' channel, filled in later
-    set ychannel [expr {$ybase}]
     set ndown [row_nets $devices down]
     set y [expr {$ybase + 1.0 + $ndown * $::track_pitch + 1.0 + $height}]
     set x [expr {-$width / 2.0}]
