@@ -36,7 +36,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
 layout:
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl > build/layout/magic.log 2>&1
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl < /dev/null > build/layout/magic.log 2>&1
 	$(KLAYOUT_PYTHON) scripts/gds_extblock.py build/layout/*.gds
 	klayout -zz -r scripts/layout_png.py -rd gds=build/layout/int1.gds -rd png=doc/int1_layout.png
 
