@@ -129,7 +129,8 @@ proc fixed_bbox {def} {
     return [cellname list property $def FIXED_BBOX]
 }
 
-# MOS with its gate contacts at the bottom, w and l in um (total w)
+# MOS in a guard ring, w (total) and l in um. The generator's gate vias
+# are left out, since unused ones fall under the Metal2 minimum area.
 proc mos_def {type w l nf} {
     set finger [expr {double($w) / $nf}]
     set def [generate sg13_hv_${type}mos [list w $finger l $l nf $nf \
@@ -179,11 +180,11 @@ proc mos_wire {def up down x y w l nf d g s b} {
     hwire metal3 $ys [expr {$x0 + $pitch - 0.15}] [expr {$xs + 0.15}]
     add_pin $down $s metal3 $xs $ys
 
-    # gates joined on Metal1 along the lower contact row, out from the first
+    # Both gate contact rows get Metal1 of the minimum area, and a strap
+    # where there are several fingers. The gate leaves from the first lower
+    # contact on Metal2.
     set xg0 [expr {$x0 + $pitch / 2.0}]
     set xgl [expr {$x0 + ($nf - 0.5) * $pitch}]
-    # Both contact rows get Metal1 of the minimum area, and a strap where
-    # there are several fingers.
     set ygt [expr {$y + $wf / 2.0 + 0.22}]
     foreach yrow [list $yg $ygt] {
         rect metal1 [expr {$xg0 - 0.22}] [expr {$yrow - 0.105}] [expr {$xgl + 0.22}] [expr {$yrow + 0.105}]
@@ -191,7 +192,6 @@ proc mos_wire {def up down x y w l nf d g s b} {
     rect metal2 [expr {$xg0 - 0.115}] [expr {$yg - 0.145}] [expr {$xg0 + 0.115}] [expr {$yg + 0.145}]
     rect via1 [expr {$xg0 - 0.115}] [expr {$yg - 0.1}] [expr {$xg0 + 0.115}] [expr {$yg + 0.1}]
     add_pin $down $g metal2 $xg0 $yg
-
 
     # ring, from its left side
     set xb [expr {$x - $fx}]
@@ -222,15 +222,16 @@ proc rppd_def {w l} {
     return [generate rppd [list w $w l $l bar 0 guard 1]]
 }
 
+# The contact heads of a 0.5 by 0.5 um rppd sit 0.53 um from its centre.
 proc rppd_wire {def up down x y r1 r2 b} {
     set box [fixed_bbox $def]
     set fx [lindex $box 2]
-    set l 0.53
-    add_pin $up $r1 metal2 $x [expr {$y + $l}]
-    add_pin $down $r2 metal2 $x [expr {$y - $l}]
+    set head 0.53
+    add_pin $up $r1 metal2 $x [expr {$y + $head}]
+    add_pin $down $r2 metal2 $x [expr {$y - $head}]
     set xb [expr {$x - $fx}]
     via 1 $xb $y
-    add_pin $down $b metal2 [expr {$xb}] $y
+    add_pin $down $b metal2 $xb $y
 }
 
 # --------------------------------------------------------------------------
