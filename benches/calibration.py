@@ -1,0 +1,194 @@
+# ==========================================================================
+# calibration.py - ota1 offset against trim code, one mismatch sample
+# ==========================================================================
+"""Command bench calibration, transistor half.
+
+Run by signoff from the project root with SIGNOFF_DIR, SIGNOFF_HEADER,
+SIGNOFF_NETLIST and the corner's variables set.  Prints offset_before_mv,
+trim_step_mv and trim_range_mv, or exits non-zero.
+"""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+CODES = 64
+MIDSCALE = 32
+
+# --------------------------------------------------------------------------
+# Deck
+# --------------------------------------------------------------------------
+# ota1 with trimdac and bias in the phi2 loop of trim_sweep: Cs1 top plates
+# on the references, bottom-plate switches closed, and each output returned
+# to its summing node through a large inductor, so that the operating point
+# holds the summing-node difference at which the loop settles.
+DECK = """\
+calibration offset: ota1 input offset at the 64 trim codes
+.include "{header}"
+.include "{netlist}"
+
+* --------------------------------------------------------------------------
+* Supplies, references and bias current
+* --------------------------------------------------------------------------
+vdda      vdda     0 {{vdd}}
+vddd      vddd     0 {{vddd}}
+vcm_src   vcm_s    0 1.5
+vrefp_src vrefp_s  0 2.125
+vrefn_src vrefn_s  0 0.875
+xrcm      vcm_s    vcm   0 rppd w=6u l=1u
+xrrp      vrefp_s  vrefp 0 rppd w=6u l=1u
+xrrn      vrefn_s  vrefn 0 rppd w=6u l=1u
+ibias     vdda     ibias 10u
+xrbias    vdda     ibias 0 rhigh w=0.5u l=1690u
+
+* --------------------------------------------------------------------------
+* Phases at their phi2 levels, trim code on six sources
+* --------------------------------------------------------------------------
+vhigh     hi_s     0 {{vdd}}
+vlow      lo_s     0 0
+xrp1      lo_s     p1    0 rppd w=6u l=1u
+xrp1b     hi_s     p1_b  0 rppd w=6u l=1u
+xrp2      hi_s     p2    0 rppd w=6u l=1u
+xrp2b     lo_s     p2_b  0 rppd w=6u l=1u
+{code_sources}
+* --------------------------------------------------------------------------
+* Blocks
+* --------------------------------------------------------------------------
+xbias ibias ib_ota1 ib_ota2 ib_nr ib_trim vdda 0 bias
+xtrim c0 c1 c2 c3 c4 c5 trimp trimn ib_trim vrefp vrefn vdda 0 trimdac
+xota  gp gn outp outn trimp trimn ib_ota1 vcm p1 p1_b p2 p2_b vdda 0 ota1
+vnr   vdda ib_nr   0
+vo2   vdda ib_ota2 0
+
+* --------------------------------------------------------------------------
+* Integrating network
+* --------------------------------------------------------------------------
+xrtp  vrefp tpp 0 rppd w=1u l=1u
+xrtn  vrefn tpn 0 rppd w=1u l=1u
+{capacitors}
+cw_bpp  bpp  0 100f
+cw_bpn  bpn  0 100f
+xswp  bpp p2 sump 0 sg13_hv_nmos w=20u l=0.45u ng=4
+xswn  bpn p2 sumn 0 sg13_hv_nmos w=20u l=0.45u ng=4
+cw_sump sump 0 30f
+cw_sumn sumn 0 30f
+cw_outp outp 0 300f
+cw_outn outn 0 300f
+
+* --------------------------------------------------------------------------
+* DC loop and common-mode feedback level
+* --------------------------------------------------------------------------
+lfp   outn sump 1e9
+lfn   outp sumn 1e9
+vgp   gp   sump 0
+vgn   gn   sumn 0
+lavp  outp avp  1e9
+lavn  outn avn  1e9
+xravp avp  ocm  0 rhigh w=0.5u l=10140u
+xravn avn  ocm  0 rhigh w=0.5u l=10140u
+iavg  outn outp dc 0
+vcmfb cmset ocm dc 0.58
+lcm   cmset xota.cms 1e9
+
+.nodeset v(outp)=1.5 v(outn)=1.5 v(sump)=1.5 v(sumn)=1.5
+.options method=gear reltol=1e-4
+.save v(sump) v(sumn) v(vcm) v(xota.vbp) i(lavp) i(lavn)
+
+.control
+set num_threads=1
+set noaskquit
+
+* common-mode feedback level at midscale
+{set_code_mid}
+repeat 2
+  op
+  let level = v(xota.vbp) - v(vcm)
+  let load = (i(lavp) - i(lavn)) / 2
+  alter @vcmfb[dc] = $&level
+  alter @iavg[dc] = $&load
+  destroy $curplot
+end
+
+* offset at every code
+{sweep}
+.endc
+.end
+"""
+
+
+def capacitor_lines():
+    """Cs1 (4 units) and Ci1 (16 units) per side, as sampler1 holds them."""
+    unit = "cap_cmim w=12.86u l=12.86u"
+    lines = [f"xcs1p{n} tpp bpp {unit}" for n in range(1, 5)]
+    lines += [f"xcs1n{n} tpn bpn {unit}" for n in range(1, 5)]
+    lines += [f"xci1p{n} sump outn {unit}" for n in range(1, 17)]
+    lines += [f"xci1n{n} sumn outp {unit}" for n in range(1, 17)]
+    return "\n".join(lines)
+
+
+def code_sources():
+    lines = []
+    for bit in range(6):
+        lines.append(f"vc{bit}      c{bit}_s   0 0")
+        lines.append(f"xrc{bit}     c{bit}_s   c{bit}  0 rppd w=6u l=1u")
+    return "\n".join(lines) + "\n"
+
+
+def set_code(code, vdd):
+    return "\n".join(f"alter vc{bit} dc = {vdd * ((code >> bit) & 1):g}" for bit in range(6))
+
+
+def sweep(vdd):
+    """Bits 0 and 1 by a nested .dc, which starts each point from the last."""
+    blocks = []
+    for upper in range(0, CODES, 4):
+        blocks.append(set_code(upper, vdd))
+        blocks.append(f"dc vc0 0 {vdd:g} {vdd:g} vc1 0 {vdd:g} {vdd:g}")
+        blocks.append("let offset = (v(sump) - v(sumn)) * 1000")
+        for low in range(4):
+            blocks.append(f"let point = offset[{low}]")
+            blocks.append(f'echo "code {upper + low} offset $&point"')
+        blocks.append("destroy $curplot")
+    return "\n".join(blocks)
+
+
+# --------------------------------------------------------------------------
+# Run and figures
+# --------------------------------------------------------------------------
+def offsets_of(log_text):
+    found = {int(code): float(value) for code, value in
+             re.findall(r"^code (\d+) offset (\S+)\s*$", log_text, re.M)}
+    if sorted(found) != list(range(CODES)):
+        raise RuntimeError(f"offsets found at {len(found)} of {CODES} codes")
+    return [found[code] for code in range(CODES)]
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                       code_sources=code_sources(), capacitors=capacitor_lines(),
+                       set_code_mid=set_code(MIDSCALE, vdd), sweep=sweep(vdd))
+    path = folder / "offset.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "offset.log").write_text(log)
+    failure = re.search(r"(?im)^.*(error|timestep too small|singular matrix|aborted).*$", log)
+    if done.returncode or failure:
+        sys.exit(f"calibration: ngspice failed: {failure[0] if failure else done.returncode}")
+
+    offsets = offsets_of(log)
+    steps = [offsets[code] - offsets[code + 1] for code in range(CODES - 1)]
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"offset_before_mv = {offsets[MIDSCALE]:.4f}")
+    print(f"trim_step_mv = {max(steps):.4f}")
+    print(f"trim_range_mv = {offsets[0] - offsets[-1]:.4f}")
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+
+
+if __name__ == "__main__":
+    main()
