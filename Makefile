@@ -7,7 +7,14 @@ CORNER  ?= tt
 BENCHES := mod_dc cal_polarity ota1_loop ota2_loop nr_loop int1_settle noise ktc \
            trim_sweep clock_phases comparator_delay
 
-.PHONY: setup test signoff results clean $(BENCHES)
+CROSSINGS        := crossings/crossings.toml
+CROSSING_CORNERS := fast_hot_low,slow_bcs,fast_wcs
+CROSSING_BENCHES := ota1_loop ota2_loop nr_excursion int1_settle comparator_delay \
+                    clock_phases trim_sweep
+SAMPLES          ?= 20
+
+.PHONY: setup test signoff results clean $(BENCHES) calibration comparator_offset \
+        crossings mod_fullscale mod_recover
 
 # --------------------------------------------------------------------------
 # Set-up and tests
@@ -33,6 +40,34 @@ results:
 # --------------------------------------------------------------------------
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# --------------------------------------------------------------------------
+# Mismatch runs with fixed seeds, two at a time
+# --------------------------------------------------------------------------
+calibration:
+	signoff sim $(CONFIG) calibration --corner tt,slow,fast --samples $(SAMPLES) -j 2
+
+comparator_offset:
+	signoff sim $(CONFIG) comparator_offset --corner $(CORNER) --samples $(SAMPLES) -j 2
+
+# --------------------------------------------------------------------------
+# Crossing runs, outside CI
+# --------------------------------------------------------------------------
+# Each block's shortest bench once at every crossing corner, and ktc at the
+# locked slow and fast corners. A failing bench does not stop the others.
+crossings:
+	-for bench in $(CROSSING_BENCHES); do \
+	  signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) -j 2 \
+	    --out build/signoff/crossings.$$bench; \
+	done
+	-signoff sim $(CROSSINGS) ktc --corner slow,fast -j 2 --out build/signoff/crossings.ktc
+
+# Whole-circuit runs at the typical corner, 45 CPU minutes or more each
+mod_fullscale:
+	signoff sim $(CROSSINGS) mod_fullscale --corner tt --at xin=-0.9,0.9 -j 2
+
+mod_recover:
+	signoff sim $(CROSSINGS) mod_recover --corner tt
 
 clean:
 	rm -rf build

@@ -2,12 +2,9 @@ int1_settle: first integrator settling after its largest step
 * ==========================================================================
 * int1_settle.sp - largest integration step, sampler2 as load
 * ==========================================================================
-* Every block that int1 needs is included here, for the configuration that
-* lists only int1. Where a block is a listed cell, signoff keeps its own.
+* The neighbours of int1 are included for the configuration that lists
+* only int1, whose schematic brings ota1, sampler1 and nramp with it.
 .include ../circuits/int1.sp
-.include ../circuits/ota1.sp
-.include ../circuits/sampler1.sp
-.include ../circuits/nramp.sp
 .include ../circuits/sampler2.sp
 .include ../circuits/trimdac.sp
 .include ../circuits/bias.sp

@@ -1,0 +1,74 @@
+mod_recover: whole modulator stepping from full scale back to 0.3
+* ==========================================================================
+* mod_recover.sp - recovery of the loop after a full-scale input
+* ==========================================================================
+.include ../circuits/int1.sp
+.include ../circuits/int2.sp
+.include ../circuits/clocks.sp
+.include ../circuits/plasd2.sp
+.include fixture_sources.sp
+
+.param code_start = 32
+.param code_end   = 32
+.param t_code     = 1
+.param cal        = 0
+.param x_high     = 1.0
+.param x_low      = 0.3
+.param settle     = 32
+.param held       = 32
+.param after      = 96
+.param t_step     = {t0 + (settle + held + 0.75) * tper}
+
+.csparam tper    = {tper}
+.csparam t0      = {t0}
+.csparam settle  = {settle}
+.csparam held    = {held}
+.csparam counted = {held + after}
+.csparam vddd_v  = {vddd}
+
+* --------------------------------------------------------------------------
+* Input, 1 kOhm in each leg, stepping late in phi2 while p1 is low
+* --------------------------------------------------------------------------
+vin_p src_inp 0 pwl(0 0 {tramp} {1.5 + 0.5 * x_high} {t_step} {1.5 + 0.5 * x_high} {t_step + 2n} {1.5 + 0.5 * x_low})
+vin_n src_inn 0 pwl(0 0 {tramp} {1.5 - 0.5 * x_high} {t_step} {1.5 - 0.5 * x_high} {t_step + 2n} {1.5 - 0.5 * x_low})
+xr_inp src_inp vinp 0 rppd w=2u l=7.42u
+xr_inn src_inn vinn 0 rppd w=2u l=7.42u
+
+* --------------------------------------------------------------------------
+* Modulator, bit stream into one logic input
+* --------------------------------------------------------------------------
+xdut vinp vinn vrefp vrefn vcm ibias clk trim0 trim1 trim2 trim3 trim4 trim5
++ cal_short bs vdda vddd 0 plasd2
+xload bs_load bs vddd 0 sg13g2_inv_1
+
+* Every net carries 10 fF to ground (cshunt), as in mod_dc.
+.options method=gear reltol=1e-4 cshunt=1e-14
+.save v(bs)
+.tran 10p {t0 + (settle + held + after) * tper} 0 10n
+
+.control
+set num_threads=1
+run
+rusage time
+
+* --------------------------------------------------------------------------
+* Bit stream from the last cycles at full scale on
+* --------------------------------------------------------------------------
+echo "$&held" > step.txt
+echo "bs" > bits.txt
+echo "$&vddd_v" >> bits.txt
+echo "$&counted" >> bits.txt
+let k = $&settle
+while k < $&settle + $&counted
+  let tk = $&t0 + (k + 0.75) * $&tper
+  let sample = -99
+  meas tran sample find v(bs) at=$&tk
+  if sample lt -1
+    echo "missing" >> bits.txt
+  else
+    echo "$&sample" >> bits.txt
+  end
+  let k = k + 1
+end
+.endc
+.end
