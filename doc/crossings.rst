@@ -1,0 +1,334 @@
+.. ==========================================================================
+.. crossings.rst - block figures at the crossing corners
+.. ==========================================================================
+
+===========================
+plasd2 crossing corners
+===========================
+
+1. Corners
+==========
+
+The locked corners move transistors, passives and supplies together. The
+crossing corners below pull them apart, and are defined in
+crossings/crossings.toml on top of the sign-off configuration. They run
+outside CI with ``make crossings``. The table below lists them beside the
+locked corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 10 10 10 12 30
+
+   * - corner
+     - MOS
+     - VDDA (V)
+     - VDDD (V)
+     - T (C)
+     - res, cap, hbt
+     - purpose
+   * - tt
+     - tt
+     - 3.3
+     - 1.20
+     - 27
+     - typ
+     - locked
+   * - slow
+     - ss
+     - 3.0
+     - 1.08
+     - -40
+     - wcs
+     - locked, slow and cold
+   * - fast
+     - ff
+     - 3.6
+     - 1.32
+     - 85
+     - bcs
+     - locked
+   * - fast_hot_low
+     - ff
+     - 3.0
+     - 1.08
+     - 85
+     - bcs
+     - fast and hot transistors at the low supplies
+   * - slow_bcs
+     - ss
+     - 3.0
+     - 1.08
+     - -40
+     - bcs
+     - slow transistors with fast passives
+   * - fast_wcs
+     - ff
+     - 3.6
+     - 1.32
+     - 85
+     - wcs
+     - fast transistors with slow passives
+
+Each block's shortest bench was run once at every crossing corner with
+``signoff sim crossings/crossings.toml BENCH --corner
+fast_hot_low,slow_bcs,fast_wcs -j 1``. Every figure below is from the
+schematic. No block failed at a crossing corner.
+
+2. First integrator
+===================
+
+The figures of ota1_loop (ota1 in its phi2 loop) are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - figure
+     - limit
+     - fast_hot_low
+     - slow_bcs
+     - fast_wcs
+   * - DC gain (dB)
+     - >= 66
+     - 94.66
+     - 94.80
+     - 94.71
+   * - gain at +-0.5 V per side (dB)
+     -
+     - 92.84
+     - 93.93
+     - 93.43
+   * - unity-gain frequency (MHz)
+     -
+     - 10.65
+     - 13.92
+     - 9.84
+   * - phase margin (deg)
+     - >= 55
+     - 83.0
+     - 82.5
+     - 83.3
+   * - common-mode phase margin (deg)
+     - >= 45
+     - 87.1
+     - 87.5
+     - 87.0
+   * - power (uW)
+     -
+     - 261.0
+     - 250.8
+     - 312.4
+
+The settling of int1 after its largest step (562.2 mV differential, from p2
+rising to within 0.05 % of its own final value) is given below for the
+crossing and the locked corners. The bench carries int1 with sampler2,
+trimdac at code 32 and bias, driven by phase sources with the clock
+generator's gaps at the typical corner (10 ns gaps, 40 ns p1b). The locked
+corners were run with ``signoff sim signoff/plasd2.toml int1_settle --corner
+CORNER``, and the typical corner gives the same 189.57 ns from
+``signoff/int1.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - figure
+     - tt
+     - slow
+     - fast
+     - fast_hot_low
+     - slow_bcs
+     - fast_wcs
+   * - settle_ns (limit 1500)
+     - 189.6
+     - 195.6
+     - 176.0
+     - 179.4
+     - 167.7
+     - 207.6
+
+3. Second integrator
+====================
+
+The figures of ota2_loop are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - figure
+     - limit
+     - fast_hot_low
+     - slow_bcs
+     - fast_wcs
+   * - DC gain (dB)
+     -
+     - 84.51
+     - 85.18
+     - 84.55
+   * - unity-gain frequency (MHz)
+     -
+     - 7.11
+     - 8.83
+     - 6.22
+   * - phase margin (deg)
+     - >= 55
+     - 90.9
+     - 91.0
+     - 90.5
+   * - common-mode phase margin (deg)
+     - >= 45
+     - 89.5
+     - 89.5
+     - 89.4
+   * - power (uW)
+     -
+     - 130.2
+     - 124.6
+     - 156.0
+
+4. Comparator and clocks
+========================
+
+The figures of comparator_delay (decision at +-1 mV) are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - figure
+     - target
+     - fast_hot_low
+     - slow_bcs
+     - fast_wcs
+   * - decision delay (ns)
+     - <= 50
+     - 0.876
+     - 0.827
+     - 0.790
+   * - level_up delay (ns)
+     - <= 20
+     - 2.25
+     - 2.28
+     - 1.82
+   * - level_down delay (ns)
+     -
+     - 0.072
+     - 0.094
+     - 0.047
+   * - power (uW)
+     -
+     - 0.80
+     - 0.71
+     - 1.28
+
+The figures of clock_phases (gaps at the switch gates) are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - figure
+     - target
+     - fast_hot_low
+     - slow_bcs
+     - fast_wcs
+   * - smallest gap (ns)
+     - >= 3
+     - 8.86
+     - 8.29
+     - 12.53
+   * - p2 falling to p1 rising (ns)
+     -
+     - 11.04
+     - 15.77
+     - 13.81
+   * - pz falling to p1 falling (ns)
+     -
+     - 10.63
+     - 15.91
+     - 13.27
+   * - p1 falling to p2 rising (ns)
+     -
+     - 9.01
+     - 9.13
+     - 12.53
+   * - p1b falling to ps rising (ns)
+     -
+     - 8.86
+     - 8.29
+     - 12.61
+   * - p1b width (ns)
+     - 20 to 100
+     - 35.9
+     - 46.7
+     - 48.6
+   * - end-of-phi1 sequence (ns)
+     - <= 60
+     - 21.9
+     - 28.0
+     - 27.8
+   * - VDDA power (uW)
+     -
+     - 6.78
+     - 6.44
+     - 11.26
+   * - VDDD power (uW)
+     -
+     - 1.46
+     - 0.87
+     - 3.78
+
+5. Trim
+=======
+
+The figures of trim_sweep (nominal devices, offset by operating points) are
+given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - figure
+     - target
+     - fast_hot_low
+     - slow_bcs
+     - fast_wcs
+   * - offset at code 0 (mV)
+     -
+     - 20.75
+     - 20.63
+     - 20.88
+   * - offset at code 32 (mV)
+     -
+     - -0.328
+     - -0.326
+     - -0.330
+   * - mean step (mV)
+     - <= 0.70
+     - 0.659
+     - 0.655
+     - 0.663
+   * - range (mV)
+     - >= 40
+     - 41.49
+     - 41.26
+     - 41.75
+   * - DNL at code 32 (LSB)
+     - within +-0.15
+     - -0.003
+     - -0.005
+     - -0.003
+
+6. Runs not yet made
+====================
+
+The benches below belong to the crossing runs and are not in the tables yet.
+nr_excursion (the nramp excursion bench) is in the list of ``make
+crossings`` and runs there once it exists. ktc runs at the locked slow and
+fast corners from the same target. The whole-circuit runs ``make
+mod_fullscale`` (0.9 of full scale at both signs, with the peaks of both
+integrators per side against VCM) and ``make mod_recover`` (input stepping
+from 1.0 back to 0.3 of full scale, cycles until every 32-cycle window of
+the bit stream is within 2/32 of the ideal density) take 45 CPU minutes or
+more each at the typical corner.
