@@ -1,12 +1,7 @@
 # ==========================================================================
 # calibration.py - ota1 offset against trim code, one mismatch sample
 # ==========================================================================
-"""Command bench calibration, transistor half.
-
-Run by signoff from the project root with SIGNOFF_DIR, SIGNOFF_HEADER,
-SIGNOFF_NETLIST and the corner's variables set.  Prints offset_before_mv,
-trim_step_mv and trim_range_mv, or exits non-zero.
-"""
+"""Transistor half of the calibration bench, run by signoff once per sample."""
 
 import os
 import re
@@ -302,7 +297,7 @@ def offsets_of(log_text):
     found = {int(code): float(value) for code, value in
              re.findall(r"^code (\d+) offset (\S+)\s*$", log_text, re.M)}
     if sorted(found) != list(range(CODES)):
-        raise RuntimeError(f"offsets found at {len(found)} of {CODES} codes")
+        sys.exit(f"calibration: offsets found at {len(found)} of {CODES} codes")
     return [found[code] for code in range(CODES)]
 
 

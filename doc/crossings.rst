@@ -320,7 +320,70 @@ given below.
      - -0.005
      - -0.003
 
-6. Runs not yet made
+6. Mismatch samples
+===================
+
+The calibration bench takes the ota1 input offset at all 64 trim codes by
+operating points (ota1, trimdac and bias in the phi2 loop), and the sampled
+offset at code 32 from a four-cycle transient of int1 with its loads, the
+input shorted to VCM and the DAC alternating. The sampled offset is the input
+that gives the same drift of int1 over two cycles, so it holds the switches'
+charge injection. The figures below are the least and greatest of 20
+fixed-seed samples from ``signoff sim signoff/plasd2.toml calibration
+--corner tt,slow,fast --samples 20 -j 2``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - figure
+     - limit
+     - tt
+     - slow
+     - fast
+   * - offset at code 32 (mV)
+     - -16 to 16
+     - -1.369 to 0.840
+     - -1.304 to 0.767
+     - -1.414 to 0.885
+   * - largest trim step (mV)
+     - <= 0.70
+     - 0.637 to 0.815
+     - 0.637 to 0.822
+     - 0.642 to 0.813
+   * - samples above 0.70 mV
+     - 0
+     - 11
+     - 10
+     - 12
+   * - trim range (mV)
+     - >= 40 (target)
+     - 37.2 to 45.6
+     - 37.1 to 45.0
+     - 37.6 to 46.3
+   * - sampled offset at code 32 (mV)
+     -
+     - -1.619 to 0.925
+     - -1.688 to 0.692
+     - -1.754 to 0.856
+   * - sampled less operating-point offset (mV)
+     -
+     - -2.119 to 2.209
+     - -2.186 to 1.910
+     - -2.279 to 2.127
+   * - CPU per sample (s)
+     - < 60
+     - 17.2 to 24.5
+     - 18.7 to 25.7
+     - 14.1 to 19.4
+
+The largest trim step misses its row at every corner, as described in the
+failure note on the trim step under mismatch. The comparator input offset
+over 20 samples at the typical corner, from ``make comparator_offset``, is
+-9.97 to 15.65 mV with a standard deviation of 5.5 mV, at about 10 CPU
+seconds per sample.
+
+7. Runs not yet made
 ====================
 
 The benches below belong to the crossing runs and are not in the tables yet.
