@@ -169,14 +169,22 @@ while k < $&cycle + 2
   let band = $&tolerance * abs(vfinal - vstart)
   let error = abs(vout - vfinal)
   meas tran tlast when error=$&band cross=last from=$&tstart to=$&tend
+  let late = -1
+  let tlate = tend - 2n
+  meas tran late find error at=$&tlate
   if (tstart > 0) and (tlast > tstart)
     let settle = (tlast - tstart) * 1e9
-    if settle > worst
-      let worst = settle
-      let step_mv = abs(vfinal - vstart) * 1e3
-    end
   else
-    let worst = 1e9
+    let settle = 1e9
+  end
+  * An output still outside the band just before the end of phi2 never
+  * settled within it, so it takes the whole phase.
+  if (tstart > 0) and (late > band)
+    let settle = (tend - tstart) * 1e9
+  end
+  if settle > worst
+    let worst = settle
+    let step_mv = abs(vfinal - vstart) * 1e3
   end
   let k = k + 1
 end

@@ -1,7 +1,9 @@
 # Whole-circuit transient stopped with a timestep too small
 
-Cause: the first whole-circuit runs stopped with "timestep too small" a few ns after a clock edge (when p1 falls or p2 rises) or during the supply ramp at about 1.57 us, after anything from one to thirty cycles. The node named in the message was always one of the first free nodes of the netlist (vrefp, vrefn, vcm, or clkb when the instances were reordered), so it named no culprit. The failure did not go away with a 5 or 10 ns step ceiling, a 10 ps print step, trapezoidal or backward-Euler integration, looser or tighter tolerances (reltol, vntol, abstol, trtol, itl4), KLU, pivrel, rshunt down to 100 MOhm, or larger wire loads on the comparator and level-shifter latches. Removing single blocks only moved it. Since it stayed at steps of 1e-20 s, Newton had no solution near the last point, which points at nodes that have no capacitance of their own (internal nodes of the device models).
+Cause: the stop is a NaN in the solution, not slow Newton convergence. With `set ngdebug` the 10-cycle reproducer (mod_dc, 2 settling and 8 counted cycles, tt, reltol 1e-3) prints "non-convergence, node vrefp is nan" at the failing point, and after the stop every node and every device quantity reads NaN. The node that the message names is only the first free node of the netlist. itl4 of 4, 6, 10 and 50 stopped at the same time point with the same number of accepted points, so the NaN comes within the first iterations of the step that fails, and the rejected step never recovers because every retry starts from the poisoned state.
 
-Fix: the whole-circuit decks (mod_dc, cal_polarity, int1_settle) set `cshunt=1e-14`, which puts 10 fF from every node to ground, as an estimate of the wiring of a drawn net. With it every 10-cycle test passed where 1e-16 and 1e-15 still failed. The decks keep gear integration at reltol 1e-4 with a 10 ns step ceiling. A 10-cycle run at tt costs about 19,500 time points and 173 CPU seconds, so a 160-cycle run takes about 45 CPU minutes against the 10-minute target of the plan.
+The NaN comes from the impact-ionization branch of the kit's sg13_hv_pmos model card. In a copy of the kit's model files outside the project, with SWIMPACT set to 0 on that card alone, the reproducer with vntol 1e-7 and abstol 1e-13 (which stops at 7.97 us otherwise) ran all 10 cycles clean in 112 CPU seconds. Switching it off on the hv NMOS card only, on the low-voltage cards only, or setting SWIGATE or SWGIDL to 0 did not help. Moving the hv PMOS of ota1 alone, of sampler1 alone or of level_up alone to the modified card did not help either, so the NaN is not tied to one device. The kit's files are not changed by the project.
 
-Still open: in the whole sign-off run the slow-corner run at xin = -0.3 stopped the same way at 47 us with cshunt 1e-14, and a run of the same deck with cshunt 3e-14 stopped at 250 us. The other five mod_dc runs finished. The cause inside the device models has not been found yet.
+Other findings of the same bisect: int1 with ideal phase sources (1 ns edges) runs 30 cycles clean at reltol 1e-3, and so does the whole circuit when only int1's phases come from ideal sources. With the real p1 and p1_b fed to int1 (the ota1 CMFB refresh switches) it stops at 27.5 us, and with the real p1i or p2 alone it runs clean. The rppd resistors are not involved (all of them as linear resistors still stop). The stop follows the step size: reltol 1e-3 stops within 3 to 9 cycles, reltol 1e-4 with trtol 70 stops as well, backward Euler (maxord 1) at reltol 1e-3 runs clean but takes 1,850 accepted points per cycle (300 CPU seconds for 10 cycles, slower than gear at reltol 1e-4), and backward Euler with trtol 30 or 100 stops again.
+
+Fix: none inside the project yet. The whole-circuit decks keep gear integration at reltol 1e-4 with cshunt 1e-14 (10 fF on every net as a wiring estimate) and a 10 ns step ceiling, the setting with the fewest stops seen so far. The cpu_s figure of mod_dc and cal_polarity records the cost. A fix needs a model card whose impact-ionization term stays finite, or a limiting function in the model, which belongs to the kit.
