@@ -13,7 +13,7 @@ CROSSING_BENCHES := ota1_loop ota2_loop nr_excursion int1_settle comparator_dela
                     clock_phases trim_sweep
 SAMPLES          ?= 20
 
-.PHONY: setup test signoff results layout clean $(BENCHES) calibration comparator_offset \
+.PHONY: setup test signoff results layout timestep_repro clean $(BENCHES) calibration comparator_offset \
         crossings mod_fullscale mod_recover
 
 # --------------------------------------------------------------------------
@@ -80,6 +80,13 @@ mod_fullscale:
 
 mod_recover:
 	signoff sim $(CROSSINGS) mod_recover --corner tt
+
+# --------------------------------------------------------------------------
+# Whole-circuit stop at reltol 1e-3 (ten cycles, stops within them)
+# --------------------------------------------------------------------------
+timestep_repro:
+	signoff sim $(CONFIG) mod_dc --corner tt --at xin=0.3 --at settle=2 \
+	    --at counted=8 --at reltol_run=1e-3 --out build/timestep_repro
 
 clean:
 	rm -rf build

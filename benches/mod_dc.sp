@@ -14,12 +14,14 @@ mod_dc: whole modulator from power-up, DC input, trim at midscale
 .param cal        = 0
 .param settle     = 32
 .param counted    = 128
+.param reltol_run = 1e-4
 
 .csparam tper    = {tper}
 .csparam t0      = {t0}
 .csparam settle  = {settle}
 .csparam counted = {counted}
 .csparam vddd_v  = {vddd}
+.csparam reltol_run = {reltol_run}
 
 * Every net carries 10 fF to ground (cshunt), an estimate of the wiring of
 * a drawn net. Without it Newton stopped at clock edges on nodes that have
@@ -31,6 +33,7 @@ mod_dc: whole modulator from power-up, DC input, trim at midscale
 
 .control
 set num_threads=1
+option reltol=$&reltol_run
 run
 rusage time
 

@@ -14,7 +14,8 @@ circuit was drawn. Each finding below names the case that fails, how serious
 it is, the change made to the plan and the test or run that covers it. The
 last column says whether that test exists in the project yet. Findings R1 to
 R10 come from the first review of the plan. S1 comes from a second reading of
-the plan and the specification.
+the plan and the specification. R11 to R19 come from the review of the first
+whole circuit and of the plan for the drawn first integrator.
 
 2. Findings
 ===========
@@ -117,3 +118,65 @@ The table below lists every finding.
        its input, at trim code 0 and then 63.
      - cal_polarity (rows input_short and trim_polarity)
      - yes
+   * - R11
+     - The whole-circuit transient stopped with a timestep too small (slow
+       corner, xin = -0.3, at 47 us) and cost 44 to 83 CPU minutes per run.
+     - serious
+     - The stop is a NaN from the impact-ionization branch of the kit's hv
+       PMOS card at phase edges taken with large steps. No fix inside the
+       project; the decks keep reltol 1e-4. The reproducer is make
+       timestep_repro.
+     - mod_dc and cal_polarity print cpu_s; density at every corner
+     - reproducer yes, fix open
+   * - R12
+     - nramp's loop gain of about 14 dB gave no noise reduction at the slow
+       corner.
+     - serious
+     - Higher nramp loop gain.
+     - ktc_reduction at tt, ktc at slow and fast in the crossing record
+     - NRAMP_R12
+   * - R13
+     - Nothing set nramp's output common mode while it sensed.
+     - serious
+     - A defined output common mode during sensing.
+     - nr_excursion, 20 samples at slow and fast
+     - NRAMP_R13
+   * - R14
+     - ota1's output common mode sat 50 to 90 mV above VCM.
+     - minor
+     - Margin shown at the top of the swing.
+     - ota1_loop gain, the +-0.9 full-scale crossing run (make
+       mod_fullscale)
+     - ota1_loop yes, mod_fullscale written, not run
+   * - R15
+     - A separate agreement bench would double the whole-circuit runs.
+     - minor
+     - The agreement row reads mod_dc.density_delta.
+     - mod_dc post step
+     - pending, the model is not built
+   * - R16
+     - Samples and faults multiplied the CI time past its limit.
+     - serious
+     - Calibration seeds use operating points only, faults aim at short rows,
+       configurations run side by side in CI.
+     - CI wall time in each closing note
+     - yes
+   * - R17
+     - A model failure in mod_dc's post step could take the density rows.
+     - serious
+     - density_error, power_uw and cpu_s are printed before any model figure.
+     - mod_dc at every corner
+     - yes (no model figure yet)
+   * - R18
+     - The analog configuration of int1 could not find its bench's blocks.
+     - minor
+     - int1_settle carries only int1, with sampler2, trimdac and bias included
+       as schematics and phases from bench sources.
+     - signoff run on int1.toml
+     - yes
+   * - R19
+     - A common-mode loop added to nramp would have no stability row.
+     - minor
+     - A common-mode loop in nramp gets its phase margin printed by nr_loop.
+     - nr_loop
+     - NRAMP_R19
