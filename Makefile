@@ -29,8 +29,9 @@ test: setup
 # --------------------------------------------------------------------------
 # Sign-off and results
 # --------------------------------------------------------------------------
-signoff: setup
-	signoff run $(CONFIG)
+signoff: setup layout
+	status=0; for config in $(CONFIG) signoff/int1.toml; do \
+	    signoff run $$config || status=1; done; exit $$status
 
 results:
 	$(PYTHON) scripts/results_table.py build/signoff/plasd2 README.md

@@ -79,9 +79,9 @@ make signoff
 make test
 ```
 
-`make BENCH CORNER=slow` runs one bench at one corner while designing (for example `make ota1_loop CORNER=fast`). `make results` rewrites the table above from the last sign-off report.
+`make BENCH CORNER=slow` runs one bench at one corner while designing (for example `make ota1_loop CORNER=fast`). `make layout` draws the first integrator from layout/int1.tcl into build/layout and writes doc/int1_layout.png; the sign-off needs it, and `make signoff` and CI run it first. `make results` rewrites the table above from the last sign-off report. Records too long for CI are make targets whose results are kept in doc/crossings.rst: `make crossings` (each block's shortest bench at the crossing corners), `make calibration` and `make comparator_offset` (20 mismatch samples), `make mod_fullscale` and `make mod_recover` (whole-circuit runs at ±0.9 of full scale and after a step). `make timestep_repro` reproduces the whole-circuit stop of doc/failures/mod-dc-timestep.md in ten cycles.
 
-The project needs `signoff`, the sign-off command installed on this kind of machine, together with ngspice, the IHP SG13G2 kit under PDK_ROOT and Python 3 with pytest. `signoff run signoff/plasd2.toml` judges every row of the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list of open items, which CI prints.
+The project needs `signoff`, the sign-off command installed on this kind of machine, together with ngspice, Magic, netgen, KLayout, the IHP SG13G2 kit under PDK_ROOT and Python 3 with pytest. `signoff run signoff/plasd2.toml` judges every row of the specification on the transistors, and `signoff run signoff/int1.toml` judges the drawn first integrator (DRC, LVS and its settling on the extracted layout). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list of open items, which CI prints.
 
 ## 5. Layout of the project
 
@@ -90,8 +90,11 @@ The folders are listed below.
 | folder | content |
 |---|---|
 | circuits/ | one subcircuit per block, leaves and the wrappers int1, int2, clocks and plasd2 |
-| benches/ | ngspice decks, one per bench, and the fixtures they share |
+| layout/ | the Magic script that draws ota1, sampler1, nramp and int1 |
+| benches/ | ngspice decks, one per bench, the fixtures they share and the calibration command bench |
 | plasd2/ | Python: bit-stream figures computed after a run |
-| signoff/ | sign-off configuration, the locked limits and the open items |
-| doc/ | design review table and notes on design failures |
-| tests/ | tests of the Python code |
+| signoff/ | sign-off configurations, the locked limits and the open items |
+| crossings/ | the crossing corners, outside CI |
+| doc/ | design review, crossing record, layout picture and notes on design failures |
+| scripts/ | results table, layout picture and GDS fix-up |
+| tests/ | tests of the Python code and the planted faults |
