@@ -6,24 +6,51 @@
 * --------------------------------------------------------------------------
 * Bias
 * --------------------------------------------------------------------------
-* 2 fingers of 2/2 um at 2.5 uA each: long L for mirror accuracy
-xmpd   ib   ib   vdda vdda sg13_hv_pmos w=4u  l=2u ng=2
-* one finger, 2.5 uA into the tail reference
-xmpb   nb   ib   vdda vdda sg13_hv_pmos w=2u  l=2u ng=1
-xmnb   nb   nb   vss  vss  sg13_hv_nmos w=1u  l=2u ng=1
-* 12 fingers, 30 uA tail
-xmnt   tail nb   vss  vss  sg13_hv_nmos w=12u l=2u ng=12
-* 6 fingers each, 15 uA loads; the sum matches the tail so the open-loop
-* output common mode drifts only by the mirror error between resets
-xmpl1  d1   ib   vdda vdda sg13_hv_pmos w=12u l=2u ng=6
-xmpl2  d2   ib   vdda vdda sg13_hv_pmos w=12u l=2u ng=6
+* 5 fingers of 2/2 um, 1 uA each
+xmpd   ib    ib    vdda vdda sg13_hv_pmos w=10u l=2u ng=5
+xmpb   nb    ib    vdda vdda sg13_hv_pmos w=2u  l=2u ng=1
+xmnb   nb    nb    vss  vss  sg13_hv_nmos w=1u  l=2u ng=1
+* 29 uA tail, 1 uA of which is the cascode bias current
+xmnt   tail  nb    vss  vss  sg13_hv_nmos w=29u l=2u ng=29
+
+* Cascode gate, 0.15 V above the tail node plus one cascode Vgs. The diode
+* runs at the cascode current density and its current returns into the
+* tail, so the input devices keep 0.15 V of Vds at every corner and the
+* outputs keep the most room below VCM.
+xmpc   vcasn ib    vdda vdda sg13_hv_pmos w=2u  l=2u ng=1
+xmnc   vcasn vcasn sc   vss  sg13_hv_nmos w=2u  l=0.5u ng=1
+xrc    sc    tail  vss  rhigh w=0.5u l=56u
 
 * --------------------------------------------------------------------------
-* Input pair
+* Input pair and cascodes
 * --------------------------------------------------------------------------
-* 48/0.5 um: gm/Id 23 at 15 uA, 34 fF of gate on each bottom plate
-xmn1   d1   g1   tail vss  sg13_hv_nmos w=48u l=0.5u ng=8
-xmn2   d2   g2   tail vss  sg13_hv_nmos w=48u l=0.5u ng=8
+* 48/0.5 um: gm/Id 22 at 14 uA, 34 fF of gate on each bottom plate. The
+* cascodes take the gain from about 35 dB to the PMOS load limit.
+xmn1   s1    g1    tail vss  sg13_hv_nmos w=48u l=0.5u ng=8
+xmn2   s2    g2    tail vss  sg13_hv_nmos w=48u l=0.5u ng=8
+xmk1   d1    vcasn s1   vss  sg13_hv_nmos w=28u l=0.5u ng=14
+xmk2   d2    vcasn s2   vss  sg13_hv_nmos w=28u l=0.5u ng=14
+
+* --------------------------------------------------------------------------
+* Loads under common-mode control
+* --------------------------------------------------------------------------
+* 14 fingers of 2/2 um each, 14 times the diode
+xmpl1  d1    pcm   vdda vdda sg13_hv_pmos w=28u l=2u ng=14
+xmpl2  d2    pcm   vdda vdda sg13_hv_pmos w=28u l=2u ng=14
+xmpcm  pcm   pcm   vdda vdda sg13_hv_pmos w=2u  l=2u ng=1
+
+* --------------------------------------------------------------------------
+* Output common-mode feedback
+* --------------------------------------------------------------------------
+* Two pairs compare each 9 pF node with VCM. The VCM halves feed the load
+* diode, so a rising output common mode lowers the load current. Long
+* devices at 0.5 uA each keep the pairs linear over about 0.3 V.
+xmsp1  vdda  outp  ta   vss  sg13_hv_nmos w=1u  l=8u ng=1
+xmsp2  pcm   vcm   ta   vss  sg13_hv_nmos w=1u  l=8u ng=1
+xmsn1  vdda  outn  tb   vss  sg13_hv_nmos w=1u  l=8u ng=1
+xmsn2  pcm   vcm   tb   vss  sg13_hv_nmos w=1u  l=8u ng=1
+xmta   ta    nb    vss  vss  sg13_hv_nmos w=1u  l=2u ng=1
+xmtb   tb    nb    vss  vss  sg13_hv_nmos w=1u  l=2u ng=1
 
 * --------------------------------------------------------------------------
 * Input chopper
@@ -59,9 +86,13 @@ xmro2p outn pr_b vcm vdda sg13_hv_pmos w=2u l=0.45u
 * --------------------------------------------------------------------------
 * Wire loads
 * --------------------------------------------------------------------------
-cw_g1   g1   vss 3f
-cw_g2   g2   vss 3f
-cw_d1   d1   vss 5f
-cw_d2   d2   vss 5f
-cw_tail tail vss 5f
+cw_g1    g1    vss 3f
+cw_g2    g2    vss 3f
+cw_s1    s1    vss 3f
+cw_s2    s2    vss 3f
+cw_d1    d1    vss 5f
+cw_d2    d2    vss 5f
+cw_tail  tail  vss 5f
+cw_pcm   pcm   vss 5f
+cw_vcasn vcasn vss 3f
 .ends nramp
