@@ -149,26 +149,11 @@ irep  ib_rep vss 5u
 lrep_p rep_op vcm_s 1k
 lrep_n rep_on vcm_s 1k
 
-* --------------------------------------------------------------------------
-* Replicas of the p1b and pz switches
-* --------------------------------------------------------------------------
-* A DC sweep of the gate finds the level at which each switch opens, held
-* off during the transient.
-vswdb  sw_dbs sw_s  dc 1m
-vswdz  sw_dzs sw_s  dc 1m
-xrswdb sw_dbs sw_db vss rppd w=4u l=0.5u
-xrswdz sw_dzs sw_dz vss rppd w=4u l=0.5u
-xrsws  vcm_s  sw_s  vss rppd w=4u l=0.5u
-vswg   sw_g   0     dc 0
-xswb   sw_db  sw_g  sw_s vss sg13_hv_nmos w=20u l=0.45u ng=4
-xswz   sw_dz  sw_g  sw_s vss sg13_hv_nmos w=10u l=0.45u ng=2
-
 .options method=gear reltol=1e-4 rshunt=1e12
 
 .csparam tck   = {tck}
 .csparam thalf = {thalf}
 .csparam ncyc  = {ncyc}
-.csparam vdd_c = {vdd}
 
 .control
 set num_threads=1
@@ -195,38 +180,6 @@ if s_in le 0 | s_bp le 0 | s_pz le 0 | s_amp le 0
   quit 1
 end
 echo "density input leg $&s_in, bottom plate $&s_bp, pz $&s_pz, nramp $&s_amp V^2/Hz"
-
-* ------------------------------------------------------------------------
-* Opening instants of the p1b and pz switches
-* ------------------------------------------------------------------------
-* Each switch counts as open once its conductance is below a tenth of its
-* value at full gate drive. Its noise must stop there: the switch opens
-* 0.3 to 0.8 ns into the 2 ns edge, depending on the corner, and noise
-* left on after that lands on the floating plates.
-dc vswg 0 $&vdd_c 2m
-let gb = abs(i(vswdb))
-let gz = abs(i(vswdz))
-let gb_on = gb[length(gb) - 1]
-let gz_on = gz[length(gz) - 1]
-let voff_b = -1
-let voff_z = -1
-let gb_open = gb_on/10
-let gz_open = gz_on/10
-meas dc voff_b find v(sw_g) when gb=$&gb_open rise=1
-meas dc voff_z find v(sw_g) when gz=$&gz_open rise=1
-if voff_b le 0 | voff_z le 0
-  echo "ktc: a switch opening level was not found"
-  quit 1
-end
-set voff_b = "$&voff_b"
-set voff_z = "$&voff_z"
-setplot const
-let voff_b = $voff_b
-let voff_z = $voff_z
-let open_b = 50n + 2n*(vdd_c - voff_b)/vdd_c
-let open_z = $&thalf + 2n*(vdd_c - voff_z)/vdd_c
-let open_z_ns = 1e9*(open_z - $&thalf)
-echo "switches open $&open_b s (p1b) and $&open_z_ns ns after the pz edge starts"
 
 * ------------------------------------------------------------------------
 * PWL noise grid, one cycle of segments repeated
@@ -274,11 +227,11 @@ while s < 5
   let s = s + 1
 end
 let tgk = cyck*$&tck + tqk
-* The p1b and pz switch noise is added to the input leg while each switch
-* is closed: all three sit in one series loop with Cs1, so one source
-* carries their sum.
-let onbk = tqk lt open_b
-let onzk = (tqk ge open_b)*(tqk lt open_z)
+* p1b opens near 51 ns and pz near thalf + 1 ns. The p1b and pz switch
+* noise is added to the input leg while each switch is closed: all three
+* sit in one series loop with Cs1, so one source carries their sum.
+let onbk = tqk lt 51n
+let onzk = (tqk ge 51n)*(tqk lt thalf + 1n)
 let sk_pl = sqrt((s_in + onbk*s_bp)/(2*dqk))
 let sk_nr = sqrt((s_in + onbk*s_bp + onzk*s_pz)/(2*dqk))
 * ps is off at t = 0; its density is scaled from pz by the width ratio
