@@ -39,8 +39,8 @@ The table below lists every finding.
      - serious
      - nramp's inputs and outputs are reset to VCM during pr (phi2 and p1b),
        and it senses only while ps is high.
-     - nr_loop (9 pF node excursion at pz over 64 cycles), mod_dc from
-       power-up
+     - nr_excursion (9 pF node excursion at pz under mismatch, each cycle
+       starting from the reset), mod_dc from power-up
      - yes
    * - R2
      - With a1 = 0.5 the first integrator swung 0.8 V per side at -3 dBFS,
@@ -81,7 +81,8 @@ The table below lists every finding.
      - The trim unit current comes from a replica of the ota1 pair driven by
        a fixed fraction of the references.
      - trim_sweep prints LSB and range per corner, calibration per seed
-     - trim_sweep yes, calibration pending
+       (rows offset_before and trim_step, 20 samples at each corner)
+     - yes
    * - R7
      - At Cc = 0.25 pF the noise reduction over both phases sat just below
        2 dB.
@@ -132,15 +133,20 @@ The table below lists every finding.
      - nramp's loop gain of about 14 dB gave no noise reduction at the slow
        corner.
      - serious
-     - Higher nramp loop gain.
+     - nramp's input pair is cascoded, which raises its open-loop gain to
+       55 to 64 dB. The sampling-phase reduction is 3.4 dB at tt and 4.9 dB
+       at fast, but only 0.85 dB at slow, so the fix holds at two corners of
+       three.
      - ktc_reduction at tt, ktc at slow and fast in the crossing record
-     - NRAMP_R12
+     - yes, slow corner open
    * - R13
      - Nothing set nramp's output common mode while it sensed.
      - serious
-     - A defined output common mode during sensing.
-     - nr_excursion, 20 samples at slow and fast
-     - NRAMP_R13
+     - A common-mode loop of two long NMOS pairs compares each 9 pF node with
+       VCM and sets both loads while nramp senses.
+     - nr_excursion, 20 samples at slow and fast, against the 400 mV linear
+       range that nr_loop's DC sweep shows
+     - yes
    * - R14
      - ota1's output common mode sat 50 to 90 mV above VCM.
      - minor
@@ -177,6 +183,7 @@ The table below lists every finding.
    * - R19
      - A common-mode loop added to nramp would have no stability row.
      - minor
-     - A common-mode loop in nramp gets its phase margin printed by nr_loop.
-     - nr_loop
-     - NRAMP_R19
+     - nr_loop prints the phase margin of nramp's common-mode loop at every
+       corner.
+     - nr_loop (row nr_cm_stability)
+     - yes
