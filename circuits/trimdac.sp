@@ -7,42 +7,50 @@
 * --------------------------------------------------------------------------
 * Replica of the ota1 input pair
 * --------------------------------------------------------------------------
-* Same current density as the ota1 pair (5 uA against 20 uA, quarter
-* width), so the unit current follows gm1 over the corners.
-xmt0  ib    ib    vdda  vdda  sg13_hv_pmos w=10u l=2u ng=1
-xmt1  rtail ib    vdda  vdda  sg13_hv_pmos w=20u l=2u ng=2
-xmra  da    ga    rtail rtail sg13_hv_pmos w=60u l=2u ng=6
-xmrb  db    gb    rtail rtail sg13_hv_pmos w=60u l=2u ng=6
+* 5 uA tail, 1:1 from ib. Long for matching (gm/Id near 5), short enough to
+* stay saturated with 0.6 V across xmt1 at the slow corner.
+xmt0  ib    ib    vdda  vdda  sg13_hv_pmos w=18u  l=7u  ng=2
+xmt1  rtail ib    vdda  vdda  sg13_hv_pmos w=18u  l=7u  ng=2
 
-* Divider across the references, 1.7 % of vrefp - vrefn (about 21 mV)
-* between ga and gb, centred on 1.5 V.
+* Same current per square as the ota1 pair (2.5 uA against 20 uA), so the
+* gm follows gm1 over the corners. 1500 um2 each holds the pair offset
+* near 0.4 % of the drive between ga and gb.
+xmra  da    ga    rtail rtail sg13_hv_pmos w=150u l=10u ng=10
+xmrb  db    gb    rtail rtail sg13_hv_pmos w=150u l=10u ng=10
+
+* Divider across the references, 3.5 % of vrefp - vrefn (about 44 mV)
+* between ga and gb, centred on 1.5 V. The tap sets the LSB.
 xra   vrefp ga    vss   rppd w=1u l=296u
-xrb   ga    gb    vss   rppd w=1u l=9.6u
+xrb   ga    gb    vss   rppd w=3u l=63.8u
 xrc   gb    vrefn vss   rppd w=1u l=296u
 
 * --------------------------------------------------------------------------
 * Difference current
 * --------------------------------------------------------------------------
 * The mirror takes the current of xmra away from db, so only the
-* difference reaches xmref. xmref is sized for the density of xmna to
-* keep da and db at the same drain voltage.
-xmna  da    da    vss   vss   sg13_hv_nmos w=8u l=4u ng=2
-xmnb  db    da    vss   vss   sg13_hv_nmos w=8u l=4u ng=2
-xmref db    db    vss   vss   sg13_hv_nmos w=2u l=4u ng=1
-xmx   pd    db    vss   vss   sg13_hv_nmos w=2u l=4u ng=1
+* difference reaches xmref. Long and strongly inverted (gm/Id near 3),
+* because an error in the mirrored 1.8 uA reaches the 1.5 uA difference
+* 1.2 times larger.
+xmna  da    da    vss   vss   sg13_hv_nmos w=3u   l=40u ng=1
+xmnb  db    da    vss   vss   sg13_hv_nmos w=3u   l=40u ng=1
+xmref db    db    vss   vss   sg13_hv_nmos w=3u   l=40u ng=1
+xmx   pd    db    vss   vss   sg13_hv_nmos w=3u   l=40u ng=1
 
 * 16 units, so one LSB is 1/16 of the difference current
-xmpd  pd    pd    vdda  vdda  sg13_hv_pmos w=16u l=8u ng=16
+xmpd  pd    pd    vdda  vdda  sg13_hv_pmos w=16u  l=80u ng=16
 
 * --------------------------------------------------------------------------
 * Binary sources
 * --------------------------------------------------------------------------
-xmu0  u0    pd    vdda  vdda  sg13_hv_pmos w=1u  l=8u ng=1
-xmu1  u1    pd    vdda  vdda  sg13_hv_pmos w=2u  l=8u ng=2
-xmu2  u2    pd    vdda  vdda  sg13_hv_pmos w=4u  l=8u ng=4
-xmu3  u3    pd    vdda  vdda  sg13_hv_pmos w=8u  l=8u ng=8
-xmu4  u4    pd    vdda  vdda  sg13_hv_pmos w=16u l=8u ng=16
-xmu5  u5    pd    vdda  vdda  sg13_hv_pmos w=32u l=8u ng=32
+* 1/80 um units at about 94 nA run at gm/Id near 2.7, which holds the
+* carry at code 32 within about 1 % of an LSB. The 20 pF of gate on pd
+* only slows the start-up (5 us).
+xmu0  u0    pd    vdda  vdda  sg13_hv_pmos w=1u   l=80u ng=1
+xmu1  u1    pd    vdda  vdda  sg13_hv_pmos w=2u   l=80u ng=2
+xmu2  u2    pd    vdda  vdda  sg13_hv_pmos w=4u   l=80u ng=4
+xmu3  u3    pd    vdda  vdda  sg13_hv_pmos w=8u   l=80u ng=8
+xmu4  u4    pd    vdda  vdda  sg13_hv_pmos w=16u  l=80u ng=16
+xmu5  u5    pd    vdda  vdda  sg13_hv_pmos w=32u  l=80u ng=32
 
 * --------------------------------------------------------------------------
 * Steering
