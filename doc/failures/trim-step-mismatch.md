@@ -2,7 +2,7 @@
 
 Cause: the calibration bench takes the ota1 input offset at all 64 trim codes for each fixed-seed mismatch sample. With 20 samples the largest step between neighbouring codes was 0.637 to 0.815 mV at the typical corner (11 samples above 0.70 mV), 0.637 to 0.822 mV at the slow corner (10 above) and 0.642 to 0.813 mV at the fast corner (12 above). The nominal trimdac gave 0.658 mV. Two effects added up. The mean step over the 63 codes spread from 0.589 to 0.714 mV between samples, which pointed at the replica pair, its difference mirror (xmref and xmx, 2/4 um each) and the 1/16 divider xmpd. The binary sources then added their own DNL at the major carries, where the largest step sat at 31 to 32 in half of the slow samples and at 59 to 60, 7 to 8 and 3 to 4 in the others. The trim range spread from 37.1 to 46.3 mV, so some samples also fell short of the 40 mV span of the trim target.
 
-The largest contribution was the subtracting mirror xmna and xmnb (8/4 um at gm/Id 8), whose error in the 4.4 uA of xmra reached the 1.4 uA difference three times larger. The replica pair offset (about 3 % of its 21 mV drive), xmref and xmx, and the 1.7 % divider tap, whose 1/9.6 um rppd mismatches by about 0.5 %, came next.
+Estimated from the kit's mismatch coefficients and the operating points, the largest contribution was the subtracting mirror xmna and xmnb (8/4 um at gm/Id 8), whose error in the 4.4 uA of xmra reached the 1.4 uA difference three times larger. The replica pair offset (about 3 % of its 21 mV drive), xmref and xmx, and the 1.7 % divider tap, whose 1/9.6 um rppd mismatches by about 0.5 %, came next.
 
 Fix: every device in the gain path of the unit current is now long and strongly inverted, and the replica runs at half its former current with twice the drive.
 
@@ -22,4 +22,4 @@ The nominal step, from trim_sweep, is 0.661 mV at the typical corner and 0.659 m
 | slow | 0.6801 | 40.93 to 42.08 |
 | fast | 0.6827 | 41.33 to 42.36 |
 
-The largest step now sits at the ends of the code range (codes 0 to 1 and 62 to 63) in most samples, where the ota1 pair itself is least linear, and at the carries only in a few. trimdac draws 57 uW at the typical corner, against 73 uW before, and adds about 42 fF to each of trimp and trimn (20 fF of it the wire estimate), 11 fF less than before, because the steering switches and the unit widths are unchanged. The 20 pF of gate on pd gives a start-up time constant of about 5 us. ota1_loop at the slow corner gives 94.8 dB and 81.2 degrees with the new trimdac.
+In the same sweep run outside the bench, the largest step sat near the ends of the code range (steps 0, 1 and 62) in 12 of 20 typical samples, where the ota1 pair itself is least linear, and at the carries 31 to 32, 55 to 56 and 59 to 60 in the others. trimdac draws 57 uW at the typical corner, against 73 uW before, and adds about 42 fF to each of trimp and trimn (20 fF of it the wire estimate), 11 fF less than before, because the steering switches and the unit widths are unchanged. The 20 pF of gate on pd gives a start-up time constant of about 5 us. ota1_loop at the slow corner gives 94.8 dB and 81.2 degrees with the new trimdac.
