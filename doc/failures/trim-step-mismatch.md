@@ -22,4 +22,4 @@ The nominal step, from trim_sweep, is 0.661 mV at the typical corner and 0.659 m
 | slow | 0.6801 | 40.93 to 42.08 |
 | fast | 0.6827 | 41.33 to 42.36 |
 
-In the same sweep run outside the bench, the largest step sat near the ends of the code range (steps 0, 1 and 62) in 12 of 20 typical samples, where the ota1 pair itself is least linear, and at the carries 31 to 32, 55 to 56 and 59 to 60 in the others. trimdac draws 57 uW at the typical corner, against 73 uW before, and adds about 42 fF to each of trimp and trimn (20 fF of it the wire estimate), 11 fF less than before, because the steering switches and the unit widths are unchanged. The 20 pF of gate on pd gives a start-up time constant of about 5 us. ota1_loop at the slow corner gives 94.8 dB and 81.2 degrees with the new trimdac.
+In the same sweep run outside the bench, the largest step sat near the ends of the code range (steps 0, 1 and 62) in 12 of 20 typical samples, where the ota1 pair itself is least linear, and at 3 to 4 and at the carries 31 to 32, 55 to 56 and 59 to 60 in the others. trimdac draws 57 uW at the typical corner, against 73 uW before, and adds about 42 fF to each of trimp and trimn (20 fF of it the wire estimate), 11 fF less than before, because the steering switches and the unit widths are unchanged. The 20 pF of gate on pd gives a start-up time constant of about 5 us. ota1_loop at the slow corner gives 94.8 dB and 81.2 degrees with the new trimdac.
