@@ -377,19 +377,90 @@ fixed-seed samples from ``signoff sim signoff/plasd2.toml calibration
      - 18.7 to 25.7
      - 14.1 to 19.4
 
-The largest trim step misses its row at every corner, as described in the
-failure note on the trim step under mismatch. The comparator input offset
+These figures belong to the first trimdac, whose largest trim step missed its
+row at every corner. The redesigned trimdac (longer replica pair, mirrors and
+unit sources, twice the divider drive), run with ``signoff sim
+signoff/plasd2.toml calibration --corner C --samples 20 -j 2``, gives the
+figures below, as described in the failure note on the trim step under
+mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - figure, 20 samples
+     - limit
+     - tt
+     - slow
+     - fast
+   * - largest trim step (mV)
+     - <= 0.70
+     - 0.6815
+     - 0.6801
+     - 0.6827
+   * - trim range (mV)
+     - >= 40 (target)
+     - 41.14 to 42.23
+     - 40.93 to 42.08
+     - 41.33 to 42.36
+   * - offset before trim (mV)
+     - within +-16
+     - -1.12 to 0.47
+     - -1.06 to 0.44
+     - -1.16 to 0.48
+   * - CPU per sample (s)
+     - < 60
+     - 41.6
+     - 47.1
+     - 34.8 The comparator input offset
 over 20 samples at the typical corner, from ``make comparator_offset``, is
 -9.97 to 15.65 mV with a standard deviation of 5.5 mV, at about 10 CPU
 seconds per sample.
 
-7. Runs not yet made
+7. Noise-reduction sampling
+===========================
+
+ktc ran at the three locked corners with the cascoded nramp and its
+common-mode loop, on the schematic, with ``signoff sim signoff/plasd2.toml
+ktc --corner C`` (132 cycles, seeded PWL noise sources). The table below
+gives the sampled noise below plain 1 pF sampling, in the sampling phase
+alone and over both phases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - figure
+     - aim
+     - tt
+     - slow
+     - fast
+   * - sampling-phase reduction (dB)
+     - >= 2 (stretch row at tt)
+     - 3.36
+     - 0.85
+     - 4.88
+   * - reduction over both phases (dB)
+     -
+     - 1.36
+     - 0.40
+     - 1.79
+   * - CPU (s)
+     -
+     - 2111
+     - 2125
+     - 1774
+
+The slow corner misses the 2 dB aim. Its loop gain and bandwidth are close
+to those of the other corners, and the cause is open (failure note on the
+slow-corner ktc reduction). The case is listed in signoff/pending.
+
+8. Runs not yet made
 ====================
 
-The benches below belong to the crossing runs and are not in the tables yet.
-nr_excursion (the nramp excursion bench) is in the list of ``make
-crossings`` and runs there once it exists. ktc runs at the locked slow and
-fast corners from the same target. The whole-circuit runs ``make
+The benches below belong to the crossing runs and have not been run on the
+final circuits. nr_excursion (the nramp excursion bench) is in the list of
+``make crossings``. The whole-circuit runs ``make
 mod_fullscale`` (0.9 of full scale at both signs, with the peaks of both
 integrators per side against VCM) and ``make mod_recover`` (input stepping
 from 1.0 back to 0.3 of full scale, cycles until every 32-cycle window of
