@@ -109,13 +109,21 @@ proc layer_level {layer} {
 # Device generators
 # --------------------------------------------------------------------------
 # Generate a kit device at the origin, then place it again by its centre
-# so that the script knows where each terminal is.
+# so that the script knows where each terminal is. The generator's cell
+# names are short hashes that can collide (24/0.5 in 4 fingers and 14/0.5
+# in 7 get the same name), and a collision silently redraws the earlier
+# device, so it is stopped here.
+set generated [dict create]
 proc generate {generator params} {
     box values 0 0 0 0
     magic::gencell sg13g2::$generator scratch {*}$params
     set def [instance list celldef scratch]
     select cell scratch
     delete
+    if {[dict exists $::generated $def] && [dict get $::generated $def] ne $params} {
+        error "$def drawn for both {[dict get $::generated $def]} and {$params}"
+    }
+    dict set ::generated $def $params
     return $def
 }
 
@@ -218,15 +226,16 @@ proc cap_wire {def up down x y top bottom} {
     add_pin $down $bottom metal5 $x [expr {$y - $fy + 0.3}]
 }
 
-proc rppd_def {w l} {
-    return [generate rppd [list w $w l $l bar 0 guard 1]]
+proc res_def {kind w l} {
+    return [generate $kind [list w $w l $l bar 0 guard 1]]
 }
 
-# The contact heads of a 0.5 by 0.5 um rppd sit 0.53 um from its centre.
-proc rppd_wire {def up down x y r1 r2 b} {
+# The contact heads of a straight rppd or rhigh sit 0.28 um beyond the
+# ends of its body.
+proc res_wire {def up down x y l r1 r2 b} {
     set box [fixed_bbox $def]
     set fx [lindex $box 2]
-    set head 0.53
+    set head [expr {$l / 2.0 + 0.28}]
     add_pin $up $r1 metal2 $x [expr {$y + $head}]
     add_pin $down $r2 metal2 $x [expr {$y - $head}]
     set xb [expr {$x - $fx}]
@@ -240,7 +249,7 @@ proc rppd_wire {def up down x y r1 r2 b} {
 # A row is a list of devices, each {kind name params nets}:
 #   nmos/pmos  {w l nf}  {d g s b}
 #   cap        {w l}     {top bottom}
-#   rppd       {w l}     {r1 r2 b}
+#   rppd/rhigh {w l}     {r1 r2 b}
 # Devices are placed left to right, centred on x = 0, their centres on one
 # line. The row's channels are named ROW.up and ROW.down.
 proc row {name ybase devices} {
@@ -252,7 +261,7 @@ proc row {name ybase devices} {
         switch $kind {
             nmos - pmos {set def [mos_def [string index $kind 0] {*}$params]}
             cap         {set def [cap_def {*}$params]}
-            rppd        {set def [rppd_def {*}$params]}
+            rppd - rhigh {set def [res_def $kind {*}$params]}
         }
         lassign [outline $kind $def] hx hy
         lappend defs [list $def $hx]
@@ -275,7 +284,7 @@ proc row {name ybase devices} {
         switch $kind {
             nmos - pmos {mos_wire $def $name.up $name.down $x $y {*}$params {*}$nets}
             cap         {cap_wire $def $name.up $name.down $x $y {*}$nets}
-            rppd        {rppd_wire $def $name.up $name.down $x $y {*}$nets}
+            rppd - rhigh {res_wire $def $name.up $name.down $x $y [lindex $params 1] {*}$nets}
         }
         set x [expr {$x + $hx + $gap / 2.0}]
     }
@@ -294,7 +303,7 @@ proc row_nets {devices side} {
         switch $kind {
             nmos - pmos {set up [list [lindex $terminals 0]]; set down [lrange $terminals 1 3]}
             cap         {set up [list [lindex $terminals 0]]; set down [list [lindex $terminals 1]]}
-            rppd        {set up [list [lindex $terminals 0]]; set down [lrange $terminals 1 2]}
+            rppd - rhigh {set up [list [lindex $terminals 0]]; set down [lrange $terminals 1 2]}
         }
         foreach net [set $side] {
             if {[lsearch -exact $nets $net] < 0} {lappend nets $net}
@@ -566,23 +575,15 @@ write_cell
 # ==========================================================================
 begin_cell nramp
 
-# Pair ABBA with a shorted dummy at each end, tail and switches mirrored
-# about the pair so both outputs see the same wiring
-set y [row nmos 0.0 {
+# Choppers and resets mirrored about the cell's axis, so both outputs see
+# the same wiring
+set y [row nsw 0.0 {
     {nmos xmri1  {1 0.45 1}   {inp pr vcm vss}}
     {nmos xmci1  {0.5 0.45 1} {inp pch g1 vss}}
     {nmos xmci3  {0.5 0.45 1} {inp pch_b g2 vss}}
     {nmos xmco1n {2 0.45 1}   {d1 pch outp vss}}
     {nmos xmco3n {2 0.45 1}   {d2 pch_b outp vss}}
     {nmos xmro1n {2 0.45 1}   {outp pr vcm vss}}
-    {nmos xmnb   {1 2 1}      {nb nb vss vss}}
-    {nmos xmd1   {6 0.5 1}    {vss vss vss vss}}
-    {nmos xmn1a  {24 0.5 4}   {d1 g1 tail vss}}
-    {nmos xmn2a  {24 0.5 4}   {d2 g2 tail vss}}
-    {nmos xmn2b  {24 0.5 4}   {d2 g2 tail vss}}
-    {nmos xmn1b  {24 0.5 4}   {d1 g1 tail vss}}
-    {nmos xmd2   {6 0.5 1}    {vss vss vss vss}}
-    {nmos xmnt   {12 2 12}    {tail nb vss vss}}
     {nmos xmro2n {2 0.45 1}   {outn pr vcm vss}}
     {nmos xmco4n {2 0.45 1}   {d1 pch_b outn vss}}
     {nmos xmco2n {2 0.45 1}   {d2 pch outn vss}}
@@ -591,14 +592,48 @@ set y [row nmos 0.0 {
     {nmos xmri2  {1 0.45 1}   {inn pr vcm vss}}
 }]
 
+# Input pair ABBA with a shorted dummy at each end, cascodes above it
+set y [row pair $y {
+    {nmos xmd1   {6 0.5 1}    {vss vss vss vss}}
+    {nmos xmn1a  {24 0.5 4}   {s1 g1 tail vss}}
+    {nmos xmn2a  {24 0.5 4}   {s2 g2 tail vss}}
+    {nmos xmn2b  {24 0.5 4}   {s2 g2 tail vss}}
+    {nmos xmn1b  {24 0.5 4}   {s1 g1 tail vss}}
+    {nmos xmd2   {6 0.5 1}    {vss vss vss vss}}
+}]
+
+set y [row casc $y {
+    {nmos xmk1   {28 0.5 14}  {d1 vcasn s1 vss}}
+    {nmos xmk2   {28 0.5 14}  {d2 vcasn s2 vss}}
+}]
+
+# Tail halves about the bias diodes, common-mode pairs at the ends
+set y [row bias $y {
+    {nmos  xmta   {1 2 1}      {ta nb vss vss}}
+    {nmos  xmsp1  {1 8 1}      {vdda outp ta vss}}
+    {nmos  xmsp2  {1 8 1}      {pcm vcm ta vss}}
+    {nmos  xmnta  {14 2 14}    {tail nb vss vss}}
+    {nmos  xmnb   {1 2 1}      {nb nb vss vss}}
+    {nmos  xmnc   {2 0.5 1}    {vcasn vcasn sc vss}}
+    {rhigh xrc    {0.5 56}     {sc tail vss}}
+    {nmos  xmntb  {15 2 15}    {tail nb vss vss}}
+    {nmos  xmsn2  {1 8 1}      {pcm vcm tb vss}}
+    {nmos  xmsn1  {1 8 1}      {vdda outn tb vss}}
+    {nmos  xmtb   {1 2 1}      {tb nb vss vss}}
+}]
+
 set y [row pmos $y {
     {pmos xmro1p {2 0.45 1}   {outp pr_b vcm vdda}}
     {pmos xmco1p {4 0.45 1}   {d1 pch_b outp vdda}}
     {pmos xmco3p {4 0.45 1}   {d2 pch outp vdda}}
-    {pmos xmpl1  {12 2 6}     {d1 ib vdda vdda}}
-    {pmos xmpd   {4 2 2}      {ib ib vdda vdda}}
+    {pmos xmpl1a {14 2 7}     {d1 pcm vdda vdda}}
+    {pmos xmpl2a {14 2 7}     {d2 pcm vdda vdda}}
+    {pmos xmpd   {10 2 5}     {ib ib vdda vdda}}
     {pmos xmpb   {2 2 1}      {nb ib vdda vdda}}
-    {pmos xmpl2  {12 2 6}     {d2 ib vdda vdda}}
+    {pmos xmpc   {2 2 1}      {vcasn ib vdda vdda}}
+    {pmos xmpcm  {2 2 1}      {pcm pcm vdda vdda}}
+    {pmos xmpl2b {14 2 7}     {d2 pcm vdda vdda}}
+    {pmos xmpl1b {14 2 7}     {d1 pcm vdda vdda}}
     {pmos xmco4p {4 0.45 1}   {d1 pch outn vdda}}
     {pmos xmco2p {4 0.45 1}   {d2 pch_b outn vdda}}
     {pmos xmro2p {2 0.45 1}   {outn pr_b vcm vdda}}
