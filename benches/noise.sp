@@ -180,9 +180,6 @@ set noaskquit
 * total that ngspice reports for the kit's OSDI devices inside subcircuits
 * can exceed the sum of its sources by orders of magnitude.
 set mos_sources = ( flicker idid igig rbulk rgate rwell ibd ibs rjund rjuns )
-set ota_pmos  = ( xmb0 xmb1 xmb3 xmb6 xmb8 xm0 xm1 xm2 xm7 xm8 xm9 xm10 xm11 xm12 xs2pb xs2nb xs3pb xs3nb xs4pb xs4nb )
-set ota_nmos  = ( xmb2 xmb4 xmb5 xmb7 xm3 xm4 xm5 xm6 xs1p xs1n xs2p xs2n xs3p xs3n xs4p xs4n )
-set ota_res   = ( xrcm )
 set trim_pmos = ( xmt0 xmt1 xmra xmrb xmpd xmu0 xmu1 xmu2 xmu3 xmu4 xmu5 xi0p xi1p xi2p xi3p xi4p xi5p )
 set trim_nmos = ( xmna xmnb xmref xmx xs0p xs0n xs1p xs1n xs2p xs2n xs3p xs3n xs4p xs4n xs5p xs5n xi0n xi1n xi2n xi3n xi4n xi5n )
 set trim_res  = ( xra xrb xrc )
@@ -238,27 +235,6 @@ set refs_v = "$&refs"
 * The continuous-time output would count it with the noise gain of the
 * capacitive amplifier instead, about five times too high.
 noise v(sump, sumn) vsig dec 20 1 1e3 1
-let ota_lf = 0
-foreach d $ota_pmos
-  foreach k $mos_sources
-    let ota_lf = ota_lf + "onoise_total_n.xota.{$d}.nsg13_hv_pmos_{$k}"^2
-  end
-end
-foreach d $ota_nmos
-  foreach k $mos_sources
-    let ota_lf = ota_lf + "onoise_total_n.xota.{$d}.nsg13_hv_nmos_{$k}"^2
-  end
-end
-foreach d $ota_res
-  let ota_lf = ota_lf + "onoise_total_n.xota.{$d}.nr1_body 1/f noise"^2 + "onoise_total_n.xota.{$d}.nr1_body thermal noise"^2
-  let ota_lf = ota_lf + "onoise_total_n.xota.{$d}.nr1_end 1 resistance thermal noise"^2 + "onoise_total_n.xota.{$d}.nr1_end 2 resistance thermal noise"^2
-end
-let pair_lf = 0
-foreach d xm1 xm2
-  foreach k $mos_sources
-    let pair_lf = pair_lf + "onoise_total_n.xota.{$d}.nsg13_hv_pmos_{$k}"^2
-  end
-end
 let trim_lf = 0
 foreach d $trim_pmos
   foreach k $mos_sources
@@ -285,8 +261,13 @@ foreach d $bias_nmos
   end
 end
 let sum_lf = onoise_total^2
+
+* The drawn ota1 is simulated from its extracted netlist, whose devices are
+* renumbered, so its share is the summing-node total less the trimdac and
+* bias terms named above. The references and switches stay in it, so the
+* term errs high.
+let ota_lf = sum_lf - trim_lf - bias_lf
 set ota_lf_v = "$&ota_lf"
-set pair_lf_v = "$&pair_lf"
 set trim_lf_v = "$&trim_lf"
 set bias_lf_v = "$&bias_lf"
 set sum_lf_v = "$&sum_lf"
@@ -294,27 +275,14 @@ set sum_lf_v = "$&sum_lf"
 * ------------------------------------------------------------------------
 * Wideband summing-node noise of ota1, sampled at the end of phi2
 * ------------------------------------------------------------------------
-* Only the ota1 devices count here, because the switches are the
+* The whole summing-node noise is taken, because the extracted ota1 has no
+* device names to sum. The switches in it are counted again by the
 * integration kT/C term. The band runs to the switch bandwidth near 1 GHz,
 * and ngspice adds the induced gate noise of the pair without its
 * correlation to the drain noise, so the term errs high.
 noise v(sump, sumn) vsig dec 20 1e3 1e9 1
-let ota_hf = 0
-foreach d $ota_pmos
-  foreach k $mos_sources
-    let ota_hf = ota_hf + "onoise_total_n.xota.{$d}.nsg13_hv_pmos_{$k}"^2
-  end
-end
-foreach d $ota_nmos
-  foreach k $mos_sources
-    let ota_hf = ota_hf + "onoise_total_n.xota.{$d}.nsg13_hv_nmos_{$k}"^2
-  end
-end
-foreach d $ota_res
-  let ota_hf = ota_hf + "onoise_total_n.xota.{$d}.nr1_body 1/f noise"^2 + "onoise_total_n.xota.{$d}.nr1_body thermal noise"^2
-  let ota_hf = ota_hf + "onoise_total_n.xota.{$d}.nr1_end 1 resistance thermal noise"^2 + "onoise_total_n.xota.{$d}.nr1_end 2 resistance thermal noise"^2
-end
 let sum_hf = onoise_total^2
+let ota_hf = sum_hf
 set sum_hf_v = "$&sum_hf"
 
 * ------------------------------------------------------------------------
@@ -337,7 +305,6 @@ let cp      = $cp_v
 let fcp     = 1 + cp / cs1
 let refs    = $refs_v
 let ota_lf  = $ota_lf_v
-let pair_lf = $pair_lf_v
 let trim_lf = $trim_lf_v
 let bias_lf = $bias_lf_v
 let sum_lf  = $sum_lf_v
@@ -352,7 +319,6 @@ let sampling = sqrt(2 * kt / cs1 / osr)
 let integration = sqrt(2 * kt / cs1 / osr)
 let ota_thermal = fcp * sqrt(ota_hf / osr)
 let ota_flicker = fcp * sqrt(ota_lf)
-let pair_flicker = fcp * sqrt(pair_lf)
 
 * nramp by formula: kT beta / Cnr on each bottom plate, two sides, with an
 * excess factor of 2 for the active load
@@ -375,7 +341,6 @@ let sampling_uv     = sampling * 1e6
 let integration_uv  = integration * 1e6
 let ota1_thermal_uv = ota_thermal * 1e6
 let ota1_flicker_uv = ota_flicker * 1e6
-let ota1_pair_flicker_uv = pair_flicker * 1e6
 let nramp_uv        = nramp * 1e6
 let other_uv        = other * 1e6
 let input_uvrms     = total * 1e6
@@ -417,7 +382,6 @@ if good > 0
   echo "integration_uv = $&integration_uv"
   echo "ota1_thermal_uv = $&ota1_thermal_uv"
   echo "ota1_flicker_uv = $&ota1_flicker_uv"
-  echo "ota1_pair_flicker_uv = $&ota1_pair_flicker_uv"
   echo "nramp_uv = $&nramp_uv"
   echo "other_uv = $&other_uv"
   echo "input_uvrms = $&input_uvrms"

@@ -7,3 +7,5 @@ The NaN comes from the impact-ionization branch of the kit's sg13_hv_pmos model 
 Other findings of the same bisect: int1 with ideal phase sources (1 ns edges) runs 30 cycles clean at reltol 1e-3, and so does the whole circuit when only int1's phases come from ideal sources. With the real p1 and p1_b fed to int1 (the ota1 CMFB refresh switches) it stops at 27.5 us, and with the real p1i or p2 alone it runs clean. The rppd resistors are not involved (all of them as linear resistors still stop). The stop follows the step size: reltol 1e-3 stops within 3 to 9 cycles, reltol 1e-4 with trtol 70 stops as well, backward Euler (maxord 1) at reltol 1e-3 runs clean but takes 1,850 accepted points per cycle (300 CPU seconds for 10 cycles, slower than gear at reltol 1e-4), and backward Euler with trtol 30 or 100 stops again.
 
 Fix: none inside the project yet. The whole-circuit decks keep gear integration at reltol 1e-4 with cshunt 1e-14 (10 fF on every net as a wiring estimate) and a 10 ns step ceiling, the setting with the fewest stops seen so far. The cpu_s figure of mod_dc and cal_polarity records the cost. A fix needs a model card whose impact-ionization term stays finite, or a limiting function in the model, which belongs to the kit.
+
+The same stop met int1_settle at the slow corner once ota1, sampler1 and nramp were simulated from their extracted layouts (14.3 us into the run). That short bench now integrates with backward Euler (maxord=1), which ran at all three corners; the settling times moved by less than 2 % against gear at tt and fast.
