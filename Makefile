@@ -3,8 +3,9 @@
 # ==========================================================================
 PYTHON  ?= python3
 CONFIG  := signoff/plasd2.toml
+CAL_CONFIG := signoff/plasd2_cal.toml
 CORNER  ?= tt
-BENCHES := mod_dc cal_polarity ota1_loop ota2_loop nr_loop int1_settle noise ktc \
+BENCHES := mod_dc ota1_loop ota2_loop nr_loop int1_settle noise ktc \
            trim_sweep clock_phases comparator_delay
 
 CROSSINGS        := crossings/crossings.toml
@@ -13,7 +14,7 @@ CROSSING_BENCHES := ota1_loop ota2_loop nr_excursion int1_settle comparator_dela
                     clock_phases trim_sweep
 SAMPLES          ?= 20
 
-.PHONY: setup test signoff results layout timestep_repro clean $(BENCHES) calibration comparator_offset \
+.PHONY: setup test signoff results layout timestep_repro clean $(BENCHES) cal_polarity calibration comparator_offset \
         crossings mod_fullscale mod_recover
 
 # --------------------------------------------------------------------------
@@ -30,11 +31,12 @@ test: setup
 # Sign-off and results
 # --------------------------------------------------------------------------
 signoff: setup layout
-	status=0; for config in $(CONFIG) signoff/int1.toml; do \
+	status=0; for config in $(CONFIG) $(CAL_CONFIG) signoff/int1.toml; do \
 	    signoff run $$config || status=1; done; exit $$status
 
 results:
-	$(PYTHON) scripts/results_table.py build/signoff/plasd2 README.md
+	$(PYTHON) scripts/results_table.py build/signoff/plasd2 build/signoff/plasd2_cal \
+	    build/signoff/int1 README.md
 
 # --------------------------------------------------------------------------
 # Drawn first integrator (GDS in build/layout, picture in doc)
@@ -53,6 +55,9 @@ layout:
 # --------------------------------------------------------------------------
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+cal_polarity:
+	signoff sim $(CAL_CONFIG) $@ --corner tt
 
 # --------------------------------------------------------------------------
 # Mismatch runs with fixed seeds, two at a time

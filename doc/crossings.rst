@@ -465,4 +465,9 @@ mod_fullscale`` (0.9 of full scale at both signs, with the peaks of both
 integrators per side against VCM) and ``make mod_recover`` (input stepping
 from 1.0 back to 0.3 of full scale, cycles until every 32-cycle window of
 the bit stream is within 2/32 of the ideal density) take 45 CPU minutes or
-more each at the typical corner.
+more each at the typical corner. One attempt at mod_fullscale was made with
+trapezoidal integration in place of gear (``signoff sim
+crossings/crossings.toml mod_fullscale --corner tt --at xin=-0.9,0.9 -j 2``
+on a copy of the decks with method=trap): both runs stopped with a timestep
+too small at node vrefp, at 27.5 us (xin = -0.9) and 7.97 us (xin = 0.9),
+and gave no figure. The whole-circuit stop is design review R11.

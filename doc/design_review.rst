@@ -117,15 +117,18 @@ The table below lists every finding.
      - serious
      - The whole circuit is run with cal_short high and 0.3 of full scale at
        its input, at trim code 0 and then 63.
-     - cal_polarity (rows input_short and trim_polarity)
+     - cal_polarity (rows input_short and trim_polarity, configuration
+       plasd2_cal)
      - yes
    * - R11
      - The whole-circuit transient stopped with a timestep too small (slow
        corner, xin = -0.3, at 47 us) and cost 44 to 83 CPU minutes per run.
      - serious
      - The stop is a NaN from the impact-ionization branch of the kit's hv
-       PMOS card at phase edges taken with large steps. No fix inside the
-       project; the decks keep reltol 1e-4. The reproducer is make
+       PMOS card at phase edges taken with large steps, and ngspice's OSDI
+       path retries from the iterate that held it. Trapezoidal integration
+       and backward Euler were tried and stop as well. No fix inside the
+       project; the decks keep gear at reltol 1e-4. The reproducer is make
        timestep_repro.
      - mod_dc and cal_polarity print cpu_s; density at every corner
      - reproducer yes, fix open
@@ -164,7 +167,9 @@ The table below lists every finding.
      - Samples and faults multiplied the CI time past its limit.
      - serious
      - Calibration seeds use operating points only, faults aim at short rows,
-       configurations run side by side in CI.
+       configurations run side by side in CI, and the whole-circuit
+       calibration-path run has a configuration of its own so that it starts
+       at once.
      - CI wall time in each closing note
      - yes
    * - R17

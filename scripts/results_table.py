@@ -2,15 +2,16 @@
 # ==========================================================================
 # results_table.py - README results table from the sign-off report
 # ==========================================================================
-"""Rewrite the results table of README.md from a sign-off report.
+"""Rewrite the results table of README.md from sign-off reports.
 
-Usage: results_table.py REPORT_DIR README
+Usage: results_table.py REPORT_DIR [REPORT_DIR ...] README
 
-REPORT_DIR is the folder that `signoff run` leaves (build/signoff/plasd2),
-holding report.json and spec/values.csv.  The table lists every row of the
-configuration with its worst value, where it was found, the netlist it came
-from and the verdict.  A missing report, a row without a verdict or a
-garbled file stops the script with an error.
+Each REPORT_DIR is the folder that `signoff run` leaves (build/signoff/plasd2),
+holding report.json and spec/values.csv, and is named after its configuration
+in signoff/.  One table per configuration lists every row with its worst
+value, where it was found, the netlist it came from and the verdict.  A
+missing report, a row without a verdict or a garbled file stops the script
+with an error.
 """
 
 import csv
@@ -26,9 +27,10 @@ END = "<!-- results:end -->"
 def rows_of(config):
     """Every [[spec]] row of a configuration and the files it includes."""
     data = tomllib.loads(config.read_text())
+    included = data.get("include", [])
     rows = []
-    if "include" in data:
-        rows += rows_of(config.parent.parent / data["include"])
+    for other in [included] if isinstance(included, str) else included:
+        rows += rows_of(Path(other))
     return rows + data.get("spec", [])
 
 
@@ -106,14 +108,14 @@ def table(report_dir, config):
 
 
 def main(argv):
-    if len(argv) != 3:
+    if len(argv) < 3:
         print(__doc__, file=sys.stderr)
         return 2
-    report_dir, readme = Path(argv[1]), Path(argv[2])
+    report_dirs, readme = [Path(name) for name in argv[1:-1]], Path(argv[-1])
     text = readme.read_text()
     if BEGIN not in text or END not in text:
         raise SystemExit(f"results_table: {readme} has no results markers")
-    body = table(report_dir, Path("signoff") / f"{report_dir.name}.toml")
+    body = "\n\n".join(table(folder, Path("signoff") / f"{folder.name}.toml") for folder in report_dirs)
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
     readme.write_text(f"{head}{BEGIN}\n{body}\n{END}{tail}")

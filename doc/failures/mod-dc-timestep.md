@@ -6,6 +6,18 @@ The NaN comes from the impact-ionization branch of the kit's sg13_hv_pmos model 
 
 Other findings of the same bisect: int1 with ideal phase sources (1 ns edges) runs 30 cycles clean at reltol 1e-3, and so does the whole circuit when only int1's phases come from ideal sources. With the real p1 and p1_b fed to int1 (the ota1 CMFB refresh switches) it stops at 27.5 us, and with the real p1i or p2 alone it runs clean. The rppd resistors are not involved (all of them as linear resistors still stop). The stop follows the step size: reltol 1e-3 stops within 3 to 9 cycles, reltol 1e-4 with trtol 70 stops as well, backward Euler (maxord 1) at reltol 1e-3 runs clean but takes 1,850 accepted points per cycle (300 CPU seconds for 10 cycles, slower than gear at reltol 1e-4), and backward Euler with trtol 30 or 100 stops again.
 
-Fix: none inside the project yet. The whole-circuit decks keep gear integration at reltol 1e-4 with cshunt 1e-14 (10 fF on every net as a wiring estimate) and a 10 ns step ceiling, the setting with the fewest stops seen so far. The cpu_s figure of mod_dc and cal_polarity records the cost. A fix needs a model card whose impact-ionization term stays finite, or a limiting function in the model, which belongs to the kit.
+A reading of ngspice's source (src/osdi/osdiload.c, not run under a debugger) suggests why a run never gets past a NaN: the OSDI load hands the model the previous Newton iterate (CKTrhsOld) as its terminal voltages, with no predicted starting point, so after a rejected step the retry starts from the iterate that held the NaN.
+
+Fix: none inside the project yet. The whole-circuit decks keep gear integration at reltol 1e-4 with cshunt 1e-14 (10 fF on every net as a wiring estimate) and a 10 ns step ceiling, the setting with the fewest stops seen so far. The cpu_s figure of mod_dc and cal_polarity records the cost.
+
+Integration method, ten-cycle runs (2 settling and 8 counted cycles, xin = 0.3, drawn leaves, eight runs side by side on 8 cores as in CI, signoff sim on configuration copies outside the project):
+
+| corner | gear, reltol 1e-4 | trapezoidal, reltol 1e-4 | backward Euler, reltol 1e-3 |
+|---|---|---|---|
+| tt | 14,299 points, 424 CPU s | 11,375 points, 349 CPU s | 18,351 points, 620 CPU s |
+| slow | 14,581 points, 720 CPU s | 11,536 points, 447 CPU s | 18,777 points, 961 CPU s |
+| fast | 14,161 points, 415 CPU s | 11,311 points, 279 CPU s | 18,235 points, 608 CPU s |
+
+All nine ran the ten cycles with the same eight bits, and the trapezoidal rule took a fifth fewer points and 1.2 to 1.6 times less CPU than gear. It does not cure the stop, though. In whole runs (32 settling and 128 counted cycles) at reltol 1e-4 it stopped at tt with xin = 0.3 at 160.3 us and at the slow corner with xin = -0.3 at 37.3 us, and the runs at 0.9 of full scale (mod_fullscale, tt) stopped at 27.5 us (xin = -0.9) and 7.97 us (xin = 0.9), all with the same timestep too small at node vrefp. At reltol 1e-3 it stopped at 7.98 us (slow) and 21.6 us (fast), and the tt run that finished its ten cycles gave a density error of 0.245 where every reltol 1e-4 run gave 0.005, so the larger steps also lose accuracy. The whole-circuit decks keep gear at reltol 1e-4. A fix needs a model card whose impact-ionization term stays finite, or a limiting function in the model, which belongs to the kit.
 
 The same stop met int1_settle at the slow corner once ota1, sampler1 and nramp were simulated from their extracted layouts (14.3 us into the run). That short bench now integrates with backward Euler (maxord=1), which ran at all three corners; the settling times moved by less than 2 % against gear at tt and fast.
