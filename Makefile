@@ -14,7 +14,7 @@ CROSSING_BENCHES := ota1_loop ota2_loop nr_excursion int1_settle comparator_dela
                     clock_phases trim_sweep
 SAMPLES          ?= 20
 
-.PHONY: setup test signoff results layout timestep_repro clean $(BENCHES) cal_polarity calibration comparator_offset \
+.PHONY: setup test signoff results layout extracted timestep_repro clean $(BENCHES) cal_polarity calibration comparator_offset \
         crossings mod_fullscale mod_recover
 
 # --------------------------------------------------------------------------
@@ -30,7 +30,7 @@ test: setup
 # --------------------------------------------------------------------------
 # Sign-off and results
 # --------------------------------------------------------------------------
-signoff: setup layout
+signoff: setup extracted
 	status=0; for config in $(CONFIG) $(CAL_CONFIG) signoff/int1.toml; do \
 	    signoff run $$config || status=1; done; exit $$status
 
@@ -49,6 +49,14 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl < /dev/null > build/layout/magic.log 2>&1
 	$(KLAYOUT_PYTHON) scripts/gds_extblock.py build/layout/*.gds
 	klayout -zz -r scripts/layout_png.py -rd gds=build/layout/int1.gds -rd png=doc/int1_layout.png
+
+# The drawn leaves as the models configuration simulates them: Magic's
+# extraction with the fingers of each transistor joined (scripts/join_fingers.py)
+extracted: layout
+	signoff extract signoff/int1.toml ota1 sampler1 nramp --to build/extracted/magic
+	$(PYTHON) scripts/join_fingers.py build/extracted/magic/ota1.spice \
+	    build/extracted/magic/sampler1.spice build/extracted/magic/nramp.spice \
+	    --to build/extracted/joined
 
 # --------------------------------------------------------------------------
 # One bench at one corner (make ota1_loop CORNER=slow)

@@ -79,7 +79,7 @@ make signoff
 make test
 ```
 
-`make BENCH CORNER=slow` runs one bench at one corner while designing (for example `make ota1_loop CORNER=fast`). `make layout` draws the first integrator from layout/int1.tcl into build/layout and writes doc/int1_layout.png; the sign-off needs it, and `make signoff` and CI run it first. `make results` rewrites the table above from the last sign-off report. Records too long for CI are make targets whose results are kept in doc/crossings.rst: `make crossings` (each block's shortest bench at the crossing corners), `make calibration` and `make comparator_offset` (20 mismatch samples), `make mod_fullscale` and `make mod_recover` (whole-circuit runs at ±0.9 of full scale and after a step). `make timestep_repro` reproduces the whole-circuit stop of doc/failures/mod-dc-timestep.md in ten cycles.
+`make BENCH CORNER=slow` runs one bench at one corner while designing (for example `make ota1_loop CORNER=fast`). `make layout` draws the first integrator from layout/int1.tcl into build/layout and writes doc/int1_layout.png. `make extracted` (which runs `make layout` first) extracts ota1, sampler1 and nramp with Magic through `signoff extract` and joins the fingers of each transistor into one multi-finger instance, as the schematic writes it (scripts/join_fingers.py); the models configuration simulates those netlists, which cuts the whole circuit's CPU time by about a third against one instance per finger. The sign-off needs both, and `make signoff` and CI run them first. `make results` rewrites the table above from the last sign-off report. Records too long for CI are make targets whose results are kept in doc/crossings.rst: `make crossings` (each block's shortest bench at the crossing corners), `make calibration` and `make comparator_offset` (20 mismatch samples), `make mod_fullscale` and `make mod_recover` (whole-circuit runs at ±0.9 of full scale and after a step). `make timestep_repro` reproduces the whole-circuit stop of doc/failures/mod-dc-timestep.md in ten cycles.
 
 The project needs `signoff`, the sign-off command installed on this kind of machine, together with ngspice, Magic, netgen, KLayout, the IHP SG13G2 kit under PDK_ROOT and Python 3 with pytest. `signoff run signoff/plasd2.toml` judges every row of the specification on the transistors, `signoff run signoff/plasd2_cal.toml` judges the input short and the trim direction on one whole-circuit run (a configuration of its own, so that CI starts that long run at once beside the others), and `signoff run signoff/int1.toml` judges the drawn first integrator (DRC, LVS and its settling on the extracted layout). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list of open items, which CI prints.
 
@@ -96,5 +96,5 @@ The folders are listed below.
 | signoff/ | sign-off configurations, the locked limits and the open items |
 | crossings/ | the crossing corners, outside CI |
 | doc/ | design review, crossing record, layout picture and notes on design failures |
-| scripts/ | results table, layout picture and GDS fix-up |
+| scripts/ | results table, layout picture, GDS fix-up and the joining of extracted fingers |
 | tests/ | tests of the Python code and the planted faults |
