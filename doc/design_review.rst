@@ -129,7 +129,8 @@ The table below lists every finding.
        path retries from the iterate that held it. Trapezoidal integration
        and backward Euler were tried and stop as well. No fix inside the
        project; the decks keep gear at reltol 1e-4. The reproducer is make
-       timestep_repro.
+       timestep_repro. The drawn leaves are simulated with the fingers of
+       each transistor joined, which cut the CPU by a third at tt.
      - mod_dc and cal_polarity print cpu_s; density at every corner
      - reproducer yes, fix open
    * - R12
