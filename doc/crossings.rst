@@ -455,19 +455,64 @@ The slow corner misses the 2 dB aim. Its loop gain and bandwidth are close
 to those of the other corners, and the cause is open (failure note on the
 slow-corner ktc reduction). The case is listed in signoff/pending.
 
-8. Runs not yet made
+Since ota1, sampler1 and nramp are simulated from their joined extraction,
+ktc at tt stops at its first time step (0.9 fs, NaN at node vcm) and gives
+no figure (failure note on ktc's first time step); it was not rerun at slow
+and fast. The figures above are those of the schematic netlists.
+
+8. Whole-circuit runs at full scale
+===================================
+
+``make mod_fullscale``, that is ``signoff sim crossings/crossings.toml
+mod_fullscale --corner tt --at xin=-0.9,0.9 -j 2`` (here with ``--out``
+outside the project), ran both inputs at tt with gear integration at reltol
+1e-4, ota1, sampler1 and nramp from their joined extraction and the other
+blocks from their schematics, 32 settling and 128 counted cycles. Both runs
+finished. The peaks are each integrator output's excursion from VCM over
+the counted cycles, per side (design review R10, R14).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - figure
+     - xin = -0.9
+     - xin = +0.9
+   * - ones density (ideal 0.14 and 0.86)
+     - 0.15625
+     - 0.85938
+   * - density error
+     - 0.01625
+     - 0.000625
+   * - int1 outp, highest and lowest (mV)
+     - +307.5, -481.8
+     - +626.2, -71.0
+   * - int1 outn, highest and lowest (mV)
+     - +608.6, -33.2
+     - +354.1, -519.5
+   * - int2 outp, highest and lowest (mV)
+     - +140.3, -307.8
+     - +242.5, -206.8
+   * - int2 outn, highest and lowest (mV)
+     - +218.3, -196.0
+     - +142.5, -328.3
+   * - CPU (s)
+     - 3369
+     - 3389
+
+Both density errors are within the 0.03 that the density rows allow at
+0.3 of full scale, so the loop does not overload at 0.9 of full scale at tt; int1 swings at most 626 mV above
+VCM. The same runs with trapezoidal integration in place of gear (a copy of
+the decks with method=trap) stopped with a timestep too small at node vrefp,
+at 27.5 us (xin = -0.9) and 7.97 us (xin = 0.9), and gave no figure (design
+review R11).
+
+9. Runs not yet made
 ====================
 
-The benches below belong to the crossing runs and have not been run on the
-final circuits. nr_excursion (the nramp excursion bench) is in the list of
-``make crossings``. The whole-circuit runs ``make
-mod_fullscale`` (0.9 of full scale at both signs, with the peaks of both
-integrators per side against VCM) and ``make mod_recover`` (input stepping
-from 1.0 back to 0.3 of full scale, cycles until every 32-cycle window of
-the bit stream is within 2/32 of the ideal density) take 45 CPU minutes or
-more each at the typical corner. One attempt at mod_fullscale was made with
-trapezoidal integration in place of gear (``signoff sim
-crossings/crossings.toml mod_fullscale --corner tt --at xin=-0.9,0.9 -j 2``
-on a copy of the decks with method=trap): both runs stopped with a timestep
-too small at node vrefp, at 27.5 us (xin = -0.9) and 7.97 us (xin = 0.9),
-and gave no figure. The whole-circuit stop is design review R11.
+nr_excursion (the nramp excursion bench) is in the list of ``make
+crossings`` and has not been run at the crossing corners on the final
+circuits. ``make mod_recover`` (input stepping from 1.0 back to 0.3 of full
+scale, cycles until every 32-cycle window of the bit stream is within 2/32
+of the ideal density) takes about an hour of CPU at the typical corner and
+has not been run on the final circuits.

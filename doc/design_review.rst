@@ -130,7 +130,9 @@ The table below lists every finding.
        and backward Euler were tried and stop as well. No fix inside the
        project; the decks keep gear at reltol 1e-4. The reproducer is make
        timestep_repro. The drawn leaves are simulated with the fingers of
-       each transistor joined, which cut the CPU by a third at tt.
+       each transistor joined, which cut the CPU by a third at tt. In CI
+       the tt and fast runs took 57 to 59 CPU minutes (aim 20 and 40), and
+       both slow runs stopped (54.9 us and 133.0 us).
      - mod_dc and cal_polarity print cpu_s; density at every corner
      - reproducer yes, fix open
    * - R12
@@ -140,9 +142,10 @@ The table below lists every finding.
      - nramp's input pair is cascoded, which raises its open-loop gain to
        55 to 64 dB. The sampling-phase reduction is 3.4 dB at tt and 4.9 dB
        at fast, but only 0.85 dB at slow, so the fix holds at two corners of
-       three.
+       three (schematic netlists). On the joined extraction of nramp and
+       sampler1 the ktc run stops at its first time step, cause not found.
      - ktc_reduction at tt, ktc at slow and fast in the crossing record
-     - yes, slow corner open
+     - yes, slow corner open, no figure on the extraction
    * - R13
      - Nothing set nramp's output common mode while it sensed.
      - serious
@@ -157,7 +160,8 @@ The table below lists every finding.
      - Margin shown at the top of the swing.
      - ota1_loop gain, the +-0.9 full-scale crossing run (make
        mod_fullscale)
-     - ota1_loop yes, mod_fullscale written, not run
+     - yes: at tt both runs finished with density errors of 0.016 and
+       0.0006, int1 at most 626 mV above VCM (crossing record)
    * - R15
      - A separate agreement bench would double the whole-circuit runs.
      - minor

@@ -9,7 +9,8 @@ Usage: results_table.py REPORT_DIR [REPORT_DIR ...] README
 Each REPORT_DIR is the folder that `signoff run` leaves (build/signoff/plasd2),
 holding report.json and spec/values.csv, and is named after its configuration
 in signoff/.  One table per configuration lists every row with its worst
-value, where it was found, the netlist it came from and the verdict.  A
+value, where it was found, the netlists it came from (the cells of that run
+that were simulated from their extraction) and the verdict.  A
 missing report, a row without a verdict or a garbled file stops the script
 with an error.
 """
@@ -34,18 +35,38 @@ def rows_of(config):
     return rows + data.get("spec", [])
 
 
-def source_of(row, netlist):
+def extracted_cells(report_dir, row, where):
+    """The cells that the row's worst run simulated from their extraction.
+
+    signoff writes the run's cells to spec/BENCH/WHERE/cells.spice, each
+    under a comment '* NAME, extracted by the project' when it came from a
+    layout; a run folder without that file stops the script.
+    """
+    bench = row["figure"].split(".", 1)[0]
+    folder = where.replace(" ", "_").replace("=", "_")
+    cells = report_dir / "spec" / bench / folder / "cells.spice"
+    if not cells.is_file():
+        raise SystemExit(f"results_table: row {row['name']} has no run folder {cells}")
+    found = []
+    for line in cells.read_text().splitlines():
+        if line.startswith("* ") and line.endswith(", extracted by the project"):
+            found.append(line[2:].split(",", 1)[0])
+    return found
+
+
+def source_of(row, netlist, extracted):
     about = row.get("about", "")
     kind = about.split(":", 1)[0].strip()
     if kind.startswith("model"):
         return "model"
-    if netlist == "extracted":
+    if netlist == "layout":
         return "extracted layout"
-    if kind.startswith("extracted"):
-        return "transistors (schematic; layout not drawn yet)"
+    source = "transistors"
     if kind.startswith("estimate"):
-        return "transistors, estimate"
-    return "transistors (schematic)"
+        source += ", estimate"
+    if extracted:
+        return f"{source} ({', '.join(extracted)} extracted, the rest schematic)"
+    return f"{source} (schematic)"
 
 
 def limit_of(row):
@@ -102,7 +123,8 @@ def table(report_dir, config):
         else:
             value = f"{float(worst['value']):.4g} {row.get('unit', '')}".strip()
             where = worst["where"]
-            source = source_of(row, worst.get("netlist", ""))
+            extracted = [] if worst.get("netlist") == "layout" else extracted_cells(report_dir, row, where)
+            source = source_of(row, worst.get("netlist", ""), extracted)
         lines.append(f"| {name} | {limit_of(row)} | {value} | {where} | {source} | {status} |")
     return "\n".join(lines)
 

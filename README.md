@@ -20,27 +20,27 @@ The modulator is built from the blocks below, each a hand-written SPICE subcircu
 
 ## 2. Results
 
-The table below is written by scripts/results_table.py from the report of the last whole sign-off run. Each figure names its source: transistors (schematic netlists in ngspice), model, or extracted layout. No block is drawn yet, so the rows that the specification holds to the extracted layout are met here on the schematic only. The worst value is taken over the corners tt, slow (ss, 3.0 V, 1.08 V, -40 C) and fast (ff, 3.6 V, 1.32 V, 85 C).
+The table below is written by scripts/results_table.py from the reports of the last whole sign-off run, one table per configuration. Each figure names its source: the model, the transistors in ngspice (listing the blocks that the run took from their extracted layout, with the fingers of each transistor joined, while every other block is its schematic), or the extracted layout of the whole first integrator (configuration int1). The worst value is taken over the corners tt, slow (ss, 3.0 V, 1.08 V, -40 C) and fast (ff, 3.6 V, 1.32 V, 85 C). signoff words a row whose run still holds schematic blocks as "met on the schematic".
 
-The run was `.ci/run` in a fresh clone of commit 72408df with an empty HOME, on 8 cores, in 86 minutes. Its slow-corner mod_dc run at xin = -0.3 stopped in ngspice with a timestep too small, so the density row had no value there and the run ended in SIGNOFF FAIL. That row now stands in signoff/pending. Since that run the circuits are unchanged, and mod_dc and cal_polarity only mark a bit-stream sample whose measure failed, which no finished run met. The five other mod_dc runs gave a density error of 0.0028 at 635 uW (tt) and took 44 to 83 CPU minutes each.
+The run was `.ci/run` in a fresh clone of commit ffcdacf with an empty HOME, on 8 cores, in 63 minutes. Since then only the whole-circuit runs' time-outs (now 90 minutes), the results-table script, documents and the open items changed. Both slow-corner mod_dc runs stopped in ngspice with a timestep too small (design review R11), so the density row has no value there and stands in signoff/pending; the tt and fast runs took 57 to 59 CPU minutes each and cal_polarity 63. At tt the counted ones are 50 and 80 of 128 at xin = -0.3 and +0.3, one more each than with the schematic leaves of the first landing (49 and 79): the drawn leaves add their wiring and junction capacitance, and a small shift of the loop's state can move one decision across the edge of the 128-cycle window (an explanation, not traced bit by bit). The ktc bench stops at its first time step on the extracted leaves, so ktc_reduction has no value (doc/failures/ktc-first-step.md).
 
 <!-- results:begin -->
-Sign-off run of configuration plasd2, verdict FAIL.
+Sign-off run of configuration plasd2, verdict OPEN.
 
 | row | limit | worst value | where | source | status |
 |---|---|---|---|---|---|
-| density_typical | ≤ 0.03 | 0.002812 | tt xin=-0.3 | transistors (schematic) | pass |
-| density | ≤ 0.03 | not measured |  |  | error |
-| power | ≤ 1500 uW | 635 uW | tt xin=0.3 | transistors (schematic) | pass |
-| ota1_gain | ≥ 66 dB | 94.71 dB | fast | transistors (schematic; layout not drawn yet) | pass |
-| ota1_phase_margin | ≥ 55 deg | 82.17 deg | fast | transistors (schematic; layout not drawn yet) | pass |
-| ota1_cm_stability | ≥ 45 deg | 86.8 deg | fast | transistors (schematic; layout not drawn yet) | pass |
-| int1_settling | ≤ 1500 ns | 198.7 ns | slow | transistors (schematic; layout not drawn yet) | pass |
+| density_typical | ≤ 0.03 | 0.01063 | tt xin=-0.3 | transistors (sampler1, ota1, nramp extracted, the rest schematic) | pass |
+| density | ≤ 0.03 | not measured |  |  | error, open |
+| power | ≤ 1500 uW | 618.7 uW | tt xin=-0.3 | transistors (sampler1, ota1, nramp extracted, the rest schematic) | pass |
+| ota1_gain | ≥ 66 dB | 94.76 dB | fast | transistors (ota1 extracted, the rest schematic) | pass |
+| ota1_phase_margin | ≥ 55 deg | 80.36 deg | fast | transistors (ota1 extracted, the rest schematic) | pass |
+| ota1_cm_stability | ≥ 45 deg | 87.43 deg | fast | transistors (ota1 extracted, the rest schematic) | pass |
+| int1_settling | ≤ 1500 ns | 1054 ns | fast | transistors (sampler1, ota1, nramp extracted, the rest schematic) | pass |
 | ota2_stability | ≥ 55 deg | 89.99 deg | fast | transistors (schematic) | pass |
 | ota2_cm_stability | ≥ 45 deg | 89.2 deg | fast | transistors (schematic) | pass |
-| nr_stability | ≥ 45 deg | 105.6 deg | slow | transistors (schematic; layout not drawn yet) | pass |
-| noise | ≤ 20 uV | 16 uV | slow temp=85 | transistors, estimate | pass |
-| ktc_reduction | ≥ 2 dB | 2.2 dB | tt | transistors, estimate | stretch, met on the schematic |
+| nr_stability | ≥ 45 deg | 95.83 deg | slow | transistors (sampler1, nramp extracted, the rest schematic) | pass |
+| noise | ≤ 20 uV | 16.02 uV | slow temp=85 | transistors, estimate (ota1 extracted, the rest schematic) | pass |
+| ktc_reduction | ≥ 2 dB | not measured |  |  | stretch, not measured |
 | offset | ≤ 0.5 mV | not measured |  |  | fail, open |
 | sndr | ≥ 78 dB | not measured |  |  | fail, open |
 | sndr_stretch | ≥ 84 dB | not measured |  |  | stretch, not measured |
@@ -50,8 +50,23 @@ Sign-off run of configuration plasd2, verdict FAIL.
 | logic_route | ≤ 0 | not measured |  |  | fail, open |
 | logic_setup | ≥ 0 ns | not measured |  |  | fail, open |
 | logic_hold | ≥ 0 ns | not measured |  |  | fail, open |
-| input_short | ≤ 0.03 | 0.01042 | tt | transistors (schematic) | pass |
-| trim_polarity | ≥ 0.008 | 0.01894 | tt | transistors (schematic) | pass |
+| nr_cm_stability | ≥ 45 deg | 69.83 deg | fast | transistors (sampler1, nramp extracted, the rest schematic) | pass |
+| nr_excursion | ≤ 400 mV | 308.9 mV | fast sample 6 | transistors (sampler1, nramp extracted, the rest schematic) | pass |
+| offset_before | ≥ -16 mV, ≤ 16 mV | -1.522 mV | fast sample 3 | transistors (ota1, sampler1, nramp extracted, the rest schematic) | pass |
+| trim_step | ≤ 0.7 mV | 0.6838 mV | fast sample 8 | transistors (ota1, sampler1, nramp extracted, the rest schematic) | pass |
+
+Sign-off run of configuration plasd2_cal, verdict PASS.
+
+| row | limit | worst value | where | source | status |
+|---|---|---|---|---|---|
+| input_short | ≤ 0.03 | 0.01799 | tt | transistors (sampler1, ota1, nramp extracted, the rest schematic) | pass |
+| trim_polarity | ≥ 0.008 | 0.02367 | tt | transistors (sampler1, ota1, nramp extracted, the rest schematic) | pass |
+
+Sign-off run of configuration int1, verdict PASS.
+
+| row | limit | worst value | where | source | status |
+|---|---|---|---|---|---|
+| int1_settling | ≤ 1500 ns | 1055 ns | fast | extracted layout | pass |
 <!-- results:end -->
 
 ## 3. Ports
