@@ -460,6 +460,33 @@ ktc at tt stops at its first time step (0.9 fs, NaN at node vcm) and gives
 no figure (failure note on ktc's first time step); it was not rerun at slow
 and fast. The figures above are those of the schematic netlists.
 
+nr_excursion (nramp with both 9 pF loads, Cc and four cycles of its phases)
+ran at the three crossing corners with ``signoff sim crossings/crossings.toml
+nr_excursion --corner fast_hot_low,slow_bcs,fast_wcs -j 1``, with the row's
+20 mismatch samples at each corner, nramp and sampler1 from their joined
+extraction. The table below gives the widest excursion of the 9 pF nodes
+from VCM at the pz fall and nramp's supply current, each over the 20
+samples. All 60 runs are within the 400 mV of the nr_excursion row; the
+worst, 286.4 mV, is slow_bcs sample 6 (the locked corners gave 308.9 mV at
+fast in CI).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure (20 samples)
+     - fast_hot_low
+     - slow_bcs
+     - fast_wcs
+   * - excursion (mV)
+     - 216.0 to 269.3
+     - 221.0 to 286.4
+     - 224.6 to 278.1
+   * - nramp supply (uA)
+     - 37.6 to 41.3
+     - 35.6 to 40.2
+     - 37.3 to 41.0
+
 8. Whole-circuit runs at full scale
 ===================================
 
@@ -507,12 +534,15 @@ the decks with method=trap) stopped with a timestep too small at node vrefp,
 at 27.5 us (xin = -0.9) and 7.97 us (xin = 0.9), and gave no figure (design
 review R11).
 
-9. Runs not yet made
-====================
+9. Recovery after a full-scale input
+====================================
 
-nr_excursion (the nramp excursion bench) is in the list of ``make
-crossings`` and has not been run at the crossing corners on the final
-circuits. ``make mod_recover`` (input stepping from 1.0 back to 0.3 of full
-scale, cycles until every 32-cycle window of the bit stream is within 2/32
-of the ideal density) takes about an hour of CPU at the typical corner and
-has not been run on the final circuits.
+``make mod_recover``, that is ``signoff sim crossings/crossings.toml
+mod_recover --corner tt`` (here with ``--out`` outside the project), ran the
+whole circuit at tt with ota1, sampler1 and nramp from their joined
+extraction: 32 settling cycles and 32 held cycles at 1.0 of full scale, then
+96 cycles at 0.3, with gear integration at reltol 1e-4. It finished in about
+an hour of CPU. The density over the held cycles was 0.90625 (ideal 0.90)
+and over the last 64 cycles 0.625 (ideal 0.62). recover_cycles was 0: every
+32-cycle window of the bit stream that starts after the step is within 2/32
+of the ideal density, so the loop leaves full scale without a stall.

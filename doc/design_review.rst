@@ -131,7 +131,7 @@ The table below lists every finding.
        project; the decks keep gear at reltol 1e-4. The reproducer is make
        timestep_repro. The drawn leaves are simulated with the fingers of
        each transistor joined, which cut the CPU by a third at tt. In CI
-       the tt and fast runs took 57 to 59 CPU minutes (aim 20 and 40), and
+       the tt and fast runs took 57 to 65 CPU minutes (aim 20 and 40), and
        both slow runs stopped (54.9 us and 133.0 us).
      - mod_dc and cal_polarity print cpu_s; density at every corner
      - reproducer yes, fix open
@@ -161,7 +161,8 @@ The table below lists every finding.
      - ota1_loop gain, the +-0.9 full-scale crossing run (make
        mod_fullscale)
      - yes: at tt both runs finished with density errors of 0.016 and
-       0.0006, int1 at most 626 mV above VCM (crossing record)
+       0.0006, int1 at most 626 mV above VCM, and the step from full scale
+       back to 0.3 recovered at once (crossing record)
    * - R15
      - A separate agreement bench would double the whole-circuit runs.
      - minor

@@ -22,7 +22,7 @@ The modulator is built from the blocks below, each a hand-written SPICE subcircu
 
 The table below is written by scripts/results_table.py from the reports of the last whole sign-off run, one table per configuration. Each figure names its source: the model, the transistors in ngspice (listing the blocks that the run took from their extracted layout, with the fingers of each transistor joined, while every other block is its schematic), or the extracted layout of the whole first integrator (configuration int1). The worst value is taken over the corners tt, slow (ss, 3.0 V, 1.08 V, -40 C) and fast (ff, 3.6 V, 1.32 V, 85 C). signoff words a row whose run still holds schematic blocks as "met on the schematic".
 
-The run was `.ci/run` in a fresh clone of commit ffcdacf with an empty HOME, on 8 cores, in 63 minutes. Since then only the whole-circuit runs' time-outs (now 90 minutes), the results-table script, documents and the open items changed. Both slow-corner mod_dc runs stopped in ngspice with a timestep too small (design review R11), so the density row has no value there and stands in signoff/pending; the tt and fast runs took 57 to 59 CPU minutes each and cal_polarity 63. At tt the counted ones are 50 and 80 of 128 at xin = -0.3 and +0.3, one more each than with the schematic leaves of the first landing (49 and 79): the drawn leaves add their wiring and junction capacitance, and a small shift of the loop's state can move one decision across the edge of the 128-cycle window (an explanation, not traced bit by bit). The ktc bench stops at its first time step on the extracted leaves, so ktc_reduction has no value (doc/failures/ktc-first-step.md).
+The run was `.ci/run` in a fresh clone of commit 5d109ef with an empty HOME, on 8 cores, in 70 minutes, with one or two whole-circuit crossing runs of doc/crossings.rst on the spare cores; an earlier run of commit ffcdacf, which differed only in the whole-circuit runs' time-outs, the results-table script and documents, took 63 minutes, also with two crossing runs beside it, and gave the same figures. Both slow-corner mod_dc runs stopped in ngspice with a timestep too small (design review R11), at the same points in both runs, so the density row has no value there and stands in signoff/pending; the tt and fast runs took 64 to 65 CPU minutes each (57 to 59 in the earlier run) and cal_polarity 70. At tt the counted ones are 50 and 80 of 128 at xin = -0.3 and +0.3, one more each than with the schematic leaves of the first landing (49 and 79): the drawn leaves add their wiring and junction capacitance, and a small shift of the loop's state can move one decision across the edge of the 128-cycle window (an explanation, not traced bit by bit). The ktc bench stops at its first time step on the extracted leaves, so ktc_reduction has no value (doc/failures/ktc-first-step.md).
 
 <!-- results:begin -->
 Sign-off run of configuration plasd2, verdict OPEN.
