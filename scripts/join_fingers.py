@@ -68,7 +68,7 @@ def device(line):
 
 def join(text):
     """The netlist with parallel fingers joined, and the device counts before and after."""
-    out, groups, order = [], {}, []
+    out, groups = [], {}
     lines = logical_lines(text)
     for line in lines:
         found = device(line)
@@ -83,7 +83,6 @@ def join(text):
         key = (model, g, b, frozenset((d, s)), round(value(params["w"]) / fingers, 12), rest)
         if key not in groups:
             groups[key] = []
-            order.append(key)
             out.append(key)  # placeholder, replaced below
         groups[key].append((name, d, s, fingers, params))
     before = sum(len(members) for members in groups.values())
