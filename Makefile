@@ -6,7 +6,8 @@ CONFIG  := signoff/plasd2.toml
 CAL_CONFIG := signoff/plasd2_cal.toml
 CORNER  ?= tt
 BENCHES := mod_dc ota1_loop ota2_loop nr_loop int1_settle noise ktc \
-           trim_sweep clock_phases comparator_delay
+           trim_sweep clock_phases comparator_delay sndr
+LOGIC   := logic_bench logic_flow
 
 CROSSINGS        := crossings/crossings.toml
 CROSSING_CORNERS := fast_hot_low,slow_bcs,fast_wcs
@@ -14,8 +15,10 @@ CROSSING_BENCHES := ota1_loop ota2_loop nr_excursion int1_settle comparator_dela
                     clock_phases trim_sweep
 SAMPLES          ?= 20
 
-.PHONY: setup test signoff results layout extracted timestep_repro clean $(BENCHES) cal_polarity calibration comparator_offset \
-        crossings mod_fullscale mod_recover
+.PHONY: setup test signoff results layout extracted timestep_repro clean $(BENCHES) $(LOGIC) cal_polarity calibration \
+        comparator_offset crossings mod_fullscale mod_recover
+
+include mk/records.mk
 
 # --------------------------------------------------------------------------
 # Set-up and tests
@@ -66,6 +69,10 @@ $(BENCHES):
 
 cal_polarity:
 	signoff sim $(CAL_CONFIG) $@ --corner tt
+
+# Calibration logic: the Icarus testbenches and the OpenROAD flow
+$(LOGIC):
+	signoff sim $(CONFIG) $@
 
 # --------------------------------------------------------------------------
 # Mismatch runs with fixed seeds, two at a time

@@ -235,6 +235,13 @@ set refs_v = "$&refs"
 * The continuous-time output would count it with the noise gain of the
 * capacitive amplifier instead, about five times too high.
 noise v(sump, sumn) vsig dec 20 1 1e3 1
+* Input-referred density for the datasheet plot, (1 + Cp/Cs1) times the
+* summing-node spectrum, which sits in the plot before the integrated one.
+setplot previous
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.txt onoise_spectrum * (1 + $cp_v / 1e-12)
+setplot next
 let trim_lf = 0
 foreach d $trim_pmos
   foreach k $mos_sources

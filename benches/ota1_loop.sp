@@ -199,6 +199,10 @@ let cdm = -(i(vtp) - i(vtn)) / 2
 let tdm = -(ac1.bdm + cdm) / (1 + ac1.bdm + cdm)
 let tdm_mag = mag(tdm)
 let tdm_ph = 180 / pi * cph(tdm)
+* loop gain for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt db(tdm) tdm_ph
 let gain = 20 * log10(mag(ac1.adm))
 let fu = -1
 let pm = -1

@@ -49,16 +49,21 @@ The table below lists every finding.
      - a1 = b1 = 0.25 (Ci1 = 4 pF), separate Cd2 in the second integrator,
        model gain taken from a DC sweep against output.
      - ota1_loop prints the gain at +-0.5 V per side, sndr prints the peak
-       swing
-     - ota1_loop yes, sndr pending
+       swing of int1 and int2 per side and takes ota1's and ota2's gain
+       against output from a DC sweep in their loops (ota1_transfer,
+       ota2_transfer)
+     - yes
    * - R3
      - Keeping the smaller signed sum after the search always kept the
        negative one, and code 63 wrapped to 0 as its neighbour.
      - serious
      - Compare magnitudes, keep the lower code on a tie, clamp the neighbour
        at 63, 24-bit signed sums.
-     - logic_bench cases at 0.1 and 0.9 LSB, offsets beyond both ends
-     - pending
+     - logic_bench cases at 0.1 and 0.9 LSB, offsets beyond both ends, a
+       higher code lowering the density; the RTL search replayed against
+       the Python search (test_logic_replay); a planted fault that compares
+       signed sums
+     - yes
    * - R4
      - Non-overlap gaps from delay-cell chains needed about 130 cells and
        would not fit the CPU time of the whole-circuit run.
@@ -81,7 +86,8 @@ The table below lists every finding.
      - The trim unit current comes from a replica of the ota1 pair driven by
        a fixed fraction of the references.
      - trim_sweep prints LSB and range per corner, calibration per seed
-       (rows offset_before and trim_step, 20 samples at each corner)
+       (rows offset_before and trim_step, 20 samples at each corner), and
+       the model's search on each seed's offsets (row offset, residual_mv)
      - yes
    * - R7
      - At Cc = 0.25 pF the noise reduction over both phases sat just below
@@ -95,7 +101,7 @@ The table below lists every finding.
      - minor
      - Reference of R10, margin stated in the budget, stretch row printed.
      - sndr prints the ideal-loop figure beside the modelled one
-     - pending
+     - yes
    * - R9
      - A change of cal_short inside phi1 stepped the top plates while the
        noise-reduction loop was closed.
@@ -107,9 +113,9 @@ The table below lists every finding.
      - A 1 V reference overloaded the loop at full scale.
      - serious
      - 1.25 V differential reference, full scale at densities 0.1 to 0.9.
-     - model density and integrator peaks at +-1.0 of full scale, a crossing
-       run at +-0.9
-     - pending
+     - model density and integrator peaks at +-1.0 of full scale (sndr
+       prints them), a crossing run at +-0.9
+     - yes
    * - S1
      - Nothing at transistor level exercised the trim direction or the input
        short. Crossed trim wires would pass mod_dc at code 32 and drive the
@@ -168,7 +174,8 @@ The table below lists every finding.
      - minor
      - The agreement row reads mod_dc.density_delta.
      - mod_dc post step
-     - pending, the model is not built
+     - yes at tt and fast; the slow-corner runs stop before their bit
+       stream is read (R11)
    * - R16
      - Samples and faults multiplied the CI time past its limit.
      - serious
@@ -181,9 +188,10 @@ The table below lists every finding.
    * - R17
      - A model failure in mod_dc's post step could take the density rows.
      - serious
-     - density_error, power_uw and cpu_s are printed before any model figure.
+     - density_error, power_uw and cpu_s are printed before any model figure,
+       and a failed block deck of the model loses only density_delta.
      - mod_dc at every corner
-     - yes (no model figure yet)
+     - yes
    * - R18
      - The analog configuration of int1 could not find its bench's blocks.
      - minor

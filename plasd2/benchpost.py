@@ -7,15 +7,22 @@ Run as ``python3 -m plasd2.benchpost BENCH`` from the project root, with
 SIGNOFF_DIR pointing at the run folder (and SIGNOFF_XIN for mod_dc).  Every
 figure is printed as ``name = value``; a missing or garbled file exits
 non-zero so that the run gives no figure.
+
+mod_dc then runs the model at the same corner on the same input and window
+and prints density_delta.  The transistor figures are printed and flushed
+first, so that a failed block deck of the model loses density_delta alone.
 """
 
 import os
 import re
 import sys
+from dataclasses import replace
 from pathlib import Path
 
-from plasd2.bitstream import (BitstreamError, decide, density, ideal_density,
+from plasd2 import blocks
+from plasd2.bitstream import (FULL_SCALE_V, BitstreamError, decide, density, ideal_density,
                               read_samples, triangular_density)
+from plasd2.model import MIDSCALE, run
 
 CPU_LINE = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", re.M)
 
@@ -59,6 +66,52 @@ def cal_polarity(folder):
     }
 
 
+def model_density(folder, xin, settle, counted):
+    """Ones density of the model over the mod_dc window, from zero state.
+
+    The model runs without noise, because ngspice's devices are silent in
+    transient and the transistors' run has none.
+    """
+    offsets = blocks.trim_offsets_mv(folder, float(os.environ["SIGNOFF_VDD"]))
+    injection = blocks.sampled_offset(folder, MIDSCALE) - offsets[MIDSCALE]
+    parameters = replace(blocks.loop_parameters(folder), noise_v=0.0,
+                         input_offset_v=tuple((offset + injection) * 1e-3 for offset in offsets))
+    blocks.save_parameters(parameters, folder / "parameters.json")
+    bits = run(parameters, [xin * FULL_SCALE_V] * (settle + counted)).bits[settle:]
+    return density(bits.tolist())
+
+
+def corner_header(folder):
+    """The corner's models, temperature and parameters for the model's decks.
+
+    signoff names header.spice in SIGNOFF_HEADER for a post step but writes
+    that file only for command benches, so when it is missing the same lines
+    are taken from the top of the deck that signoff wrote for the run.
+    """
+    named = Path(os.environ.get("SIGNOFF_HEADER", folder / "header.spice"))
+    if named.exists():
+        return named
+    lines = []
+    for line in (folder / "run.sp").read_text().splitlines():
+        if line.startswith(".include cells.spice"):
+            break
+        lines.append(line)
+    else:
+        raise BitstreamError(f"{folder / 'run.sp'}: no '.include cells.spice' after the corner's lines")
+    header = folder / "corner.spice"
+    header.write_text("\n".join(lines) + "\n")
+    return header
+
+
+def mod_dc_agreement(folder, xin, figures):
+    """The deck's settle parameter is 32 unless a run sets it."""
+    os.environ["SIGNOFF_HEADER"] = str(corner_header(folder))
+    settle = int(float(os.environ.get("SIGNOFF_SETTLE", "32")))
+    modelled = model_density(folder, xin, settle, int(figures["bits"]))
+    measured = figures["density"]
+    return {"model_density": modelled, "density_delta": abs(modelled - measured)}
+
+
 def main(argv):
     if len(argv) != 2 or argv[1] not in ("mod_dc", "cal_polarity"):
         print("usage: python3 -m plasd2.benchpost mod_dc|cal_polarity", file=sys.stderr)
@@ -66,7 +119,8 @@ def main(argv):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         if argv[1] == "mod_dc":
-            figures = mod_dc(folder, float(os.environ["SIGNOFF_XIN"]))
+            xin = float(os.environ["SIGNOFF_XIN"])
+            figures = mod_dc(folder, xin)
         else:
             figures = cal_polarity(folder)
     except (BitstreamError, OSError, KeyError, ValueError) as error:
@@ -74,6 +128,16 @@ def main(argv):
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    sys.stdout.flush()
+
+    if argv[1] == "mod_dc":
+        try:
+            agreement = mod_dc_agreement(folder, xin, figures)
+        except (blocks.BlockError, OSError, KeyError, ValueError) as error:
+            print(f"benchpost mod_dc: model: {error}", file=sys.stderr)
+            return 0
+        for name, value in agreement.items():
+            print(f"{name} = {value:.6g}")
     return 0
 
 

@@ -1,0 +1,208 @@
+ota2 transfer: gain against output and integration steps
+* ==========================================================================
+* ota2_transfer.sp - ota2 gain against output, integration steps
+* ==========================================================================
+* ota2 in its phi2 integrating loop as in ota2_loop. The model of the
+* modulator reads the small-signal gain at each output level of the sweep
+* and one step through each of Cs2 and Cd2.
+
+.param vs    = 0
+.param tstep = 0.5u
+.csparam tstep = {tstep}
+
+* --------------------------------------------------------------------------
+* Supplies, references and bias current
+* --------------------------------------------------------------------------
+vdda     vdda     0 {vdd}
+vdda1    vdda_ota vdda 0
+vddd     vddd     0 {vddd}
+
+vcm_src  vcm_s    0 1.5
+vrefp_src vrefp_s 0 2.125
+vrefn_src vrefn_s 0 0.875
+xrcm     vcm_s    vcm   0 rppd w=6u l=1u
+xrrp     vrefp_s  vrefp 0 rppd w=6u l=1u
+xrrn     vrefn_s  vrefn 0 rppd w=6u l=1u
+
+* 10 uA with about 5 MOhm of output resistance
+ibias    vdda     ibias 10u
+xrbias   vdda     ibias 0 rhigh w=0.5u l=1690u
+
+* --------------------------------------------------------------------------
+* Phases held at their phi2 levels
+* --------------------------------------------------------------------------
+vhigh    hi_s     0 {vdd}
+vlow     lo_s     0 0
+xrp1     lo_s     p1    0 rppd w=6u l=1u
+xrp1b    hi_s     p1_b  0 rppd w=6u l=1u
+xrp2     hi_s     p2    0 rppd w=6u l=1u
+xrp2b    lo_s     p2_b  0 rppd w=6u l=1u
+
+* --------------------------------------------------------------------------
+* Blocks
+* --------------------------------------------------------------------------
+xbias ibias ib_ota1 ib_ota2 ib_nr ib_trim vdda 0 bias
+xota  gp gn outp outn ib_ota2 vcm p1 p1_b p2 p2_b vdda_ota 0 ota2
+vnr   vdda ib_nr 0
+vo1   vdda ib_ota1 0
+vtr   vdda ib_trim 0
+
+* --------------------------------------------------------------------------
+* Integrating network, one side each
+* --------------------------------------------------------------------------
+* Cs2 top plates step by 0.6 V per side at tstep, as from a large int1
+* output, and Cd2 top plates from one reference to the other 2 us later,
+* each through its switch resistance
+vtopp s_tpp 0 pwl(0 1.8 {tstep} 1.8 {tstep + 2n} 1.2)
+vtopn s_tpn 0 pwl(0 1.2 {tstep} 1.2 {tstep + 2n} 1.8)
+vdacp s_tdp 0 pwl(0 2.125 {tstep + 2u} 2.125 {tstep + 2u + 2n} 0.875)
+vdacn s_tdn 0 pwl(0 0.875 {tstep + 2u} 0.875 {tstep + 2u + 2n} 2.125)
+xrtp  s_tpp tpp 0 rppd w=1u l=1u
+xrtn  s_tpn tpn 0 rppd w=1u l=1u
+xrdp  s_tdp tdp 0 rppd w=1u l=1u
+xrdn  s_tdn tdn 0 rppd w=1u l=1u
+xcs2p1 tpp bpp cap_cmim w=12.86u l=12.86u
+xcs2p2 tpp bpp cap_cmim w=12.86u l=12.86u
+xcd2p  tdp bpp cap_cmim w=12.86u l=12.86u
+xcs2n1 tpn bpn cap_cmim w=12.86u l=12.86u
+xcs2n2 tpn bpn cap_cmim w=12.86u l=12.86u
+xcd2n  tdn bpn cap_cmim w=12.86u l=12.86u
+cw_bpp bpp 0 30f
+cw_bpn bpn 0 30f
+
+* bottom-plate switches closed in p2
+xswp  bpp p2 sump 0 sg13_hv_nmos w=2u l=0.45u ng=1
+xswn  bpn p2 sumn 0 sg13_hv_nmos w=2u l=0.45u ng=1
+
+* Ci2 from each summing node to the opposite output
+xci2p1 sump outn cap_cmim w=12.86u l=12.86u
+xci2p2 sump outn cap_cmim w=12.86u l=12.86u
+xci2p3 sump outn cap_cmim w=12.86u l=12.86u
+xci2p4 sump outn cap_cmim w=12.86u l=12.86u
+xci2p5 sump outn cap_cmim w=12.86u l=12.86u
+xci2p6 sump outn cap_cmim w=12.86u l=12.86u
+xci2p7 sump outn cap_cmim w=12.86u l=12.86u
+xci2p8 sump outn cap_cmim w=12.86u l=12.86u
+xci2n1 sumn outp cap_cmim w=12.86u l=12.86u
+xci2n2 sumn outp cap_cmim w=12.86u l=12.86u
+xci2n3 sumn outp cap_cmim w=12.86u l=12.86u
+xci2n4 sumn outp cap_cmim w=12.86u l=12.86u
+xci2n5 sumn outp cap_cmim w=12.86u l=12.86u
+xci2n6 sumn outp cap_cmim w=12.86u l=12.86u
+xci2n7 sumn outp cap_cmim w=12.86u l=12.86u
+xci2n8 sumn outp cap_cmim w=12.86u l=12.86u
+cw_sump sump 0 20f
+cw_sumn sumn 0 20f
+
+* output wiring and the comparator gates
+cw_outp outp 0 330f
+cw_outn outn 0 330f
+
+* --------------------------------------------------------------------------
+* Gain probes
+* --------------------------------------------------------------------------
+vtp   gp sump dc 0 ac 0.5
+vtn   gn sumn dc 0 ac 0.5 180
+
+* --------------------------------------------------------------------------
+* DC operating point
+* --------------------------------------------------------------------------
+* The outputs return to the summing nodes with a shift of vs, which sets
+* outp - vcm = vs.
+vfp   fbp outn dc {vs}
+vfn   fbn outp dc {-vs}
+lfp   fbp sump 1e9
+lfn   fbn sumn 1e9
+
+* The CMFB sense node is held where the switched capacitors settle,
+* vout_cm - vcm + v(ib). Two 30 MOhm resistors behind inductors take the
+* output common mode, and vcmfb adds v(ib) - vcm. iavg returns the
+* resistors' DC current to the outputs, so the operating point sees the
+* unloaded OTA. The control block sets both sources from an operating
+* point before the analyses.
+lavp  outp  avp   1e9
+lavn  outn  avn   1e9
+xravp avp   ocm   0 rhigh w=0.5u l=10140u
+xravn avn   ocm   0 rhigh w=0.5u l=10140u
+iavg  outn  outp  dc 0
+vcmfb cmset ocm   dc 0.5
+lcm   cmset xota.cms 1e9
+
+.nodeset v(outp)=1.5 v(outn)=1.5 v(sump)=1.5 v(sumn)=1.5
+
+* Every net carries 10 fF (cshunt), as in mod_dc. Without it the step
+* stopped on a timestep too small at the end of an edge at the slow corner.
+.options method=gear reltol=1e-4 cshunt=1e-14
+.save v(outp) v(outn) v(gp) v(gn) v(vcm) v(ib_ota2) i(lavp) i(lavn)
+
+.control
+set num_threads=1
+set noaskquit
+
+* ------------------------------------------------------------------------
+* Gain against output, outp - vcm = vs
+* ------------------------------------------------------------------------
+set levels = ( -0.6 -0.45 -0.3 -0.15 0 0.15 0.3 0.45 0.6 )
+foreach level_vs $levels
+  alterparam vs = $level_vs
+  reset
+  repeat 2
+    op
+    let level = v(ib_ota2) - v(vcm)
+    let load = (i(lavp) - i(lavn)) / 2
+    alter @vcmfb[dc] = $&level
+    alter @iavg[dc] = $&load
+    destroy $curplot
+  end
+  op
+  let vout = v(outp) - v(outn)
+  set vout_text = "$&vout"
+  destroy $curplot
+  ac lin 1 10 10
+  let gain = mag((v(outp) - v(outn)) / (v(gp) - v(gn)))
+  echo "point $vout_text $&gain"
+  destroy $curplot
+end
+
+* ------------------------------------------------------------------------
+* Largest integration step at rest
+* ------------------------------------------------------------------------
+alterparam vs = 0
+reset
+repeat 2
+  op
+  let level = v(ib_ota2) - v(vcm)
+  let load = (i(lavp) - i(lavn)) / 2
+  alter @vcmfb[dc] = $&level
+  alter @iavg[dc] = $&load
+  destroy $curplot
+end
+let tend = tstep + 4u
+let tbefore = tstep - 10n
+let tmiddle = tstep + 2u - 10n
+let tafter = tend - 5n
+let tphase = tstep + 1.9u
+let tphase_dac = tstep + 3.9u
+* With the 1e9 H inductors the first time step fails on node vcm. At
+* 10 MH their currents move the summing-node charge by less than 1e-6
+* of a step over the 4 us run.
+alter lfp = 1e7
+alter lfn = 1e7
+alter lavp = 1e7
+alter lavn = 1e7
+alter lcm = 1e7
+tran 2n $&tend 0 5n
+let vout = v(outp) - v(outn)
+meas tran before find vout at = $&tbefore
+meas tran middle find vout at = $&tmiddle
+meas tran after find vout at = $&tafter
+meas tran at_phase find vout at = $&tphase
+meas tran at_phase_dac find vout at = $&tphase_dac
+let step = middle - before
+let step_dac = after - middle
+let phase_end = abs(at_phase - middle) / abs(step)
+let phase_end_dac = abs(at_phase_dac - after) / abs(step_dac)
+echo "step $&step phase_end $&phase_end"
+echo "dac_step $&step_dac phase_end $&phase_end_dac"
+.endc
+.end

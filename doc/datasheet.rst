@@ -1,0 +1,769 @@
+.. ==========================================================================
+.. datasheet.rst - plasd2 datasheet
+.. ==========================================================================
+
+==================
+plasd2 datasheet
+==================
+
+1. Design
+=========
+
+plasd2 is the offset-nulling diagnostic ADC of an optical-transceiver chip.
+It is a second-order, single-bit, fully differential switched-capacitor
+delta-sigma modulator on IHP SG13G2. The analog core runs on 3.3 V sg13_hv
+devices and the clock and decision logic on 1.2 V sg13g2_stdcell cells.
+
+The modulator converts a ±1 V differential input in a 1 kHz band at a clock
+of 256 kHz (OSR 128) into a bit stream whose ones density is 0.5 + 0.4 xin
+for a DC input of xin times full scale. The DAC reference is 1.25 V
+differential, so full scale sits at densities 0.1 and 0.9 and the loop keeps
+margin before overload. The first integrator samples its input with active
+kT/C noise reduction. While the input is sampled, an auxiliary amplifier
+(nramp) senses the floating bottom plates of Cs1 and drives a correction
+back onto them through Cc from its two 9 pF output nodes, which cancels part
+of the sampled noise. At start-up a search of the
+trim code nulls the input offset with a 6-bit current DAC (trimdac) that
+steers ota1.
+
+The loop coefficients are given below. With them the noise transfer function
+of the ideal loop is (1 - z^-1)^2 at a quantizer gain of 16.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - quantity
+     - value
+     - capacitors per side
+   * - first integrator, input and DAC
+     - 0.25
+     - Cs1 1 pF, Ci1 4 pF
+   * - second integrator, input
+     - 0.25
+     - Cs2 0.5 pF, Ci2 2 pF
+   * - second integrator, DAC
+     - 0.125
+     - Cd2 0.25 pF
+   * - noise-reduction coupling
+     - Cc 0.125 pF
+     - Cnr 9 pF on each nramp output
+
+The main figures of the specification are listed below. The measured values
+are in section 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - quantity
+     - specification
+   * - signal band
+     - 1 Hz to 1 kHz
+   * - clock
+     - 256 kHz, OSR 128
+   * - full scale
+     - ±1 V differential
+   * - SNDR, 250 Hz at -3 dBFS
+     - at least 78 dB (stretch 84 dB)
+   * - input-referred noise, 1 Hz to 1 kHz, 85 C
+     - at most 20 uVrms
+   * - input offset after calibration
+     - at most 0.5 mV
+   * - total power at tt
+     - at most 1500 uW
+
+2. Block diagram
+================
+
+The modulator is built from the blocks below, each a SPICE subcircuit of its
+own.
+
+::
+
+               +------------------- int1 ------------------+     +--------- int2 ---------+
+    vinp/vinn -| sampler1 -- Cs1 -- ota1 (Ci1) -- outputs  |-----| sampler2 -- ota2 (Ci2) |--+
+               |    |  nramp + 2 x Cnr       ^ trimp/trimn |     +------------------------+  |
+               +----|------------------------|-------------+                                 |
+                    |                     trimdac <-- trim[5:0] (level_up)                   |
+    vrefp/vrefn/vcm +--> both samplers                                     comparator <-----+
+    ibias --> bias --> ota1, ota2, nramp, trimdac                               |
+    clk --> clockgen --> level_up --> every switch phase      d <-- level_down <-+
+                             +--> decision flip-flop --> bs
+
+The function of each block is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - block
+     - function
+   * - sampler1
+     - input and DAC sampling onto Cs1, bottom-plate switches, Cc and the two
+       9 pF noise-reduction nodes
+   * - ota1
+     - first integrator amplifier with switched-capacitor common-mode
+       feedback and the trim inputs
+   * - nramp
+     - chopped, cascoded noise-reduction amplifier with its own common-mode
+       loop, active while it senses
+   * - trimdac
+     - 6-bit current DAC into ota1, unit current from a replica of the ota1
+       input pair
+   * - sampler2, ota2
+     - second integrator
+   * - comparator
+     - StrongARM latch with an SR output latch on the second integrator's
+       outputs
+   * - bias
+     - currents of ota1, ota2, nramp and trimdac from the 10 uA input
+   * - clockgen, level_up, level_down
+     - non-overlapping phases from RC delays, level shifting between the
+       1.2 V and 3.3 V domains, retiming of cal_short and the decision
+       flip-flop
+
+3. Pins
+=======
+
+The top subcircuit plasd2 has the pins below. The calibration controller
+sits outside it and drives trim0 to trim5 and cal_short.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 25 43
+
+   * - pin
+     - direction
+     - level
+     - function
+   * - vinp, vinn
+     - in
+     - 1.5 V ± 0.5 V
+     - input, ±1 V differential full scale, from a 1 kOhm source in each
+       leg
+   * - vrefp, vrefn
+     - in
+     - 2.125 V, 0.875 V
+     - DAC references, 1.25 V differential
+   * - vcm
+     - in
+     - 1.5 V
+     - common mode of inputs, summing nodes and outputs
+   * - ibias
+     - in
+     - 10 uA
+     - bias current into the chip
+   * - clk
+     - in
+     - VDDD
+     - 256 kHz, 50 % duty
+   * - trim0 to trim5
+     - in
+     - VDDD
+     - trim code, 32 at midscale, a higher code moves the offset negative
+   * - cal_short
+     - in
+     - VDDD
+     - shorts the input to VCM, retimed inside so that it acts while p1 is
+       low
+   * - bs
+     - out
+     - VDDD
+     - bit stream, changes 20 to 40 ns after the falling clock edge
+   * - vdda
+     - supply
+     - 3.0 to 3.6 V
+     - analog supply
+   * - vddd
+     - supply
+     - 1.08 to 1.32 V
+     - logic supply
+   * - vss
+     - supply
+     - 0 V
+     - ground
+
+4. Operating conditions
+=======================
+
+Every row of the specification is judged at the three corners below unless
+its own entry in section 5 names fewer. MOS and passive corners move
+together with the supplies and the temperature.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 28
+
+   * - corner
+     - MOS
+     - VDDA (V)
+     - VDDD (V)
+     - T (C)
+     - resistors, capacitors, HBT
+   * - tt
+     - tt
+     - 3.3
+     - 1.20
+     - 27
+     - typical
+   * - slow
+     - ss
+     - 3.0
+     - 1.08
+     - -40
+     - wcs
+   * - fast
+     - ff
+     - 3.6
+     - 1.32
+     - 85
+     - bcs
+
+The noise row is judged at 85 C at every corner. Corners that pull the
+transistors, passives and supplies apart are kept outside the sign-off, in
+the crossing record (plasd2 crossing corners, section 1).
+
+5. Electrical characteristics
+=============================
+
+Each figure below is the worst over the corners and samples of its row in
+the CI sign-off run of commit 5d109ef, unless the entry says otherwise. The
+source names what was simulated. "Transistors" means the blocks in ngspice,
+with the blocks named as extracted taken from their Magic extraction with
+the fingers of each transistor joined, and every other block from its
+schematic. "Extracted layout" means the drawn first integrator as a whole.
+Entries that read "see the last whole run" have no figure from a whole
+sign-off run yet and are filled from the next one.
+
+The rows of the specification are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 17 13 14 14 30 12
+
+   * - row
+     - limit
+     - worst figure
+     - where
+     - source
+     - run
+   * - density_typical
+     - <= 0.03
+     - 0.01063
+     - tt, xin = -0.3
+     - transistors (sampler1, ota1, nramp extracted)
+     - CI 5d109ef
+   * - density
+     - <= 0.03
+     - 0.01063 (tt and fast), slow not measured
+     - tt and fast, xin = -0.3
+     - transistors (sampler1, ota1, nramp extracted)
+     - CI 5d109ef
+   * - power
+     - <= 1500 uW
+     - 618.7 uW
+     - tt, xin = -0.3
+     - transistors (sampler1, ota1, nramp extracted)
+     - CI 5d109ef
+   * - ota1_gain
+     - >= 66 dB
+     - 94.76 dB
+     - fast
+     - transistors (ota1 extracted)
+     - CI 5d109ef
+   * - ota1_phase_margin
+     - >= 55 deg
+     - 80.36 deg
+     - fast
+     - transistors (ota1 extracted)
+     - CI 5d109ef
+   * - ota1_cm_stability
+     - >= 45 deg
+     - 87.43 deg
+     - fast
+     - transistors (ota1 extracted)
+     - CI 5d109ef
+   * - int1_settling
+     - <= 1500 ns
+     - 1054 ns
+     - fast
+     - transistors (sampler1, ota1, nramp extracted)
+     - CI 5d109ef
+   * - ota2_stability
+     - >= 55 deg
+     - 89.99 deg
+     - fast
+     - transistors (schematic)
+     - CI 5d109ef
+   * - ota2_cm_stability
+     - >= 45 deg
+     - 89.20 deg
+     - fast
+     - transistors (schematic)
+     - CI 5d109ef
+   * - nr_stability
+     - >= 45 deg
+     - 95.83 deg
+     - slow
+     - transistors (sampler1, nramp extracted)
+     - CI 5d109ef
+   * - noise
+     - <= 20 uV
+     - 16.02 uV
+     - slow, 85 C
+     - transistors, estimate (ota1 extracted)
+     - CI 5d109ef
+   * - ktc_reduction (stretch)
+     - >= 2 dB
+     - not measured
+     - tt
+     - transistors
+     - CI 5d109ef
+   * - offset
+     - <= 0.5 mV
+     - see the last whole run
+     - tt, slow, fast, 20 samples each
+     - model with transistor offsets
+     - next whole run
+   * - sndr
+     - >= 78 dB
+     - see the last whole run
+     - tt, slow, fast
+     - model
+     - next whole run
+   * - sndr_stretch (stretch)
+     - >= 84 dB
+     - see the last whole run
+     - tt, slow, fast
+     - model
+     - next whole run
+   * - agreement
+     - <= 0.02
+     - see the last whole run
+     - tt, slow, fast, xin = ±0.3
+     - model against transistors
+     - next whole run
+   * - logic_bench
+     - 0 failures
+     - see the last whole run
+     - once
+     - RTL
+     - next whole run
+   * - logic_reset
+     - 0 unknown outputs
+     - see the last whole run
+     - once
+     - RTL
+     - next whole run
+   * - logic_route
+     - 0 violations
+     - see the last whole run
+     - once
+     - routed netlist
+     - next whole run
+   * - logic_setup
+     - >= 0 ns
+     - see the last whole run
+     - worst of the flow's slow and fast corners
+     - routed netlist
+     - next whole run
+   * - logic_hold
+     - >= 0 ns
+     - see the last whole run
+     - worst of the flow's slow and fast corners
+     - routed netlist
+     - next whole run
+
+The density row has no figure at the slow corner because both slow-corner
+whole-circuit runs stop in ngspice (section 10). The ktc bench stops at its
+first time step on the joined extraction of nramp and sampler1, so the
+stretch row ktc_reduction has no figure. Its schematic figures are in
+section 7.
+
+The project adds the rows below to the specification's, and judges the
+calibration path and the drawn first integrator in configurations of their
+own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 17 13 14 14 30 12
+
+   * - row
+     - limit
+     - worst figure
+     - where
+     - source
+     - run
+   * - nr_cm_stability
+     - >= 45 deg
+     - 69.83 deg
+     - fast
+     - transistors (sampler1, nramp extracted)
+     - CI 5d109ef
+   * - nr_excursion
+     - <= 400 mV
+     - 308.9 mV
+     - fast, sample 6 of 20
+     - transistors (sampler1, nramp extracted)
+     - CI 5d109ef
+   * - offset_before
+     - within ±16 mV
+     - -1.522 mV
+     - fast, sample 3 (60 samples over tt, slow, fast)
+     - transistors (ota1, sampler1, nramp extracted)
+     - CI 5d109ef
+   * - trim_step
+     - <= 0.70 mV
+     - 0.6838 mV
+     - fast, sample 8 (60 samples)
+     - transistors (ota1, sampler1, nramp extracted)
+     - CI 5d109ef
+   * - input_short
+     - <= 0.03
+     - 0.01799
+     - tt
+     - transistors (sampler1, ota1, nramp extracted)
+     - CI 5d109ef
+   * - trim_polarity
+     - >= 0.008
+     - 0.02367
+     - tt
+     - transistors (sampler1, ota1, nramp extracted)
+     - CI 5d109ef
+   * - int1_settling
+     - <= 1500 ns
+     - 1055 ns
+     - fast
+     - extracted layout (int1)
+     - CI 5d109ef
+   * - int1 DRC, LVS
+     - clean
+     - clean
+     -
+     - extracted layout (int1)
+     - CI 5d109ef
+
+6. Dynamic performance
+======================
+
+The SNDR row is carried by the behavioural model of the loop. Its
+parameters come from short block decks at each corner. They are the gain of
+ota1 and ota2 against their output swing, the capacitor ratios and settling
+of both integrators, the summing-node parasitic, the in-band input-referred
+noise and the comparator offset. The sndr bench runs a 250 Hz tone at -3 dBFS for
+2^17 samples after 1,024 settling cycles and measures the SNDR in the 1 kHz
+band.
+
+The SNDR at each corner is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - SNDR at -3 dBFS (dB)
+     - see the last whole run
+     - see the last whole run
+     - see the last whole run
+   * - SNDR of the ideal loop (dB)
+     - see the last whole run
+     - see the last whole run
+     - see the last whole run
+
+The plots of this section were made from a single run of the sndr bench at
+tt, ``signoff sim signoff/plasd2.toml sndr --corner tt``, on the tree of
+commit 175071e with the model and the sndr bench added, outside CI. In that
+run ota1 came from its joined extraction and ota2, trimdac, bias and the
+comparator from their schematics. It gave 82.89 dB, and 85.81 dB for the
+ideal loop. Figure 1 shows the spectrum of its bit stream.
+
+.. figure:: spectrum.png
+   :width: 800px
+
+   Figure 1. Spectrum of the bit stream, 250 Hz at -3 dBFS, 2^17 samples,
+   Blackman-Harris window (model with the parameters of the sndr bench at
+   tt above, ota1 parameters from its extracted layout). Plotted with
+   ``python3 scripts/plots.py spectrum RUN_FOLDER``.
+
+Figure 2 shows the SNDR against the input amplitude, from -100 to 0 dBFS in
+1 dB steps with 2^16 samples each, for the model with the parameters of the
+same run and for the ideal loop. The record is made by ``make sndr_sweep
+SNDR_RUN=RUN_FOLDER``, which runs ``scripts/sndr_sweep.py`` and writes
+build/records/sndr_sweep.csv and the plot. The results are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - figure, 2^16 samples
+     - model
+     - ideal loop
+   * - SNDR at -3 dBFS (dB)
+     - 83.0
+     - 84.8
+   * - peak SNDR (dB)
+     - 83.4 at -5 dBFS
+     - 84.8 at -3 dBFS
+   * - SNDR at 0 dBFS (dB)
+     - 77.4
+     - 77.7
+   * - input where the SNDR reaches 0 dB (dBFS)
+     - -94.1
+     -
+
+Below about -50 dBFS the model gives a higher SNDR than the ideal loop.
+The ideal loop has no input noise to break up its idle patterns (an
+explanation, not traced further).
+
+.. figure:: sndr_sweep.png
+   :width: 800px
+
+   Figure 2. SNDR against input amplitude, 250 Hz tone (model, parameters of
+   the sndr bench at tt as above). Made with ``make sndr_sweep``.
+
+Figure 3 shows the ones density over 128 cycles after 32 settling cycles,
+from zero state and with the trim at midscale, against the DC input. The
+line is the model with the parameters of the same sndr run. The points are
+the whole circuit in ngspice at tt with sampler1, ota1 and nramp from their
+joined extraction. Their values and runs are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 14 60
+
+   * - xin
+     - ones of 128
+     - density
+     - run
+   * - -0.9
+     - 20
+     - 0.15625
+     - mod_fullscale, plasd2 crossing corners, section 8
+   * - -0.3
+     - 50
+     - 0.390625
+     - mod_dc, CI sign-off run of commit 5d109ef
+   * - +0.3
+     - 80
+     - 0.625
+     - mod_dc, CI sign-off run of commit 5d109ef
+   * - +0.9
+     - 110
+     - 0.859375
+     - mod_fullscale, plasd2 crossing corners, section 8
+
+The agreement row compares the model with mod_dc over the same window and
+stimulus at every corner, and its figure comes from the next whole run.
+
+.. figure:: density.png
+   :width: 800px
+
+   Figure 3. Ones density against DC input at tt. The line is the model
+   with the parameters of the sndr bench at tt above. The points are
+   transistors, sampler1, ota1 and nramp from their extracted layout and
+   the other blocks from their schematics, from the runs listed above.
+   Plotted with ``python3 scripts/plots.py density
+   doc/data/density_points.csv RUN_FOLDER``.
+
+7. Noise
+========
+
+The noise bench holds the first integrator in its phi2 state with ota1,
+trimdac and bias as transistors and estimates the input-referred noise from
+1 Hz to 1 kHz. ngspice has no periodic noise analysis, so the sampled terms
+are estimates. The in-band noise of ota1, trimdac and bias is taken at the
+differential summing node and multiplied by 1 + Cp/Cs1, because only the
+summing-node voltage at the end of phi2 stays in the integrator. The
+sampling term is plain bottom-plate kT/C of Cs1 and takes no credit for the
+noise reduction, so it is an upper bound.
+
+The budget at the worst corner, slow at 85 C, is given below. It comes from
+``signoff sim signoff/plasd2.toml noise --corner slow --at temp=85`` with
+ota1 from its joined extraction, which gave the same 16.02 uVrms as the CI
+run of commit 5d109ef.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - term, 1 Hz to 1 kHz
+     - uVrms
+   * - sampling kT/C of Cs1, both sides
+     - 8.79
+   * - integration kT/C of Cs1, both sides
+     - 8.79
+   * - ota1 thermal, sampled
+     - 8.25
+   * - ota1 flicker, in band
+     - 5.39
+   * - nramp
+     - 1.36
+   * - trimdac, bias, references and the int2 bound
+     - 1.73
+   * - total
+     - 16.02
+
+.. figure:: noise.png
+   :width: 800px
+
+   Figure 4. Input-referred noise density and its integral at slow, 85 C,
+   from the noise bench run above (transistors, ota1 from its extracted
+   layout, trimdac and bias from their schematics). The sampled terms are
+   drawn as a white density of the same in-band power. Plotted with ``python3
+   scripts/plots.py noise RUN_FOLDER``.
+
+The ktc bench runs the sampler with seeded noise sources over 132 cycles and
+gives the sampled noise below plain 1 pF sampling. On the schematic
+netlists it gave the reductions below (plasd2 crossing corners, section 7).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure (schematic)
+     - tt
+     - slow
+     - fast
+   * - sampling-phase reduction (dB)
+     - 3.36
+     - 0.85
+     - 4.88
+   * - reduction over both phases (dB)
+     - 1.36
+     - 0.40
+     - 1.79
+
+8. Calibration
+==============
+
+At start-up the calibration controller shorts the input to VCM with
+cal_short and searches the trim code on the bit stream. A higher code moves
+the input offset negative, so a window whose weighted sum is positive keeps
+its trial bit. The search is integer arithmetic only and runs as follows.
+
+1. 256 settling cycles at code 32.
+2. Six windows, one for each code bit from the MSB down. Each window sets
+   the trial code (the code so far with the bit under test set), ignores 64
+   cycles and adds 4,096 decisions into a 24-bit signed sum, +w for a one
+   and -w for a zero, with the triangular weight w rising from 1 to 2,048
+   and falling back to 1. The bit is kept when the sum is positive.
+3. One more window at the neighbour of the last trial, one code up (at most
+   63) when its sum was positive and one code down otherwise.
+4. The final code is the one of the two last windows whose sum has the
+   smaller magnitude, and the lower code on a tie.
+
+The timing of the search is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - quantity
+     - value
+   * - settling at code 32
+     - 256 cycles
+   * - window, ignored and counted
+     - 64 + 4,096 cycles
+   * - windows
+     - 7
+   * - whole search
+     - 29,376 cycles, 115 ms at 256 kHz
+   * - largest sum magnitude
+     - 4,196,352, within 24 bits signed
+
+The calibration bench takes, for each mismatch sample, the ota1 input offset
+at all 64 trim codes by operating points and the charge injection of the
+switches from a four-cycle transient of int1, and runs the search on the
+model with those offsets. The trim DAC figures are in section 5
+(offset_before, trim_step). The residual offset after the search over 20
+samples at each corner is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure, 20 samples
+     - tt
+     - slow
+     - fast
+   * - residual offset, worst (mV)
+     - see the last whole run
+     - see the last whole run
+     - see the last whole run
+
+Figure 5 shows the search of one sample, from ``signoff sim
+signoff/plasd2.toml calibration --corner tt --samples 2`` (sample 1, seed
+1, ota1, sampler1 and nramp from their joined extraction), outside CI on the
+same tree as section 6. The sample had an offset of -0.839 mV at code 32 and
+2.02 mV of charge injection. The search ended at code 34 with a residual
+offset of -0.138 mV.
+
+.. figure:: calibration.png
+   :width: 800px
+
+   Figure 5. Trim code and running weighted sum of the start-up search, tt,
+   sample 1 (model with the transistor offsets of the calibration bench).
+   The thin grey bands are the ignored cycles and the dots the sum at the end of
+   each window. Plotted with ``python3 scripts/plots.py calibration
+   RUN_FOLDER``, which reruns the search and compares its bits with those
+   of the run.
+
+9. Layout
+=========
+
+The first integrator (int1, made of sampler1, ota1 and nramp) is drawn with
+Magic from a script and shown in figure 6. Its bounding box is 470 um by 568 um.
+In the CI sign-off run of commit 5d109ef int1 passed DRC and LVS, and its
+settling after the largest step was 1055 ns at fast on the extracted layout
+as a whole.
+
+.. figure:: int1_layout.png
+   :width: 600px
+
+   Figure 6. Layout of int1 (written by ``make layout``).
+
+Figure 7 shows the differential loop gain of ota1 in its phi2 loop at the
+fast corner, the worst for the ota1 rows, from ``signoff sim
+signoff/plasd2.toml ota1_loop --corner fast`` with ota1 from its joined
+extraction. The run gave 94.76 dB of DC gain, 8.71 MHz unity-gain frequency,
+80.36 deg of phase margin and 87.43 deg in the common-mode loop, the same as
+the CI run of commit 5d109ef.
+
+.. figure:: ota1_loop.png
+   :width: 800px
+
+   Figure 7. Loop gain and phase of ota1 in its phi2 loop at fast (extracted
+   layout of ota1, bias and trimdac schematic). The phase margin is 180 deg
+   plus the phase at unity gain. Plotted with ``python3 scripts/plots.py
+   loop RUN_FOLDER``.
+
+10. Open items
+==============
+
+The items below were open at the time of writing.
+
+- The slow-corner whole-circuit runs do not finish. ngspice stops with a
+  timestep too small on a NaN from the impact-ionization branch of the
+  kit's hv PMOS card (plasd2 design review, finding R11), at 54.9 us with
+  xin = +0.3 and at 133.0 us with xin = -0.3 of the 631 us run, at the
+  same points in two CI runs. The density row is judged at tt and fast
+  only.
+- The SNDR, residual offset and agreement rows have no figure from a whole
+  sign-off run yet. Their entries in sections 5, 6 and 8 are filled from
+  the next one.
+- The calibration controller, its self-checking bench, its reset test and
+  its place-and-route flow have no figures from a whole sign-off run yet
+  (rows logic_bench, logic_reset, logic_route, logic_setup and logic_hold).
+- Two of the four planted faults are missing, the circuit slip that moves
+  a model figure and the logic slip.
+- The ktc bench gives 0.85 dB of sampling-phase reduction at slow against
+  the 2 dB aim on the schematic netlists, with the cause not found.
+- The ktc bench at tt stops at its first time step with nramp and sampler1
+  from their joined extraction, so the stretch row ktc_reduction has no
+  figure.
+- A 160-cycle whole-circuit run takes 57 to 65 CPU minutes at tt and fast,
+  against aims of 20 minutes at tt and 40 at every corner.

@@ -1,0 +1,544 @@
+# ==========================================================================
+# blocks.py - block simulations that set the model's parameters
+# ==========================================================================
+"""Short ngspice decks of the blocks, run at the caller's corner.
+
+Every deck includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so the parameters
+come from the corner, the mismatch sample and the netlists (schematic or
+extracted) that signoff gives the bench.  A deck that fails, or a figure that
+can't be read, raises BlockError, so a model never runs on a made-up value.
+"""
+
+import json
+import math
+import os
+import re
+import subprocess
+from dataclasses import asdict
+from pathlib import Path
+
+from plasd2.bitstream import REFERENCE_V
+from plasd2.model import CODES, MIDSCALE, Integrator, LoopParameters
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+
+# --------------------------------------------------------------------------
+# Loop constants
+# --------------------------------------------------------------------------
+OSR           = 128
+CI1_F         = 4e-12      # first integrating capacitor per side
+INT1_STEP_V   = 2.25       # top-plate swing of Cs1 in ota1_transfer (input to reference)
+INT2_STEP_V   = 0.6        # int1 output that int2_step samples
+CS1_OVER_CI1  = 0.25
+
+
+class BlockError(RuntimeError):
+    """A block simulation that failed or printed no figure."""
+
+
+# --------------------------------------------------------------------------
+# Running a deck
+# --------------------------------------------------------------------------
+def environment():
+    try:
+        return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        raise BlockError(f"{missing} is not set: run through signoff") from None
+
+
+def with_includes(deck_text):
+    """A bench deck with the corner's header and netlist after its title line."""
+    header, netlist = environment()
+    title, _, body = deck_text.partition("\n")
+    body = re.sub(r"(?m)^\.include \.\./(\S+)$", lambda match: f'.include "{ROOT / match[1]}"', body)
+    return f'{title}\n.include "{header}"\n.include "{netlist}"\n{body}'
+
+
+def simulate(folder, name, deck_text):
+    """Run one deck in folder; return its log, or raise on any ngspice failure."""
+    folder = Path(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck_text)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    failure = re.search(r"(?im)^.*(error|timestep too small|aborted|meas.*failed).*$", log)
+    if done.returncode or failure:
+        raise BlockError(f"{name}: {failure[0].strip() if failure else f'ngspice exit {done.returncode}'}")
+    return log
+
+
+SWEEP_LINE = re.compile(r"(?m)^set levels = \(.*\)$")
+
+
+def bench_deck(folder, bench, rest_only=False):
+    """Run a deck of benches/ with the corner's includes.
+
+    rest_only cuts an amplifier deck's gain sweep to its point at rest.
+    """
+    text = (BENCHES / f"{bench}.sp").read_text()
+    if rest_only:
+        text, count = SWEEP_LINE.subn("set levels = ( 0 )", text)
+        if count != 1:
+            raise BlockError(f"{bench}: {count} 'set levels' lines")
+    return simulate(folder, bench, with_includes(text))
+
+
+def figure(log, name, source):
+    found = re.findall(rf"(?m)^{name} = (\S+)\s*$", log)
+    if len(found) != 1:
+        raise BlockError(f"{source}: {len(found)} lines '{name} = value'")
+    value = float(found[0])
+    if not math.isfinite(value):
+        raise BlockError(f"{source}: {name} = {found[0]}")
+    return value
+
+
+def numbers(text, source):
+    try:
+        values = [float(word) for word in text.split()]
+    except ValueError:
+        raise BlockError(f"{source}: unreadable line '{text}'") from None
+    if not all(math.isfinite(value) for value in values):
+        raise BlockError(f"{source}: '{text}'")
+    return values
+
+
+# --------------------------------------------------------------------------
+# Amplifiers in their integrating loops
+# --------------------------------------------------------------------------
+def error_table(points):
+    """Summing-node voltage that holds each output, e(v) = integral of dv / A(v).
+
+    points are (differential output, small-signal gain) pairs of the sweep;
+    the integral runs from zero output, so e(0) = 0 and the offset stays out.
+    """
+    points = sorted(points)
+    outputs = [output for output, _ in points]
+    if len(outputs) < 3 or any(high <= low for low, high in zip(outputs, outputs[1:])):
+        raise BlockError(f"gain sweep of {len(points)} points does not rise")
+    if any(gain <= 0 for _, gain in points):
+        raise BlockError("gain sweep holds a gain that is not positive")
+    cumulative = [0.0]
+    for (v0, a0), (v1, a1) in zip(points, points[1:]):
+        cumulative.append(cumulative[-1] + (v1 - v0) * (1 / a0 + 1 / a1) / 2)
+
+    # zero output by interpolation between the two points around it
+    index = max(i for i, v in enumerate(outputs) if v <= 0) if outputs[0] <= 0 else 0
+    index = min(index, len(outputs) - 2)
+    v0, v1 = outputs[index], outputs[index + 1]
+    at_zero = cumulative[index] + (cumulative[index + 1] - cumulative[index]) * (0 - v0) / (v1 - v0)
+    return tuple(outputs), tuple(value - at_zero for value in cumulative)
+
+
+def rest_table(points):
+    """Straight error table of the gain at rest, e(v) = v / A."""
+    gain = gain_at_rest(points)
+    if not gain > 0:
+        raise BlockError(f"gain at rest {gain}")
+    return (-1.0, 1.0), (-1.0 / gain, 1.0 / gain)
+
+
+def gain_points(log, source, least=3):
+    points = [tuple(numbers(text, source)) for text in re.findall(r"(?m)^point (.+)$", log)]
+    if len(points) < least or any(len(point) != 2 for point in points):
+        raise BlockError(f"{source}: {len(points)} gain points")
+    return points
+
+
+def gain_at_rest(points):
+    return min(points, key=lambda point: abs(point[0]))[1]
+
+
+def step_line(log, label, source):
+    found = re.findall(rf"(?m)^{label} (\S+) .*phase_end (\S+)\s*$", log)
+    if len(found) != 1:
+        raise BlockError(f"{source}: {len(found)} lines '{label} ... phase_end ...'")
+    return numbers(" ".join(found[0]), source)
+
+
+def int1_integrator(folder, parasitic_f, rest_only=False):
+    """int1 from ota1 in its phi2 loop: gain table, Cs1/Ci1 and settling."""
+    log = bench_deck(folder, "ota1_transfer", rest_only)
+    points = gain_points(log, "ota1_transfer", 1 if rest_only else 3)
+    output_v, error_v = rest_table(points) if rest_only else error_table(points)
+    step, settling = step_line(log, "step", "ota1_transfer")
+
+    # the step carries the closed loop's gain error, which the model adds itself
+    rp = parasitic_f / CI1_F
+    ratio = abs(step) / INT1_STEP_V
+    ratio *= 1 + (1 + ratio + rp) / gain_at_rest(points)
+    return Integrator(input_ratio=ratio, dac_ratio=ratio, parasitic_ratio=rp,
+                      output_v=output_v, error_v=error_v, settling_error=settling)
+
+
+def int2_integrator(folder, rest_only=False):
+    """int2 from ota2 in its phi2 loop (gain table, settling) and from
+    sampler2 itself under its phases (Cs2/Ci2 and Cd2/Ci2).
+
+    The summing-node parasitic of int2 is left at zero: it enters only as
+    (1 + rp)/A beside a leak that is already below 1e-4 per cycle.
+    """
+    log = bench_deck(folder, "ota2_transfer", rest_only)
+    points = gain_points(log, "ota2_transfer", 1 if rest_only else 3)
+    output_v, error_v = rest_table(points) if rest_only else error_table(points)
+    _, settling = step_line(log, "step", "ota2_transfer")
+    _, dac_settling = step_line(log, "dac_step", "ota2_transfer")
+
+    # decision high, low, high on a constant input: r u - rd D, r u + rd D
+    steps = re.findall(r"(?m)^steps (.+)$", bench_deck(folder, "int2_step"))
+    if len(steps) != 1:
+        raise BlockError(f"int2_step: {len(steps)} lines 'steps ...'")
+    high, low, again = numbers(steps[0], "int2_step")
+    ratio = (high + low) / (2 * INT2_STEP_V)
+    dac_ratio = (low - high) / (2 * REFERENCE_V)
+    if not (ratio > 0 and dac_ratio > 0) or abs(again - high) > 0.01 * abs(low - high):
+        raise BlockError(f"int2_step: steps {high:.5g}, {low:.5g}, {again:.5g} V do not fit an integrator")
+
+    correction = 1 + (1 + ratio + dac_ratio) / gain_at_rest(points)
+    return Integrator(input_ratio=ratio * correction, dac_ratio=dac_ratio * correction,
+                      output_v=output_v, error_v=error_v,
+                      settling_error=max(settling, dac_settling))
+
+
+# --------------------------------------------------------------------------
+# Noise, comparator and trim
+# --------------------------------------------------------------------------
+def noise(folder):
+    """Input-referred noise of the noise bench in band and the summing-node Cp."""
+    log = bench_deck(folder, "noise")
+    return {"input_uvrms": figure(log, "input_uvrms", "noise"),
+            "cp_ff": figure(log, "cp_ff", "noise")}
+
+
+def comparator_offset_v(folder):
+    log = bench_deck(folder, "comparator_offset")
+    return figure(log, "offset_mv", "comparator_offset") * 1e-3
+
+
+# --------------------------------------------------------------------------
+# Decks of the trim offsets
+# --------------------------------------------------------------------------
+# ota1 with trimdac and bias in the phi2 loop of trim_sweep: Cs1 top plates
+# on the references, bottom-plate switches closed, and each output returned
+# to its summing node through a large inductor, so that the operating point
+# holds the summing-node difference at which the loop settles.
+DECK = """\
+calibration offset: ota1 input offset at the 64 trim codes
+.include "{header}"
+.include "{netlist}"
+
+* --------------------------------------------------------------------------
+* Supplies, references and bias current
+* --------------------------------------------------------------------------
+vdda      vdda     0 {{vdd}}
+vddd      vddd     0 {{vddd}}
+vcm_src   vcm_s    0 1.5
+vrefp_src vrefp_s  0 2.125
+vrefn_src vrefn_s  0 0.875
+xrcm      vcm_s    vcm   0 rppd w=6u l=1u
+xrrp      vrefp_s  vrefp 0 rppd w=6u l=1u
+xrrn      vrefn_s  vrefn 0 rppd w=6u l=1u
+ibias     vdda     ibias 10u
+xrbias    vdda     ibias 0 rhigh w=0.5u l=1690u
+
+* --------------------------------------------------------------------------
+* Phases at their phi2 levels, trim code on six sources
+* --------------------------------------------------------------------------
+vhigh     hi_s     0 {{vdd}}
+vlow      lo_s     0 0
+xrp1      lo_s     p1    0 rppd w=6u l=1u
+xrp1b     hi_s     p1_b  0 rppd w=6u l=1u
+xrp2      hi_s     p2    0 rppd w=6u l=1u
+xrp2b     lo_s     p2_b  0 rppd w=6u l=1u
+{code_sources}
+* --------------------------------------------------------------------------
+* Blocks
+* --------------------------------------------------------------------------
+xbias ibias ib_ota1 ib_ota2 ib_nr ib_trim vdda 0 bias
+xtrim c0 c1 c2 c3 c4 c5 trimp trimn ib_trim vrefp vrefn vdda 0 trimdac
+xota  gp gn outp outn trimp trimn ib_ota1 vcm p1 p1_b p2 p2_b vdda 0 ota1
+vnr   vdda ib_nr   0
+vo2   vdda ib_ota2 0
+
+* --------------------------------------------------------------------------
+* Integrating network
+* --------------------------------------------------------------------------
+xrtp  vrefp tpp 0 rppd w=1u l=1u
+xrtn  vrefn tpn 0 rppd w=1u l=1u
+{capacitors}
+cw_bpp  bpp  0 100f
+cw_bpn  bpn  0 100f
+xswp  bpp p2 sump 0 sg13_hv_nmos w=20u l=0.45u ng=4
+xswn  bpn p2 sumn 0 sg13_hv_nmos w=20u l=0.45u ng=4
+cw_sump sump 0 30f
+cw_sumn sumn 0 30f
+cw_outp outp 0 300f
+cw_outn outn 0 300f
+
+* --------------------------------------------------------------------------
+* DC loop and common-mode feedback level
+* --------------------------------------------------------------------------
+lfp   outn sump 1e9
+lfn   outp sumn 1e9
+vgp   gp   sump 0
+vgn   gn   sumn 0
+lavp  outp avp  1e9
+lavn  outn avn  1e9
+xravp avp  ocm  0 rhigh w=0.5u l=10140u
+xravn avn  ocm  0 rhigh w=0.5u l=10140u
+iavg  outn outp dc 0
+vcmfb cmset ocm dc 0.58
+lcm   cmset xota.cms 1e9
+
+.nodeset v(outp)=1.5 v(outn)=1.5 v(sump)=1.5 v(sumn)=1.5
+.options method=gear reltol=1e-4
+.save v(sump) v(sumn) v(vcm) v(xota.vbp) i(lavp) i(lavn)
+
+.control
+set num_threads=1
+set noaskquit
+
+* common-mode feedback level at midscale
+{set_code_mid}
+repeat 2
+  op
+  let level = v(xota.vbp) - v(vcm)
+  let load = (i(lavp) - i(lavn)) / 2
+  alter @vcmfb[dc] = $&level
+  alter @iavg[dc] = $&load
+  destroy $curplot
+end
+
+* offset at every code
+{sweep}
+.endc
+.end
+"""
+
+# The sampled offset: int1 with its real loads, input shorted to VCM through
+# the calibration switches and the DAC alternating every cycle, so that the
+# DAC charge cancels over two cycles and the remaining drift of the output
+# comes from the offsets and the switches' charge injection.
+INJECTION = """\
+calibration injection: int1 drift with the input shorted, trim code {code}
+.include "{header}"
+.include "{netlist}"
+.include "{root}/circuits/int1.sp"
+
+.param tper      = 3.90625u
+.param t0        = 0.5u
+.param gap       = 10n
+.param p1b_width = 40n
+.param edge      = 2n
+.param half      = {{tper / 2}}
+
+* --------------------------------------------------------------------------
+* Supplies, references, bias current and shorted input
+* --------------------------------------------------------------------------
+vsup_a   vdda     0 {{vdd}}
+vref_p   src_refp 0 2.125
+vref_n   src_refn 0 0.875
+vref_cm  src_cm   0 1.5
+xr_refp  src_refp vrefp 0 rppd w=10u l=1.65u
+xr_refn  src_refn vrefn 0 rppd w=10u l=1.65u
+xr_cm    src_cm   vcm   0 rppd w=10u l=1.65u
+isrc_bias vdda ibias 10u
+xr_bias   vdda ibias 0 rhigh w=0.5u l=3360u
+vin      src_in   0 1.5
+xr_inp   src_in   vinp 0 rppd w=2u l=7.42u
+xr_inn   src_in   vinn 0 rppd w=2u l=7.42u
+
+* --------------------------------------------------------------------------
+* Phases at VDDA levels through 50 Ohm, p1s in place of p1i
+* --------------------------------------------------------------------------
+vp1     s_p1     0 pulse(0 {{vdd}} {{t0 + gap}} {{edge}} {{edge}} {{half - edge}} {{tper}})
+vp1_b   s_p1_b   0 pulse({{vdd}} 0 {{t0 + gap}} {{edge}} {{edge}} {{half - edge}} {{tper}})
+vp1s    s_p1s    0 pulse(0 {{vdd}} {{t0 + gap}} {{edge}} {{edge}} {{half - edge}} {{tper}})
+vp1s_b  s_p1s_b  0 pulse({{vdd}} 0 {{t0 + gap}} {{edge}} {{edge}} {{half - edge}} {{tper}})
+vp1i    s_p1i    0 0
+vp1i_b  s_p1i_b  0 {{vdd}}
+vp1b    s_p1b    0 pulse(0 {{vdd}} {{t0 + gap}} {{edge}} {{edge}} {{p1b_width - edge}} {{tper}})
+vp1b_b  s_p1b_b  0 pulse({{vdd}} 0 {{t0 + gap}} {{edge}} {{edge}} {{p1b_width - edge}} {{tper}})
+vpr     s_pr     0 pulse({{vdd}} 0 {{t0 + gap + p1b_width}} {{edge}} {{edge}} {{half + gap - p1b_width - edge}} {{tper}})
+vpr_b   s_pr_b   0 pulse(0 {{vdd}} {{t0 + gap + p1b_width}} {{edge}} {{edge}} {{half + gap - p1b_width - edge}} {{tper}})
+vps     s_ps     0 pulse(0 {{vdd}} {{t0 + 2 * gap + p1b_width}} {{edge}} {{edge}} {{half - 2 * gap - p1b_width - edge}} {{tper}})
+vps_b   s_ps_b   0 pulse({{vdd}} 0 {{t0 + 2 * gap + p1b_width}} {{edge}} {{edge}} {{half - 2 * gap - p1b_width - edge}} {{tper}})
+vpz     s_pz     0 pulse(0 {{vdd}} {{t0 + gap}} {{edge}} {{edge}} {{half - gap - edge}} {{tper}})
+vpz_b   s_pz_b   0 pulse({{vdd}} 0 {{t0 + gap}} {{edge}} {{edge}} {{half - gap - edge}} {{tper}})
+vp2     s_p2     0 pulse(0 {{vdd}} {{t0 + half + 2 * gap}} {{edge}} {{edge}} {{half - 2 * gap - edge}} {{tper}})
+vp2_b   s_p2_b   0 pulse({{vdd}} 0 {{t0 + half + 2 * gap}} {{edge}} {{edge}} {{half - 2 * gap - edge}} {{tper}})
+vp2n    s_p2n    0 pulse(0 {{vdd}} {{t0 + half + 2 * gap}} {{edge}} {{edge}} {{half - 2 * gap - edge}} {{2 * tper}})
+vp2n_b  s_p2n_b  0 pulse({{vdd}} 0 {{t0 + half + 2 * gap}} {{edge}} {{edge}} {{half - 2 * gap - edge}} {{2 * tper}})
+vp2p    s_p2p    0 pulse(0 {{vdd}} {{t0 + tper + half + 2 * gap}} {{edge}} {{edge}} {{half - 2 * gap - edge}} {{2 * tper}})
+vp2p_b  s_p2p_b  0 pulse({{vdd}} 0 {{t0 + tper + half + 2 * gap}} {{edge}} {{edge}} {{half - 2 * gap - edge}} {{2 * tper}})
+vpch    s_pch    0 pulse(0 {{vdd}} {{t0 + half + 3 * gap}} {{edge}} {{edge}} {{tper - edge}} {{2 * tper}})
+vpch_b  s_pch_b  0 pulse({{vdd}} 0 {{t0 + half + 3 * gap}} {{edge}} {{edge}} {{tper - edge}} {{2 * tper}})
+{phase_resistors}
+* --------------------------------------------------------------------------
+* Trim code
+* --------------------------------------------------------------------------
+vcode_lo s_lo 0 0
+vcode_hi s_hi 0 {{vdd}}
+{code_resistors}
+
+* --------------------------------------------------------------------------
+* First integrator, trim, bias and sampler2 as load
+* --------------------------------------------------------------------------
+xbias ibias ib_ota1 ib_ota2 ib_nr ib_trim vdda 0 bias
+vib2  vdda ib_ota2 0
+xtrim c0 c1 c2 c3 c4 c5 trimp trimn ib_trim vrefp vrefn vdda 0 trimdac
+xint1 vinp vinn vrefp vrefn vcm o1p o1n trimp trimn ib_ota1 ib_nr
++ p1 p1_b p1i p1i_b p1s p1s_b p1b p1b_b pr pr_b ps ps_b pz pz_b
++ p2 p2_b p2p p2p_b p2n p2n_b pch pch_b vdda 0 int1
+xload o1p o1n vrefp vrefn vcm sum2p sum2n int2p int2n p1 p1_b p1b p1b_b
++ p2 p2_b p2p p2p_b p2n p2n_b vdda 0 sampler2
+xr_sum2p sum2p vcm 0 rppd w=10u l=1.65u
+xr_sum2n sum2n vcm 0 rppd w=10u l=1.65u
+xr_int2p int2p vcm 0 rppd w=10u l=1.65u
+xr_int2n int2n vcm 0 rppd w=10u l=1.65u
+
+.ic v(xint1.sump)=1.5 v(xint1.sumn)=1.5 v(o1p)=1.5 v(o1n)=1.5
+.options method=gear reltol=1e-4 cshunt=1e-14
+.save v(o1p) v(o1n)
+
+.control
+set num_threads=1
+tran 10n {end}
+let vout = v(o1p) - v(o1n)
+meas tran early find vout at={early}
+meas tran late find vout at={late}
+let drift = (late - early) * 1000
+echo "drift $&drift"
+.endc
+.end
+"""
+
+
+def capacitor_lines():
+    """Cs1 (4 units) and Ci1 (16 units) per side, as sampler1 holds them."""
+    unit = "cap_cmim w=12.86u l=12.86u"
+    lines = [f"xcs1p{n} tpp bpp {unit}" for n in range(1, 5)]
+    lines += [f"xcs1n{n} tpn bpn {unit}" for n in range(1, 5)]
+    lines += [f"xci1p{n} sump outn {unit}" for n in range(1, 17)]
+    lines += [f"xci1n{n} sumn outp {unit}" for n in range(1, 17)]
+    return "\n".join(lines)
+
+
+def code_sources():
+    lines = []
+    for bit in range(6):
+        lines.append(f"vc{bit}      c{bit}_s   0 0")
+        lines.append(f"xrc{bit}     c{bit}_s   c{bit}  0 rppd w=6u l=1u")
+    return "\n".join(lines) + "\n"
+
+
+def set_code(code, vdd):
+    return "\n".join(f"alter vc{bit} dc = {vdd * ((code >> bit) & 1):g}" for bit in range(6))
+
+
+def sweep(vdd):
+    """Bits 0 and 1 by a nested .dc, which starts each point from the last."""
+    blocks = []
+    for upper in range(0, CODES, 4):
+        blocks.append(set_code(upper, vdd))
+        blocks.append(f"dc vc0 0 {vdd:g} {vdd:g} vc1 0 {vdd:g} {vdd:g}")
+        blocks.append("let offset = (v(sump) - v(sumn)) * 1000")
+        for low in range(4):
+            blocks.append(f"let point = offset[{low}]")
+            blocks.append(f'echo "code {upper + low} offset $&point"')
+        blocks.append("destroy $curplot")
+    return "\n".join(blocks)
+
+
+# --------------------------------------------------------------------------
+# Trim offsets
+# --------------------------------------------------------------------------
+def code_resistors(code):
+    return "\n".join(f"xr_c{bit}    {'s_hi' if (code >> bit) & 1 else 's_lo'} c{bit} 0 rppd w=10u l=1.65u"
+                     for bit in range(6))
+
+
+def phase_resistors():
+    names = ["p1", "p1i", "p1s", "p1b", "pr", "ps", "pz", "p2", "p2p", "p2n", "pch"]
+    lines = []
+    for name in names:
+        for node in (name, name + "_b"):
+            lines.append(f"xr_{node:6s} s_{node:6s} {node:6s} 0 rppd w=10u l=1.65u")
+    return "\n".join(lines) + "\n"
+
+
+def sampled_offset(folder, code):
+    """Input that gives the same drift of int1 over two cycles, in mV."""
+    period = 3.90625e-6
+    early, late = 0.5e-6 + 2 * period - 5e-9, 0.5e-6 + 4 * period - 5e-9
+    header, netlist = environment()
+    deck = INJECTION.format(header=header, netlist=netlist, root=ROOT, code=code, code_resistors=code_resistors(code),
+                            phase_resistors=phase_resistors(),
+                            end=f"{late + 5e-9:.6g}", early=f"{early:.6g}", late=f"{late:.6g}")
+    log = simulate(folder, f"injection_code{code}", deck)
+    drift = re.findall(r"(?m)^drift (\S+)\s*$", log)
+    if len(drift) != 1 or re.search(r"(?im)^.*meas.*failed", log):
+        raise BlockError(f"injection_code{code}: no drift measured")
+    return float(drift[0]) / (2 * CS1_OVER_CI1)
+
+
+def offsets_of(log_text):
+    found = {int(code): float(value) for code, value in
+             re.findall(r"^code (\d+) offset (\S+)\s*$", log_text, re.M)}
+    if sorted(found) != list(range(CODES)):
+        raise BlockError(f"offset: offsets found at {len(found)} of {CODES} codes")
+    return [found[code] for code in range(CODES)]
+
+
+def trim_offsets_mv(folder, vdd):
+    """DC input-referred offset of ota1 with trimdac at each of the 64 codes, in mV."""
+    header, netlist = environment()
+    deck = DECK.format(header=header, netlist=netlist,
+                       code_sources=code_sources(), capacitors=capacitor_lines(),
+                       set_code_mid=set_code(MIDSCALE, vdd), sweep=sweep(vdd))
+    return offsets_of(simulate(folder, "offset", deck))
+
+
+# --------------------------------------------------------------------------
+# Whole parameter set
+# --------------------------------------------------------------------------
+def loop_parameters(folder, input_offset_v=None, with_comparator=True, rest_only=False):
+    """Model parameters at the caller's corner from the short decks above."""
+    folder = Path(folder)
+    terms = noise(folder)
+    int1 = int1_integrator(folder, terms["cp_ff"] * 1e-15, rest_only)
+    int2 = int2_integrator(folder, rest_only)
+
+    # white input noise of the same in-band power: in-band is 1/OSR of the total
+    noise_v = terms["input_uvrms"] * 1e-6 * math.sqrt(OSR)
+    comparator = comparator_offset_v(folder) if with_comparator else 0.0
+    offsets = tuple(input_offset_v) if input_offset_v is not None else (0.0,) * CODES
+    return LoopParameters(int1=int1, int2=int2, noise_v=noise_v,
+                          comparator_offset_v=comparator, input_offset_v=offsets)
+
+
+def save_parameters(parameters, path):
+    Path(path).write_text(json.dumps(asdict(parameters), indent=1) + "\n")
+
+
+def load_parameters(path):
+    data = json.loads(Path(path).read_text())
+    integrators = {}
+    for name in ("int1", "int2"):
+        fields = {key: value for key, value in data.pop(name).items() if key != "balance_v"}
+        integrators[name] = Integrator(**fields)
+    return LoopParameters(**integrators, **data)
+
+
+def search_parameters(folder):
+    """Loop parameters for the trim search, offsets left to the caller.
+
+    The comparator deck and the amplifiers' gain sweeps are left out to keep
+    a mismatch sample under a CPU minute. The loop divides the comparator's
+    offset by its gain ahead of the quantizer, and the gain against output
+    leaves the DC density unchanged, so neither moves the input offset that
+    the search nulls. The gains at rest are kept.
+    """
+    return loop_parameters(folder, with_comparator=False, rest_only=True)
