@@ -3,8 +3,10 @@ int2_step: second integrator steps through sampler2's own capacitors
 * int2_step.sp - int2 transfer of its sampling and DAC capacitors
 * ==========================================================================
 * int2 samples a constant int1 output of +0.6 V for three cycles, with the
-* decision high, low and high. The three phi2 steps give Cs2/Ci2 and Cd2/Ci2
-* of sampler2 as drawn in its schematic, for the model of the modulator.
+* decision high, low and high. The last two phi2 steps give Cs2/Ci2 and
+* Cd2/Ci2 of sampler2 as drawn in its schematic, and the settling of the
+* last step, for the model of the modulator. The first cycle starts from the
+* held operating point and is not used.
 .include ../circuits/int2.sp
 
 .param tper      = 3.90625u
@@ -14,9 +16,10 @@ int2_step: second integrator steps through sampler2's own capacitors
 .param edge      = 2n
 .param half      = {tper / 2}
 
-.csparam tper = {tper}
-.csparam t0   = {t0}
-.csparam half = {half}
+.csparam tper     = {tper}
+.csparam t0       = {t0}
+.csparam half     = {half}
+.csparam half_vdd = {vdd / 2}
 
 * --------------------------------------------------------------------------
 * Supplies, references through 50 Ohm, bias current
@@ -87,7 +90,7 @@ cw_o2n o2n 0 330f
 * the outputs at VCM.
 .ic v(xint2.sump)=1.5 v(xint2.sumn)=1.5 v(o2p)=1.5 v(o2n)=1.5
 .options method=gear reltol=1e-4 cshunt=1e-14
-.save v(o2p) v(o2n)
+.save v(o2p) v(o2n) v(p2)
 
 .control
 set num_threads=1
@@ -105,6 +108,25 @@ meas tran v_again find vout at = $&t_again
 let step_high = v_high - v_start
 let step_low = v_low - v_high
 let step_again = v_again - v_low
-echo "steps $&step_high $&step_low $&step_again"
+echo "steps $&step_again $&step_low"
+
+* settling of the last step, from p2 rising to within 0.05 % of its value
+* at the end of phi2
+let t_rise = t0 + 2 * tper + half
+let t_end = t0 + 3 * tper - 5n
+let t_late = t_end - 2n
+let tstart = -1
+let tlast = -1
+meas tran tstart when v(p2) = $&half_vdd rise = 1 from = $&t_rise to = $&t_end
+meas tran v_first find vout at = $&tstart
+let band = 0.0005 * abs(v_again - v_first)
+let distance = abs(vout - v_again)
+meas tran tlast when distance = $&band cross = last from = $&tstart to = $&t_end
+meas tran late find distance at = $&t_late
+if (tstart > 0) and (tlast > tstart) and (late < band)
+  let settle_ns = (tlast - tstart) * 1e9
+  let phase_ns = (t_end - tstart) * 1e9
+  echo "settle $&settle_ns phase $&phase_ns"
+end
 .endc
 .end

@@ -1,14 +1,11 @@
-ota1 transfer: gain against output and integration step
+ota1 transfer: gain against output in the phi2 loop
 * ==========================================================================
-* ota1_transfer.sp - ota1 gain against output, integration step
+* ota1_transfer.sp - ota1 gain against output voltage
 * ==========================================================================
 * ota1 in its phi2 integrating loop as in ota1_loop. The model of the
-* modulator reads the small-signal gain at each output level of the sweep
-* and the step response of the largest integration step.
+* modulator reads the small-signal gain at each output level of the sweep.
 
-.param vs    = 0
-.param tstep = 0.5u
-.csparam tstep = {tstep}
+.param vs = 0
 
 * --------------------------------------------------------------------------
 * Supplies, references and bias current
@@ -56,12 +53,9 @@ vo2   vdda ib_ota2 0
 * --------------------------------------------------------------------------
 * Integrating network, one side each
 * --------------------------------------------------------------------------
-* Cs1 top plates step from a full-scale input to the opposite reference,
-* through the switch resistance
-vtopp s_tpp 0 pwl(0 2.0 {tstep} 2.0 {tstep + 2n} 0.875)
-vtopn s_tpn 0 pwl(0 1.0 {tstep} 1.0 {tstep + 2n} 2.125)
-xrtp  s_tpp tpp 0 rppd w=1u l=1u
-xrtn  s_tpn tpn 0 rppd w=1u l=1u
+* Cs1 top plates on the references through the switch resistance
+xrtp  vrefp tpp 0 rppd w=1u l=1u
+xrtn  vrefn tpn 0 rppd w=1u l=1u
 xcs1p1 tpp bpp cap_cmim w=12.86u l=12.86u
 xcs1p2 tpp bpp cap_cmim w=12.86u l=12.86u
 xcs1p3 tpp bpp cap_cmim w=12.86u l=12.86u
@@ -149,9 +143,7 @@ lcm   cmset xota.cms 1e9
 
 .nodeset v(outp)=1.5 v(outn)=1.5 v(sump)=1.5 v(sumn)=1.5
 
-* Every net carries 10 fF (cshunt), as in mod_dc. Without it the step
-* stopped on a timestep too small at the end of an edge at the slow corner.
-.options method=gear reltol=1e-4 cshunt=1e-14
+.options method=gear reltol=1e-4
 .save v(outp) v(outn) v(gp) v(gn) v(vcm) v(xota.vbp) i(lavp) i(lavn)
 
 .control
@@ -182,43 +174,5 @@ foreach level_vs $levels
   echo "point $vout_text $&gain"
   destroy $curplot
 end
-
-* ------------------------------------------------------------------------
-* Largest integration step at rest
-* ------------------------------------------------------------------------
-alterparam vs = 0
-reset
-repeat 2
-  op
-  let level = v(xota.vbp) - v(vcm)
-  let load = (i(lavp) - i(lavn)) / 2
-  alter @vcmfb[dc] = $&level
-  alter @iavg[dc] = $&load
-  destroy $curplot
-end
-let tend = tstep + 4u
-let tbefore = tstep - 10n
-let tafter = tend - 5n
-let tphase = tstep + 1.9u
-* With the 1e9 H inductors the first time step fails on node vcm. At
-* 10 MH their currents move the summing-node charge by less than 1e-6
-* of a step over the 4 us run.
-alter lfp = 1e7
-alter lfn = 1e7
-alter lavp = 1e7
-alter lavn = 1e7
-alter lcm = 1e7
-tran 2n $&tend 0 5n
-let vout = v(outp) - v(outn)
-meas tran before find vout at = $&tbefore
-meas tran after find vout at = $&tafter
-let step = after - before
-let remaining = abs(vout - after) / abs(step)
-meas tran coarse when remaining = 0.005 fall = last
-meas tran fine when remaining = 0.0005 fall = last
-meas tran phase_end find remaining at = $&tphase
-let coarse = coarse - tstep
-let fine = fine - tstep
-echo "step $&step coarse $&coarse fine $&fine phase_end $&phase_end"
 .endc
 .end

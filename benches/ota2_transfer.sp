@@ -1,14 +1,11 @@
-ota2 transfer: gain against output and integration steps
+ota2 transfer: gain against output in the phi2 loop
 * ==========================================================================
-* ota2_transfer.sp - ota2 gain against output, integration steps
+* ota2_transfer.sp - ota2 gain against output voltage
 * ==========================================================================
 * ota2 in its phi2 integrating loop as in ota2_loop. The model of the
-* modulator reads the small-signal gain at each output level of the sweep
-* and one step through each of Cs2 and Cd2.
+* modulator reads the small-signal gain at each output level of the sweep.
 
-.param vs    = 0
-.param tstep = 0.5u
-.csparam tstep = {tstep}
+.param vs = 0
 
 * --------------------------------------------------------------------------
 * Supplies, references and bias current
@@ -50,17 +47,12 @@ vtr   vdda ib_trim 0
 * --------------------------------------------------------------------------
 * Integrating network, one side each
 * --------------------------------------------------------------------------
-* Cs2 top plates step by 0.6 V per side at tstep, as from a large int1
-* output, and Cd2 top plates from one reference to the other 2 us later,
-* each through its switch resistance
-vtopp s_tpp 0 pwl(0 1.8 {tstep} 1.8 {tstep + 2n} 1.2)
-vtopn s_tpn 0 pwl(0 1.2 {tstep} 1.2 {tstep + 2n} 1.8)
-vdacp s_tdp 0 pwl(0 2.125 {tstep + 2u} 2.125 {tstep + 2u + 2n} 0.875)
-vdacn s_tdn 0 pwl(0 0.875 {tstep + 2u} 0.875 {tstep + 2u + 2n} 2.125)
-xrtp  s_tpp tpp 0 rppd w=1u l=1u
-xrtn  s_tpn tpn 0 rppd w=1u l=1u
-xrdp  s_tdp tdp 0 rppd w=1u l=1u
-xrdn  s_tdn tdn 0 rppd w=1u l=1u
+* Cs2 top plates on vcm and Cd2 top plates on the references, each
+* through its switch resistance
+xrtp  vcm   tpp 0 rppd w=1u l=1u
+xrtn  vcm   tpn 0 rppd w=1u l=1u
+xrdp  vrefp tdp 0 rppd w=1u l=1u
+xrdn  vrefn tdn 0 rppd w=1u l=1u
 xcs2p1 tpp bpp cap_cmim w=12.86u l=12.86u
 xcs2p2 tpp bpp cap_cmim w=12.86u l=12.86u
 xcd2p  tdp bpp cap_cmim w=12.86u l=12.86u
@@ -130,9 +122,7 @@ lcm   cmset xota.cms 1e9
 
 .nodeset v(outp)=1.5 v(outn)=1.5 v(sump)=1.5 v(sumn)=1.5
 
-* Every net carries 10 fF (cshunt), as in mod_dc. Without it the step
-* stopped on a timestep too small at the end of an edge at the slow corner.
-.options method=gear reltol=1e-4 cshunt=1e-14
+.options method=gear reltol=1e-4
 .save v(outp) v(outn) v(gp) v(gn) v(vcm) v(ib_ota2) i(lavp) i(lavn)
 
 .control
@@ -163,46 +153,5 @@ foreach level_vs $levels
   echo "point $vout_text $&gain"
   destroy $curplot
 end
-
-* ------------------------------------------------------------------------
-* Largest integration step at rest
-* ------------------------------------------------------------------------
-alterparam vs = 0
-reset
-repeat 2
-  op
-  let level = v(ib_ota2) - v(vcm)
-  let load = (i(lavp) - i(lavn)) / 2
-  alter @vcmfb[dc] = $&level
-  alter @iavg[dc] = $&load
-  destroy $curplot
-end
-let tend = tstep + 4u
-let tbefore = tstep - 10n
-let tmiddle = tstep + 2u - 10n
-let tafter = tend - 5n
-let tphase = tstep + 1.9u
-let tphase_dac = tstep + 3.9u
-* With the 1e9 H inductors the first time step fails on node vcm. At
-* 10 MH their currents move the summing-node charge by less than 1e-6
-* of a step over the 4 us run.
-alter lfp = 1e7
-alter lfn = 1e7
-alter lavp = 1e7
-alter lavn = 1e7
-alter lcm = 1e7
-tran 2n $&tend 0 5n
-let vout = v(outp) - v(outn)
-meas tran before find vout at = $&tbefore
-meas tran middle find vout at = $&tmiddle
-meas tran after find vout at = $&tafter
-meas tran at_phase find vout at = $&tphase
-meas tran at_phase_dac find vout at = $&tphase_dac
-let step = middle - before
-let step_dac = after - middle
-let phase_end = abs(at_phase - middle) / abs(step)
-let phase_end_dac = abs(at_phase_dac - after) / abs(step_dac)
-echo "step $&step phase_end $&phase_end"
-echo "dac_step $&step_dac phase_end $&phase_end_dac"
 .endc
 .end

@@ -14,11 +14,11 @@ import math
 import os
 import re
 import subprocess
-from dataclasses import asdict
+from dataclasses import asdict, replace
 from pathlib import Path
 
 from plasd2.bitstream import REFERENCE_V
-from plasd2.model import CODES, MIDSCALE, Integrator, LoopParameters
+from plasd2.model import CODES, MIDSCALE, Integrator, LoopParameters, ideal_parameters
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -28,8 +28,9 @@ BENCHES = ROOT / "benches"
 # --------------------------------------------------------------------------
 OSR           = 128
 CI1_F         = 4e-12      # first integrating capacitor per side
-INT1_STEP_V   = 2.25       # top-plate swing of Cs1 in ota1_transfer (input to reference)
+INT1_STEP_V   = 0.5        # input that int1_step samples
 INT2_STEP_V   = 0.6        # int1 output that int2_step samples
+SETTLE_BAND   = 0.0005
 CS1_OVER_CI1  = 0.25
 
 
@@ -151,55 +152,66 @@ def gain_at_rest(points):
     return min(points, key=lambda point: abs(point[0]))[1]
 
 
-def step_line(log, label, source):
-    found = re.findall(rf"(?m)^{label} (\S+) .*phase_end (\S+)\s*$", log)
-    if len(found) != 1:
-        raise BlockError(f"{source}: {len(found)} lines '{label} ... phase_end ...'")
-    return numbers(" ".join(found[0]), source)
+def step_lines(log, source):
+    """The phi2 steps with the decision high and low, and the settling of the
+    last one, from a step deck."""
+    steps = re.findall(r"(?m)^steps (.+)$", log)
+    settle = re.findall(r"(?m)^settle (.+)$", log)
+    if len(steps) != 1 or len(settle) != 1:
+        raise BlockError(f"{source}: {len(steps)} lines 'steps ...' and {len(settle)} lines 'settle ...'")
+    first, second = numbers(steps[0], source)
+    settle_values = numbers(settle[0].replace("phase", ""), source)
+    if len(settle_values) != 2 or not 0 < settle_values[0] < settle_values[1]:
+        raise BlockError(f"{source}: settle line '{settle[0]}'")
+    return first, second, settle_values[0], settle_values[1]
 
 
-def int1_integrator(folder, parasitic_f, rest_only=False):
-    """int1 from ota1 in its phi2 loop: gain table, Cs1/Ci1 and settling."""
-    log = bench_deck(folder, "ota1_transfer", rest_only)
-    points = gain_points(log, "ota1_transfer", 1 if rest_only else 3)
-    output_v, error_v = rest_table(points) if rest_only else error_table(points)
-    step, settling = step_line(log, "step", "ota1_transfer")
+def settling_error(settle_ns, phase_ns):
+    """Fraction of a step left at the end of phi2.
 
-    # the step carries the closed loop's gain error, which the model adds itself
-    rp = parasitic_f / CI1_F
-    ratio = abs(step) / INT1_STEP_V
-    ratio *= 1 + (1 + ratio + rp) / gain_at_rest(points)
-    return Integrator(input_ratio=ratio, dac_ratio=ratio, parasitic_ratio=rp,
-                      output_v=output_v, error_v=error_v, settling_error=settling)
+    The step is taken to settle exponentially, so from the time it took to
+    come within 0.05 % the fraction left after the whole phase follows as
+    0.0005 ** (phase / settle).
+    """
+    return SETTLE_BAND ** (phase_ns / settle_ns)
 
 
-def int2_integrator(folder, rest_only=False):
-    """int2 from ota2 in its phi2 loop (gain table, settling) and from
-    sampler2 itself under its phases (Cs2/Ci2 and Cd2/Ci2).
+def integrator(folder, amplifier, step_deck, sampled_v):
+    """An integrator from its amplifier's gain sweep and its step deck.
+
+    The step deck holds the sampled input at sampled_v and gives one phi2
+    with the decision high (r u - rd D) and one with it low (r u + rd D),
+    D being the reference.
+    """
+    points = gain_points(bench_deck(folder, f"{amplifier}_transfer"), f"{amplifier}_transfer")
+    output_v, error_v = error_table(points)
+
+    high, low, settle_ns, phase_ns = step_lines(bench_deck(folder, step_deck), step_deck)
+    ratio = (high + low) / (2 * sampled_v)
+    dac_ratio = (low - high) / (2 * REFERENCE_V)
+    if not (ratio > 0 and dac_ratio > 0):
+        raise BlockError(f"{step_deck}: steps {high:.5g} and {low:.5g} V do not fit an integrator")
+
+    # the steps carry the closed loop's gain error, which the model adds itself
+    correction = 1 + (1 + ratio) / gain_at_rest(points)
+    return dict(input_ratio=ratio * correction, dac_ratio=dac_ratio * correction,
+                output_v=output_v, error_v=error_v,
+                settling_error=settling_error(settle_ns, phase_ns))
+
+
+def int1_integrator(folder, parasitic_f):
+    """int1: ota1's gain against output, sampler1's Cs1/Ci1 and settling."""
+    return Integrator(parasitic_ratio=parasitic_f / CI1_F,
+                      **integrator(folder, "ota1", "int1_step", INT1_STEP_V))
+
+
+def int2_integrator(folder):
+    """int2: ota2's gain against output, sampler2's Cs2/Ci2, Cd2/Ci2 and settling.
 
     The summing-node parasitic of int2 is left at zero: it enters only as
     (1 + rp)/A beside a leak that is already below 1e-4 per cycle.
     """
-    log = bench_deck(folder, "ota2_transfer", rest_only)
-    points = gain_points(log, "ota2_transfer", 1 if rest_only else 3)
-    output_v, error_v = rest_table(points) if rest_only else error_table(points)
-    _, settling = step_line(log, "step", "ota2_transfer")
-    _, dac_settling = step_line(log, "dac_step", "ota2_transfer")
-
-    # decision high, low, high on a constant input: r u - rd D, r u + rd D
-    steps = re.findall(r"(?m)^steps (.+)$", bench_deck(folder, "int2_step"))
-    if len(steps) != 1:
-        raise BlockError(f"int2_step: {len(steps)} lines 'steps ...'")
-    high, low, again = numbers(steps[0], "int2_step")
-    ratio = (high + low) / (2 * INT2_STEP_V)
-    dac_ratio = (low - high) / (2 * REFERENCE_V)
-    if not (ratio > 0 and dac_ratio > 0) or abs(again - high) > 0.01 * abs(low - high):
-        raise BlockError(f"int2_step: steps {high:.5g}, {low:.5g}, {again:.5g} V do not fit an integrator")
-
-    correction = 1 + (1 + ratio + dac_ratio) / gain_at_rest(points)
-    return Integrator(input_ratio=ratio * correction, dac_ratio=dac_ratio * correction,
-                      output_v=output_v, error_v=error_v,
-                      settling_error=max(settling, dac_settling))
+    return Integrator(**integrator(folder, "ota2", "int2_step", INT2_STEP_V))
 
 
 # --------------------------------------------------------------------------
@@ -504,19 +516,21 @@ def trim_offsets_mv(folder, vdd):
 # --------------------------------------------------------------------------
 # Whole parameter set
 # --------------------------------------------------------------------------
-def loop_parameters(folder, input_offset_v=None, with_comparator=True, rest_only=False):
+def loop_parameters(folder, input_offset_v=None):
     """Model parameters at the caller's corner from the short decks above."""
     folder = Path(folder)
     terms = noise(folder)
-    int1 = int1_integrator(folder, terms["cp_ff"] * 1e-15, rest_only)
-    int2 = int2_integrator(folder, rest_only)
-
-    # white input noise of the same in-band power: in-band is 1/OSR of the total
-    noise_v = terms["input_uvrms"] * 1e-6 * math.sqrt(OSR)
-    comparator = comparator_offset_v(folder) if with_comparator else 0.0
     offsets = tuple(input_offset_v) if input_offset_v is not None else (0.0,) * CODES
-    return LoopParameters(int1=int1, int2=int2, noise_v=noise_v,
-                          comparator_offset_v=comparator, input_offset_v=offsets)
+    return LoopParameters(int1=int1_integrator(folder, terms["cp_ff"] * 1e-15),
+                          int2=int2_integrator(folder),
+                          noise_v=noise_volts(terms),
+                          comparator_offset_v=comparator_offset_v(folder),
+                          input_offset_v=offsets)
+
+
+def noise_volts(terms):
+    """White input noise per cycle of the same in-band power (1/OSR of it)."""
+    return terms["input_uvrms"] * 1e-6 * math.sqrt(OSR)
 
 
 def save_parameters(parameters, path):
@@ -535,10 +549,18 @@ def load_parameters(path):
 def search_parameters(folder):
     """Loop parameters for the trim search, offsets left to the caller.
 
-    The comparator deck and the amplifiers' gain sweeps are left out to keep
-    a mismatch sample under a CPU minute. The loop divides the comparator's
-    offset by its gain ahead of the quantizer, and the gain against output
-    leaves the DC density unchanged, so neither moves the input offset that
-    the search nulls. The gains at rest are kept.
+    The search needs the sample's noise and the amplifiers' gain at rest.
+    The capacitor ratios stay those of the plan, and the comparator offset
+    and the gain against output are left out, because none of them moves
+    the DC density of the loop and so the input offset that the search
+    nulls. This keeps a mismatch sample under a CPU minute.
     """
-    return loop_parameters(folder, with_comparator=False, rest_only=True)
+    terms = noise(folder)
+    ideal = ideal_parameters()
+    integrators = []
+    for amplifier, plan in (("ota1", ideal.int1), ("ota2", ideal.int2)):
+        points = gain_points(bench_deck(folder, f"{amplifier}_transfer", rest_only=True),
+                             f"{amplifier}_transfer", least=1)
+        output_v, error_v = rest_table(points)
+        integrators.append(replace(plan, output_v=output_v, error_v=error_v))
+    return replace(ideal, int1=integrators[0], int2=integrators[1], noise_v=noise_volts(terms))

@@ -21,6 +21,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+LOGIC_KINDS = {"RTL": "RTL (Icarus)", "routed netlist": "routed netlist (OpenROAD flow)"}
+
 BEGIN = "<!-- results:begin -->"
 END = "<!-- results:end -->"
 
@@ -54,11 +56,17 @@ def extracted_cells(report_dir, row, where):
     return found
 
 
+def kind_of(row):
+    return row.get("about", "").split(":", 1)[0].strip()
+
+
 def source_of(row, netlist, extracted):
-    about = row.get("about", "")
-    kind = about.split(":", 1)[0].strip()
+    kind = kind_of(row)
+    if kind in LOGIC_KINDS:
+        return LOGIC_KINDS[kind]
     if kind.startswith("model"):
-        return "model"
+        blocks = f"{', '.join(extracted)} extracted, the rest schematic" if extracted else "schematic"
+        return f"model, parameters from block decks ({blocks})"
     if netlist == "layout":
         return "extracted layout"
     source = "transistors"
@@ -123,7 +131,8 @@ def table(report_dir, config):
         else:
             value = f"{float(worst['value']):.4g} {row.get('unit', '')}".strip()
             where = worst["where"]
-            extracted = [] if worst.get("netlist") == "layout" else extracted_cells(report_dir, row, where)
+            logic = kind_of(row) in LOGIC_KINDS
+            extracted = [] if logic or worst.get("netlist") == "layout" else extracted_cells(report_dir, row, where)
             source = source_of(row, worst.get("netlist", ""), extracted)
         lines.append(f"| {name} | {limit_of(row)} | {value} | {where} | {source} | {status} |")
     return "\n".join(lines)

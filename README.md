@@ -15,7 +15,7 @@ The modulator is built from the blocks below, each a hand-written SPICE subcircu
  vrefp/vrefn/vcm +--> both samplers                                     comparator <-----+
  ibias --> bias --> ota1, ota2, nramp, trimdac                               |
  clk --> clockgen --> level_up --> every switch phase      d <-- level_down <-+
-                          +--> decision flip-flop --> bs
+                          +--> decision flip-flop --> bs --> plasd2_cal (SystemVerilog) --> trim[5:0], cal_short, cal_done
 ```
 
 ## 2. Results
@@ -94,9 +94,9 @@ make signoff
 make test
 ```
 
-`make BENCH CORNER=slow` runs one bench at one corner while designing (for example `make ota1_loop CORNER=fast`). `make layout` draws the first integrator from layout/int1.tcl into build/layout and writes doc/int1_layout.png. `make extracted` (which runs `make layout` first) extracts ota1, sampler1 and nramp with Magic through `signoff extract` and joins the fingers of each transistor into one multi-finger instance, as the schematic writes it (scripts/join_fingers.py); the models configuration simulates those netlists, which cuts the whole circuit's CPU time by about a third against one instance per finger. The sign-off needs both, and `make signoff` and CI run them first. `make results` rewrites the table above from the last sign-off report. Records too long for CI are make targets whose results are kept in doc/crossings.rst: `make crossings` (each block's shortest bench at the crossing corners), `make calibration` and `make comparator_offset` (20 mismatch samples), `make mod_fullscale` and `make mod_recover` (whole-circuit runs at ±0.9 of full scale and after a step). `make timestep_repro` reproduces the whole-circuit stop of doc/failures/mod-dc-timestep.md in ten cycles.
+`make BENCH CORNER=slow` runs one bench at one corner while designing (for example `make ota1_loop CORNER=fast`). `make layout` draws the first integrator from layout/int1.tcl into build/layout and writes doc/int1_layout.png. `make extracted` (which runs `make layout` first) extracts ota1, sampler1 and nramp with Magic through `signoff extract` and joins the fingers of each transistor into one multi-finger instance, as the schematic writes it (scripts/join_fingers.py); the models configuration simulates those netlists, which cuts the whole circuit's CPU time by about a third against one instance per finger. The sign-off needs both, and `make signoff` and CI run them first. `make results` rewrites the table above from the last sign-off report. Records too long for CI are make targets whose results are kept in doc/crossings.rst: `make crossings` (each block's shortest bench at the crossing corners), `make calibration` and `make comparator_offset` (20 mismatch samples), `make mod_fullscale` and `make mod_recover` (whole-circuit runs at ±0.9 of full scale and after a step). `make timestep_repro` reproduces the whole-circuit stop of doc/failures/mod-dc-timestep.md in ten cycles. `make sndr`, `make logic_bench` and `make logic_flow` run the model's SNDR bench and the controller's testbenches and flow alone; `make sndr_sweep` records the model's SNDR against input amplitude and `make datasheet_plots` redraws the datasheet's plots from a sign-off folder (doc/datasheet.rst says which run made each).
 
-The project needs `signoff`, the sign-off command installed on this kind of machine, together with ngspice, Magic, netgen, KLayout, the IHP SG13G2 kit under PDK_ROOT and Python 3 with pytest. `signoff run signoff/plasd2.toml` judges every row of the specification on the transistors, `signoff run signoff/plasd2_cal.toml` judges the input short and the trim direction on one whole-circuit run (a configuration of its own, so that CI starts that long run at once beside the others), and `signoff run signoff/int1.toml` judges the drawn first integrator (DRC, LVS and its settling on the extracted layout). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list of open items, which CI prints.
+The project needs `signoff`, the sign-off command installed on this kind of machine, together with ngspice, Magic, netgen, KLayout, Icarus Verilog, OpenROAD-flow-scripts under FLOW_HOME, the IHP SG13G2 kit under PDK_ROOT and Python 3 with pytest, NumPy and matplotlib (requirements.txt, installed by `make setup`). `signoff run signoff/plasd2.toml` judges every row of the specification on the transistors, `signoff run signoff/plasd2_cal.toml` judges the input short and the trim direction on one whole-circuit run (a configuration of its own, so that CI starts that long run at once beside the others), and `signoff run signoff/int1.toml` judges the drawn first integrator (DRC, LVS and its settling on the extracted layout). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list of open items, which CI prints.
 
 ## 5. Layout of the project
 
@@ -106,10 +106,13 @@ The folders are listed below.
 |---|---|
 | circuits/ | one subcircuit per block, leaves and the wrappers int1, int2, clocks and plasd2 |
 | layout/ | the Magic script that draws ota1, sampler1, nramp and int1 |
-| benches/ | ngspice decks, one per bench, the fixtures they share and the calibration command bench |
-| plasd2/ | Python: bit-stream figures computed after a run |
+| benches/ | ngspice decks, one per bench, the fixtures they share, the command benches (calibration, sndr, logic_bench, logic_flow) and the controller's testbenches |
+| plasd2/ | Python: the behavioural model of the loop, its block decks, the spectrum and SNDR code, the trim search and the figures computed after a run |
+| rtl/ | the calibration controller plasd2_cal in SystemVerilog |
+| flow/ | the configuration, constraints and report script of the controller's OpenROAD flow |
+| mk/ | make targets of the long model records and the datasheet plots |
 | signoff/ | sign-off configurations, the locked limits and the open items |
 | crossings/ | the crossing corners, outside CI |
-| doc/ | design review, crossing record, layout picture and notes on design failures |
-| scripts/ | results table, layout picture, GDS fix-up and the joining of extracted fingers |
-| tests/ | tests of the Python code and the planted faults |
+| doc/ | datasheet and its plots, design review, crossing record, layout picture and notes on design failures |
+| scripts/ | results table, datasheet plots, the SNDR sweep, layout picture, GDS fix-up and the joining of extracted fingers |
+| tests/ | tests of the Python code, the RTL search replayed against the Python search, their cases and the planted faults |

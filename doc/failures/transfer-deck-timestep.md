@@ -1,7 +1,5 @@
 # Amplifier step decks stop at their first time step
 
-ota1_transfer and ota2_transfer take the model's gain table from operating points in ota1_loop's network, where 1e9 H inductors close the DC loop and hold the CMFB sense node. The step response that follows in the same deck stopped with a timestep too small on node vcm within the first nanoseconds, with gear, backward Euler and trap alike. An inductance of 1e9 H puts terms near 1e21 into the matrix at picosecond steps.
+The first version of ota1_transfer and ota2_transfer took the model's gain table from operating points in ota1_loop's network, where 1e9 H inductors close the DC loop and hold the CMFB sense node, and then ran a step response in the same network. The transient stopped with a timestep too small on node vcm within the first nanoseconds, with gear, backward Euler and trap alike. Inductors cut to 10 MH before the transient, and 10 fF on every net (cshunt), let the typical, slow and fast corners run at nominal. In the first whole CI run of the model, though, 6 of the 60 calibration samples (five of them at fast) still stopped in these transients, at their first steps on node vcm or at the 2 ns DAC edge on ota2's folding nodes, and took the sample's transistor figures with them.
 
-Before the transient the deck now sets the five inductors to 10 MH. Over the 4 us run their currents move the summing-node charge by less than 1e-6 of a step (the settling error read at 1.9 us stayed below 3e-7 of the step at tt, against 1.5e-5 at 100 kH). rshunt = 1e13 also let ota1's deck run, but not ota2's.
-
-At the slow corner ota2's deck then stopped at the end of the 2 ns DAC edge, again on node vcm, at nominal and in mismatch sample 1. Giving every net 10 fF (cshunt = 1e-14, as mod_dc does) let both run with the 2 ns edges; 20 ns edges also ran, and trap, backward Euler, smaller inductors and a 1 ns step limit did not.
+The step responses now come from switched decks without inductors, int1_step and int2_step. They run the integrators under their phases from a held operating point, as int1_settle and the calibration's charge-injection deck do, which had run every sample of every corner. They also take the capacitor ratios from sampler1 and sampler2 themselves. ota1_transfer and ota2_transfer keep only the operating points and the AC gain of the sweep. The calibration bench prints its transistor figures before the model's decks run, and a failed model deck now loses residual_mv alone.
