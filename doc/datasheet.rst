@@ -184,6 +184,37 @@ sits outside it and drives trim0 to trim5 and cal_short.
      - 0 V
      - ground
 
+The calibration controller plasd2_cal (rtl/plasd2_cal.sv) runs from VDDD
+on sg13g2_stdcell cells and has the pins below. Everything is clocked on the
+rising edge of clk, where bs is stable.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - pin
+     - direction
+     - function
+   * - clk
+     - in
+     - the modulator's 256 kHz clock
+   * - rst_n
+     - in
+     - asynchronous reset, active low; its release passes two flip-flops, and
+       the search starts on the third rising edge after it
+   * - bs
+     - in
+     - the modulator's bit stream
+   * - cal_short
+     - out
+     - high during the search, low in reset and after it
+   * - cal_done
+     - out
+     - high from the end of the search until the next reset
+   * - trim[5:0]
+     - out
+     - 32 in reset, the trial codes during the search, then the final code
+
 4. Operating conditions
 =======================
 
@@ -228,13 +259,12 @@ the crossing record (plasd2 crossing corners, section 1).
 =============================
 
 Each figure below is the worst over the corners and samples of its row in
-the CI sign-off run of commit 5d109ef, unless the entry says otherwise. The
+the CI sign-off run of commit ee9aa1b (``.ci/run`` in a fresh clone, 61 minutes
+on 8 cores). The
 source names what was simulated. "Transistors" means the blocks in ngspice,
 with the blocks named as extracted taken from their Magic extraction with
 the fingers of each transistor joined, and every other block from its
 schematic. "Extracted layout" means the drawn first integrator as a whole.
-Entries that read "see the last whole run" have no figure from a whole
-sign-off run yet and are filled from the next one.
 
 The rows of the specification are listed below.
 
@@ -253,130 +283,131 @@ The rows of the specification are listed below.
      - 0.01063
      - tt, xin = -0.3
      - transistors (sampler1, ota1, nramp extracted)
-     - CI 5d109ef
+     - CI ee9aa1b
    * - density
      - <= 0.03
      - 0.01063 (tt and fast), slow not measured
      - tt and fast, xin = -0.3
      - transistors (sampler1, ota1, nramp extracted)
-     - CI 5d109ef
+     - CI ee9aa1b
    * - power
      - <= 1500 uW
      - 618.7 uW
      - tt, xin = -0.3
      - transistors (sampler1, ota1, nramp extracted)
-     - CI 5d109ef
+     - CI ee9aa1b
    * - ota1_gain
      - >= 66 dB
      - 94.76 dB
      - fast
      - transistors (ota1 extracted)
-     - CI 5d109ef
+     - CI ee9aa1b
    * - ota1_phase_margin
      - >= 55 deg
      - 80.36 deg
      - fast
      - transistors (ota1 extracted)
-     - CI 5d109ef
+     - CI ee9aa1b
    * - ota1_cm_stability
      - >= 45 deg
      - 87.43 deg
      - fast
      - transistors (ota1 extracted)
-     - CI 5d109ef
+     - CI ee9aa1b
    * - int1_settling
      - <= 1500 ns
      - 1054 ns
      - fast
      - transistors (sampler1, ota1, nramp extracted)
-     - CI 5d109ef
+     - CI ee9aa1b
    * - ota2_stability
      - >= 55 deg
      - 89.99 deg
      - fast
      - transistors (schematic)
-     - CI 5d109ef
+     - CI ee9aa1b
    * - ota2_cm_stability
      - >= 45 deg
      - 89.20 deg
      - fast
      - transistors (schematic)
-     - CI 5d109ef
+     - CI ee9aa1b
    * - nr_stability
      - >= 45 deg
      - 95.83 deg
      - slow
      - transistors (sampler1, nramp extracted)
-     - CI 5d109ef
+     - CI ee9aa1b
    * - noise
      - <= 20 uV
      - 16.02 uV
      - slow, 85 C
      - transistors, estimate (ota1 extracted)
-     - CI 5d109ef
+     - CI ee9aa1b
    * - ktc_reduction (stretch)
      - >= 2 dB
      - not measured
      - tt
      - transistors
-     - CI 5d109ef
+     - CI ee9aa1b
    * - offset
      - <= 0.5 mV
-     - see the last whole run
-     - tt, slow, fast, 20 samples each
-     - model with transistor offsets
-     - next whole run
+     - 0.3053 mV
+     - slow, sample 16 (20 samples at each corner)
+     - model with transistor offsets (ota1, sampler1, nramp extracted)
+     - CI ee9aa1b
    * - sndr
      - >= 78 dB
-     - see the last whole run
-     - tt, slow, fast
-     - model
-     - next whole run
+     - 83.17 dB
+     - slow
+     - model (ota1 and sampler1 parameters from their extraction)
+     - CI ee9aa1b
    * - sndr_stretch (stretch)
      - >= 84 dB
-     - see the last whole run
-     - tt, slow, fast
-     - model
-     - next whole run
+     - 83.17 dB, missed
+     - slow
+     - model (ota1 and sampler1 parameters from their extraction)
+     - CI ee9aa1b
    * - agreement
      - <= 0.02
-     - see the last whole run
-     - tt, slow, fast, xin = ±0.3
-     - model against transistors
-     - next whole run
+     - 0.0078 (tt and fast), slow not measured
+     - tt xin = -0.3, fast xin = ±0.3
+     - model against transistors (sampler1, ota1, nramp extracted)
+     - CI ee9aa1b
    * - logic_bench
      - 0 failures
-     - see the last whole run
+     - 0 of 45 checks
      - once
-     - RTL
-     - next whole run
+     - RTL (Icarus)
+     - CI ee9aa1b
    * - logic_reset
      - 0 unknown outputs
-     - see the last whole run
+     - 0
      - once
-     - RTL
-     - next whole run
+     - RTL (Icarus)
+     - CI ee9aa1b
    * - logic_route
      - 0 violations
-     - see the last whole run
+     - 0
      - once
-     - routed netlist
-     - next whole run
+     - routed netlist (OpenROAD flow)
+     - CI ee9aa1b
    * - logic_setup
      - >= 0 ns
-     - see the last whole run
-     - worst of the flow's slow and fast corners
-     - routed netlist
-     - next whole run
+     - 1906.13 ns
+     - slow, 5 % derate
+     - routed netlist (OpenROAD flow)
+     - CI ee9aa1b
    * - logic_hold
      - >= 0 ns
-     - see the last whole run
-     - worst of the flow's slow and fast corners
-     - routed netlist
-     - next whole run
+     - 0.125 ns
+     - fast, 5 % derate
+     - routed netlist (OpenROAD flow)
+     - CI ee9aa1b
 
-The density row has no figure at the slow corner because both slow-corner
-whole-circuit runs stop in ngspice (section 10). The ktc bench stops at its
+The density and agreement rows have no figure at the slow corner because
+both slow-corner whole-circuit runs stop in ngspice (section 10). At tt and
+fast the model and the transistors differ by at most one decision of 128. The ktc bench stops at its
 first time step on the joined extraction of nramp and sampler1, so the
 stretch row ktc_reduction has no figure. Its schematic figures are in
 section 7.
@@ -400,62 +431,101 @@ own.
      - 69.83 deg
      - fast
      - transistors (sampler1, nramp extracted)
-     - CI 5d109ef
+     - CI ee9aa1b
    * - nr_excursion
      - <= 400 mV
      - 308.9 mV
      - fast, sample 6 of 20
      - transistors (sampler1, nramp extracted)
-     - CI 5d109ef
+     - CI ee9aa1b
    * - offset_before
      - within ±16 mV
      - -1.522 mV
      - fast, sample 3 (60 samples over tt, slow, fast)
      - transistors (ota1, sampler1, nramp extracted)
-     - CI 5d109ef
+     - CI ee9aa1b
    * - trim_step
      - <= 0.70 mV
      - 0.6838 mV
      - fast, sample 8 (60 samples)
      - transistors (ota1, sampler1, nramp extracted)
-     - CI 5d109ef
+     - CI ee9aa1b
    * - input_short
      - <= 0.03
      - 0.01799
      - tt
      - transistors (sampler1, ota1, nramp extracted)
-     - CI 5d109ef
+     - CI ee9aa1b
    * - trim_polarity
      - >= 0.008
      - 0.02367
      - tt
      - transistors (sampler1, ota1, nramp extracted)
-     - CI 5d109ef
+     - CI ee9aa1b
    * - int1_settling
      - <= 1500 ns
      - 1055 ns
      - fast
      - extracted layout (int1)
-     - CI 5d109ef
+     - CI ee9aa1b
    * - int1 DRC, LVS
      - clean
      - clean
      -
      - extracted layout (int1)
-     - CI 5d109ef
+     - CI ee9aa1b
 
 6. Dynamic performance
 ======================
 
-The SNDR row is carried by the behavioural model of the loop. Its
-parameters come from short block decks at each corner. They are the gain of
-ota1 and ota2 against their output swing, the capacitor ratios and settling
-of both integrators, the summing-node parasitic, the in-band input-referred
-noise and the comparator offset. The sndr bench runs a 250 Hz tone at -3 dBFS for
-2^17 samples after 1,024 settling cycles and measures the SNDR in the 1 kHz
-band.
+The SNDR row is carried by the behavioural model of the loop (plasd2/model.py).
+It holds two delaying switched-capacitor integrators and the comparator as
+difference equations. Each integrator's output follows from charge
+conservation at its summing node with the amplifier's gain against output
+voltage, and a fraction of each step is left unsettled at the end of phi2.
+The sampled noise is added at the input as white noise of the same in-band
+power, and the comparator decides against its offset. The parameters come
+from short block decks that the bench runs at its own corner through the
+corner's models and netlists (plasd2/blocks.py), as listed below.
 
-The SNDR at each corner is given below.
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - parameter
+     - deck
+   * - ota1 and ota2 gain against output
+     - ota1_transfer and ota2_transfer: operating points and 10 Hz AC gain in
+       the phi2 loop of ota1_loop and ota2_loop at nine output levels from
+       -0.6 to +0.6 V per side, integrated into the summing-node voltage
+       that holds each output
+   * - Cs1/Ci1, Cs2/Ci2 and Cd2/Ci2
+     - int1_step and int2_step: the integrator under its phases from bench
+       sources, with sampler1 and sampler2 as simulated (sampler1 from its
+       extraction), a constant input and the decision high and then low
+   * - settling
+     - the same decks: the time the last step takes to come within 0.05 %,
+       extrapolated as an exponential to the end of phi2 (1.93 us)
+   * - summing-node parasitic of int1
+     - noise (cp_ff)
+   * - sampled and OTA noise
+     - noise: the bench's in-band total at the run's corner and temperature
+   * - comparator offset
+     - comparator_offset
+   * - input offset at each trim code
+     - calibration and mod_dc only: the DC offset of ota1 with trimdac at
+       the 64 codes and the switches' charge injection at code 32
+
+The sndr bench runs a 250 Hz tone at -3 dBFS for 2^17 samples after 1,024
+settling cycles and measures the SNDR in the 1 kHz band with a 4-term
+Blackman-Harris window. It also prints the ideal loop's SNDR on the same
+record, the peak swing of int1 and int2 per side, and the density and
+integrator peaks of the model for DC inputs at -1.0 and +1.0 of full
+scale.
+
+The figures of the sndr bench at each corner, from the CI sign-off run of
+commit ee9aa1b, are given below. The SNDR and sndr_stretch rows take the
+worst of them.
 
 .. list-table::
    :header-rows: 1
@@ -466,27 +536,45 @@ The SNDR at each corner is given below.
      - slow
      - fast
    * - SNDR at -3 dBFS (dB)
-     - see the last whole run
-     - see the last whole run
-     - see the last whole run
+     - 83.58
+     - 83.17
+     - 83.87
    * - SNDR of the ideal loop (dB)
-     - see the last whole run
-     - see the last whole run
-     - see the last whole run
+     - 85.81
+     - 85.81
+     - 85.81
+   * - in-band noise given to the model (uVrms)
+     - 14.37
+     - 12.64
+     - 15.71
+   * - int1 peak per side (V)
+     - +0.452, -0.454
+     - +0.450, -0.444
+     - +0.452, -0.435
+   * - int2 peak per side (V)
+     - +0.182, -0.186
+     - +0.180, -0.176
+     - +0.184, -0.166
+   * - density at -1.0 and +1.0 of full scale
+     - 0.0986, 0.9014
+     - 0.1016, 0.8984
+     - 0.0950, 0.9050
+   * - largest int1 and int2 swing at full scale (V)
+     - 0.532, 0.358
+     - 0.530, 0.347
+     - 0.537, 0.383
 
-The plots of this section were made from a single run of the sndr bench at
-tt, ``signoff sim signoff/plasd2.toml sndr --corner tt``, on the tree of
-commit 175071e with the model and the sndr bench added, outside CI. In that
-run ota1 came from its joined extraction and ota2, trimdac, bias and the
-comparator from their schematics. It gave 82.89 dB, and 85.81 dB for the
-ideal loop. Figure 1 shows the spectrum of its bit stream.
+The plots of this section were drawn from the run folders of the same CI
+run with ``make datasheet_plots PLOT_RUNS=FOLDER`` and ``make sndr_sweep``
+(scripts/plots.py and scripts/sndr_sweep.py). Figure 1 shows the spectrum
+of the bit stream of the sndr bench at tt.
 
 .. figure:: spectrum.png
    :width: 800px
 
    Figure 1. Spectrum of the bit stream, 250 Hz at -3 dBFS, 2^17 samples,
    Blackman-Harris window (model with the parameters of the sndr bench at
-   tt above, ota1 parameters from its extracted layout). Plotted with
+   tt above, ota1 and sampler1 parameters from their extracted layout). Plotted with
    ``python3 scripts/plots.py spectrum RUN_FOLDER``.
 
 Figure 2 shows the SNDR against the input amplitude, from -100 to 0 dBFS in
@@ -503,16 +591,16 @@ build/records/sndr_sweep.csv and the plot. The results are given below.
      - model
      - ideal loop
    * - SNDR at -3 dBFS (dB)
-     - 83.0
+     - 83.3
      - 84.8
    * - peak SNDR (dB)
-     - 83.4 at -5 dBFS
+     - 84.1 at -4 dBFS
      - 84.8 at -3 dBFS
    * - SNDR at 0 dBFS (dB)
      - 77.4
      - 77.7
    * - input where the SNDR reaches 0 dB (dBFS)
-     - -94.1
+     - -94.7
      -
 
 Below about -50 dBFS the model gives a higher SNDR than the ideal loop.
@@ -546,18 +634,22 @@ joined extraction. Their values and runs are listed below.
    * - -0.3
      - 50
      - 0.390625
-     - mod_dc, CI sign-off run of commit 5d109ef
+     - mod_dc, CI sign-off run of commit ee9aa1b
    * - +0.3
      - 80
      - 0.625
-     - mod_dc, CI sign-off run of commit 5d109ef
+     - mod_dc, CI sign-off run of commit ee9aa1b
    * - +0.9
      - 110
      - 0.859375
      - mod_fullscale, plasd2 crossing corners, section 8
 
 The agreement row compares the model with mod_dc over the same window and
-stimulus at every corner, and its figure comes from the next whole run.
+stimulus: mod_dc's post step runs the model with its own corner's block
+decks, without noise because ngspice's devices are silent in transient. In
+the CI run of commit ee9aa1b the model gave 49 and 80 ones at tt and 49 and
+81 at fast, against 50 and 80 for the transistors at both corners
+(density_delta at most 0.0078).
 
 .. figure:: density.png
    :width: 800px
@@ -582,9 +674,8 @@ sampling term is plain bottom-plate kT/C of Cs1 and takes no credit for the
 noise reduction, so it is an upper bound.
 
 The budget at the worst corner, slow at 85 C, is given below. It comes from
-``signoff sim signoff/plasd2.toml noise --corner slow --at temp=85`` with
-ota1 from its joined extraction, which gave the same 16.02 uVrms as the CI
-run of commit 5d109ef.
+the noise bench at slow and 85 C in the CI sign-off run of commit ee9aa1b,
+with ota1 from its joined extraction.
 
 .. list-table::
    :header-rows: 1
@@ -678,7 +769,10 @@ The timing of the search is given below.
 The calibration bench takes, for each mismatch sample, the ota1 input offset
 at all 64 trim codes by operating points and the charge injection of the
 switches from a four-cycle transient of int1, and runs the search on the
-model with those offsets. The trim DAC figures are in section 5
+model with those offsets. The model of the search takes the sample's noise
+and the amplifiers' gain at rest from their decks and keeps the capacitor
+ratios of the plan, since neither the ratios, the gain against output nor
+the comparator offset moves the DC density that the search nulls. The trim DAC figures are in section 5
 (offset_before, trim_step). The residual offset after the search over 20
 samples at each corner is given below.
 
@@ -690,15 +784,19 @@ samples at each corner is given below.
      - tt
      - slow
      - fast
-   * - residual offset, worst (mV)
-     - see the last whole run
-     - see the last whole run
-     - see the last whole run
+   * - residual offset, worst magnitude (mV)
+     - 0.303
+     - 0.305
+     - 0.285
+   * - offset before trim at code 32, worst (mV)
+     - see offset_before in section 5
+     -
+     - 
 
-Figure 5 shows the search of one sample, from ``signoff sim
-signoff/plasd2.toml calibration --corner tt --samples 2`` (sample 1, seed
-1, ota1, sampler1 and nramp from their joined extraction), outside CI on the
-same tree as section 6. The sample had an offset of -0.839 mV at code 32 and
+The residuals come from the CI sign-off run of commit ee9aa1b. They stay
+below half of the 0.68 mV trim step at every corner. Figure 5 shows the
+search of sample 1 at tt (seed 1, ota1, sampler1 and nramp from their joined
+extraction) in the same run. The sample had an offset of -0.839 mV at code 32 and
 2.02 mV of charge injection. The search ended at code 34 with a residual
 offset of -0.138 mV.
 
@@ -717,7 +815,7 @@ offset of -0.138 mV.
 
 The first integrator (int1, made of sampler1, ota1 and nramp) is drawn with
 Magic from a script and shown in figure 6. Its bounding box is 470 um by 568 um.
-In the CI sign-off run of commit 5d109ef int1 passed DRC and LVS, and its
+In the CI sign-off run of commit ee9aa1b int1 passed DRC and LVS, and its
 settling after the largest step was 1055 ns at fast on the extracted layout
 as a whole.
 
@@ -727,11 +825,10 @@ as a whole.
    Figure 6. Layout of int1 (written by ``make layout``).
 
 Figure 7 shows the differential loop gain of ota1 in its phi2 loop at the
-fast corner, the worst for the ota1 rows, from ``signoff sim
-signoff/plasd2.toml ota1_loop --corner fast`` with ota1 from its joined
-extraction. The run gave 94.76 dB of DC gain, 8.71 MHz unity-gain frequency,
-80.36 deg of phase margin and 87.43 deg in the common-mode loop, the same as
-the CI run of commit 5d109ef.
+fast corner, the worst for the ota1 rows, from ota1_loop in the CI sign-off
+run of commit ee9aa1b with ota1 from its joined extraction. The run gave
+94.76 dB of DC gain, 80.36 deg of phase margin and 87.43 deg in the
+common-mode loop.
 
 .. figure:: ota1_loop.png
    :width: 800px
@@ -744,26 +841,22 @@ the CI run of commit 5d109ef.
 10. Open items
 ==============
 
-The items below were open at the time of writing.
+The items below were open after the CI sign-off run of commit ee9aa1b. Each
+stands in the project's list of open items, which CI prints.
 
 - The slow-corner whole-circuit runs do not finish. ngspice stops with a
   timestep too small on a NaN from the impact-ionization branch of the
   kit's hv PMOS card (plasd2 design review, finding R11), at 54.9 us with
   xin = +0.3 and at 133.0 us with xin = -0.3 of the 631 us run, at the
-  same points in two CI runs. The density row is judged at tt and fast
-  only.
-- The SNDR, residual offset and agreement rows have no figure from a whole
-  sign-off run yet. Their entries in sections 5, 6 and 8 are filled from
-  the next one.
-- The calibration controller, its self-checking bench, its reset test and
-  its place-and-route flow have no figures from a whole sign-off run yet
-  (rows logic_bench, logic_reset, logic_route, logic_setup and logic_hold).
-- Two of the four planted faults are missing, the circuit slip that moves
-  a model figure and the logic slip.
+  same points in four CI runs. The density and agreement rows are judged
+  at tt and fast only.
+- The model's SNDR misses the 84 dB stretch row by 0.1 to 0.8 dB over the
+  corners. The ideal loop gives 85.8 dB on the same tone and record.
 - The ktc bench gives 0.85 dB of sampling-phase reduction at slow against
   the 2 dB aim on the schematic netlists, with the cause not found.
 - The ktc bench at tt stops at its first time step with nramp and sampler1
   from their joined extraction, so the stretch row ktc_reduction has no
   figure.
-- A 160-cycle whole-circuit run takes 57 to 65 CPU minutes at tt and fast,
-  against aims of 20 minutes at tt and 40 at every corner.
+- A 160-cycle whole-circuit run takes 54 to 56 CPU minutes at tt and fast
+  (cal_polarity, 176 cycles, 61), against aims of 20 minutes at tt and 40 at
+  every corner.

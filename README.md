@@ -22,7 +22,7 @@ The modulator is built from the blocks below, each a hand-written SPICE subcircu
 
 The table below is written by scripts/results_table.py from the reports of the last whole sign-off run, one table per configuration. Each figure names its source: the model, the transistors in ngspice (listing the blocks that the run took from their extracted layout, with the fingers of each transistor joined, while every other block is its schematic), or the extracted layout of the whole first integrator (configuration int1). The worst value is taken over the corners tt, slow (ss, 3.0 V, 1.08 V, -40 C) and fast (ff, 3.6 V, 1.32 V, 85 C). signoff words a row whose run still holds schematic blocks as "met on the schematic".
 
-The run was `.ci/run` in a fresh clone of commit 5d109ef with an empty HOME, on 8 cores, in 70 minutes, with one or two whole-circuit crossing runs of doc/crossings.rst on the spare cores; an earlier run of commit ffcdacf, which differed only in the whole-circuit runs' time-outs, the results-table script and documents, took 63 minutes, also with two crossing runs beside it, and gave the same figures. Both slow-corner mod_dc runs stopped in ngspice with a timestep too small (design review R11), at the same points in both runs, so the density row has no value there and stands in signoff/pending; the tt and fast runs took 64 to 65 CPU minutes each (57 to 59 in the earlier run) and cal_polarity 70. At tt the counted ones are 50 and 80 of 128 at xin = -0.3 and +0.3, one more each than with the schematic leaves of the first landing (49 and 79): the drawn leaves add their wiring and junction capacitance, and a small shift of the loop's state can move one decision across the edge of the 128-cycle window (an explanation, not traced bit by bit). The ktc bench stops at its first time step on the extracted leaves, so ktc_reduction has no value (doc/failures/ktc-first-step.md).
+The run was `.ci/run` in a fresh clone of commit ee9aa1b with an empty HOME, on 8 cores, in 61 minutes. Both slow-corner mod_dc runs stopped in ngspice with a timestep too small (design review R11), at the same points as in the three CI runs before, so the density and agreement rows have no value there and stand in signoff/pending; at tt and fast the density error is at most 0.0106 (50 and 80 ones of 128 at xin = -0.3 and +0.3) and the model differs from the transistors by at most one decision of 128 (density_delta 0.0078). The tt and fast mod_dc runs took 54 to 56 CPU minutes each and cal_polarity 61. The model's SNDR is 83.58, 83.17 and 83.87 dB at tt, slow and fast, against 85.81 dB for the ideal loop, so the 84 dB stretch row is missed. The ktc bench stops at its first time step on the extracted leaves, so ktc_reduction has no value (doc/failures/ktc-first-step.md). The datasheet, doc/datasheet.rst, gives every figure with its source and run, the model's parameters and the plots.
 
 <!-- results:begin -->
 Sign-off run of configuration plasd2, verdict OPEN.
@@ -41,15 +41,15 @@ Sign-off run of configuration plasd2, verdict OPEN.
 | nr_stability | ≥ 45 deg | 95.83 deg | slow | transistors (sampler1, nramp extracted, the rest schematic) | pass |
 | noise | ≤ 20 uV | 16.02 uV | slow temp=85 | transistors, estimate (ota1 extracted, the rest schematic) | pass |
 | ktc_reduction | ≥ 2 dB | not measured |  |  | stretch, not measured |
-| offset | ≤ 0.5 mV | not measured |  |  | fail, open |
-| sndr | ≥ 78 dB | not measured |  |  | fail, open |
-| sndr_stretch | ≥ 84 dB | not measured |  |  | stretch, not measured |
-| agreement | ≤ 0.02 | not measured |  |  | fail, open |
-| logic_bench | ≤ 0 | not measured |  |  | fail, open |
-| logic_reset | ≤ 0 | not measured |  |  | fail, open |
-| logic_route | ≤ 0 | not measured |  |  | fail, open |
-| logic_setup | ≥ 0 ns | not measured |  |  | fail, open |
-| logic_hold | ≥ 0 ns | not measured |  |  | fail, open |
+| offset | ≤ 0.5 mV | 0.3053 mV | slow sample 16 | model, parameters from block decks (ota1, sampler1, nramp extracted, the rest schematic) | pass |
+| sndr | ≥ 78 dB | 83.17 dB | slow | model, parameters from block decks (ota1, sampler1, nramp extracted, the rest schematic) | pass |
+| sndr_stretch | ≥ 84 dB | 83.17 dB | slow | model, parameters from block decks (ota1, sampler1, nramp extracted, the rest schematic) | stretch, missed on the schematic |
+| agreement | ≤ 0.02 | not measured |  |  | error, open |
+| logic_bench | ≤ 0 | 0 | tt | RTL (Icarus) | pass |
+| logic_reset | ≤ 0 | 0 | tt | RTL (Icarus) | pass |
+| logic_route | ≤ 0 | 0 | tt | routed netlist (OpenROAD flow) | pass |
+| logic_setup | ≥ 0 ns | 1906 ns | tt | routed netlist (OpenROAD flow) | pass |
+| logic_hold | ≥ 0 ns | 0.1251 ns | tt | routed netlist (OpenROAD flow) | pass |
 | nr_cm_stability | ≥ 45 deg | 69.83 deg | fast | transistors (sampler1, nramp extracted, the rest schematic) | pass |
 | nr_excursion | ≤ 400 mV | 308.9 mV | fast sample 6 | transistors (sampler1, nramp extracted, the rest schematic) | pass |
 | offset_before | ≥ -16 mV, ≤ 16 mV | -1.522 mV | fast sample 3 | transistors (ota1, sampler1, nramp extracted, the rest schematic) | pass |
