@@ -857,6 +857,7 @@ stands in the project's list of open items, which CI prints.
 - The ktc bench at tt stops at its first time step with nramp and sampler1
   from their joined extraction, so the stretch row ktc_reduction has no
   figure.
-- A 160-cycle whole-circuit run takes 54 to 56 CPU minutes at tt and fast
-  (cal_polarity, 176 cycles, 61), against aims of 20 minutes at tt and 40 at
-  every corner.
+- A 160-cycle whole-circuit run takes 54 to 68 CPU minutes at tt and fast
+  (cal_polarity, 176 cycles, 61 to 72) in the last two CI runs, against aims
+  of 20 minutes at tt and 40 at every corner, and the CI run took 61 and
+  73.5 minutes against its 70-minute budget.

@@ -22,7 +22,7 @@ The modulator is built from the blocks below, each a hand-written SPICE subcircu
 
 The table below is written by scripts/results_table.py from the reports of the last whole sign-off run, one table per configuration. Each figure names its source: the model, the transistors in ngspice (listing the blocks that the run took from their extracted layout, with the fingers of each transistor joined, while every other block is its schematic), or the extracted layout of the whole first integrator (configuration int1). The worst value is taken over the corners tt, slow (ss, 3.0 V, 1.08 V, -40 C) and fast (ff, 3.6 V, 1.32 V, 85 C). signoff words a row whose run still holds schematic blocks as "met on the schematic".
 
-The run was `.ci/run` in a fresh clone of commit ee9aa1b with an empty HOME, on 8 cores, in 61 minutes. Both slow-corner mod_dc runs stopped in ngspice with a timestep too small (design review R11), at the same points as in the three CI runs before, so the density and agreement rows have no value there and stand in signoff/pending; at tt and fast the density error is at most 0.0106 (50 and 80 ones of 128 at xin = -0.3 and +0.3) and the model differs from the transistors by at most one decision of 128 (density_delta 0.0078). The tt and fast mod_dc runs took 54 to 56 CPU minutes each and cal_polarity 61. The model's SNDR is 83.58, 83.17 and 83.87 dB at tt, slow and fast, against 85.81 dB for the ideal loop, so the 84 dB stretch row is missed. The ktc bench stops at its first time step on the extracted leaves, so ktc_reduction has no value (doc/failures/ktc-first-step.md). The datasheet, doc/datasheet.rst, gives every figure with its source and run, the model's parameters and the plots.
+The run was `.ci/run` in a fresh clone of commit ee9aa1b with an empty HOME, on 8 cores, in 61 minutes. A second run of commit e1c6a9b, which changed only documents, plots and the text of open items, gave every figure equal and took 73.5 minutes, its whole-circuit runs taking 66 to 68 CPU minutes where the first took 54 to 56. Both slow-corner mod_dc runs stopped in ngspice with a timestep too small (design review R11), at the same points as in the three CI runs before, so the density and agreement rows have no value there and stand in signoff/pending; at tt and fast the density error is at most 0.0106 (50 and 80 ones of 128 at xin = -0.3 and +0.3) and the model differs from the transistors by at most one decision of 128 (density_delta 0.0078). The tt and fast mod_dc runs took 54 to 56 CPU minutes each and cal_polarity 61. The model's SNDR is 83.58, 83.17 and 83.87 dB at tt, slow and fast, against 85.81 dB for the ideal loop, so the 84 dB stretch row is missed. The ktc bench stops at its first time step on the extracted leaves, so ktc_reduction has no value (doc/failures/ktc-first-step.md). The datasheet, doc/datasheet.rst, gives every figure with its source and run, the model's parameters and the plots.
 
 <!-- results:begin -->
 Sign-off run of configuration plasd2, verdict OPEN.
