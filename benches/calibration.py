@@ -44,9 +44,7 @@ def main():
         print(f"calibration: model: {error}", file=sys.stderr)
         return
 
-    # The loop sees the DC offset of each code plus the charge injection
-    # of the switches, taken as the same at every code.
-    loop = replace(loop, input_offset_v=tuple((offset + injection) * 1e-3 for offset in offsets))
+    loop = replace(loop, input_offset_v=blocks.input_offsets_v(offsets, sampled))
     result = calibrate_model(loop, seed)
     blocks.save_parameters(loop, folder / "parameters.json")
     write_bits(folder / "calibration_bits.txt", result.record.bits)

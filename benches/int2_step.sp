@@ -97,15 +97,12 @@ set num_threads=1
 let tend = t0 + 3 * tper
 tran 2n $&tend 0 5n
 let vout = v(o2p) - v(o2n)
-let t_start = t0 + half
 let t_high = t0 + tper - 5n
 let t_low = t0 + 2 * tper - 5n
 let t_again = t0 + 3 * tper - 5n
-meas tran v_start find vout at = $&t_start
 meas tran v_high find vout at = $&t_high
 meas tran v_low find vout at = $&t_low
 meas tran v_again find vout at = $&t_again
-let step_high = v_high - v_start
 let step_low = v_low - v_high
 let step_again = v_again - v_low
 echo "steps $&step_again $&step_low"

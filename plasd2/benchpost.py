@@ -73,9 +73,9 @@ def model_density(folder, xin, settle, counted):
     transient and the transistors' run has none.
     """
     offsets = blocks.trim_offsets_mv(folder, float(os.environ["SIGNOFF_VDD"]))
-    injection = blocks.sampled_offset(folder, MIDSCALE) - offsets[MIDSCALE]
+    sampled = blocks.sampled_offset(folder, MIDSCALE)
     parameters = replace(blocks.loop_parameters(folder), noise_v=0.0,
-                         input_offset_v=tuple((offset + injection) * 1e-3 for offset in offsets))
+                         input_offset_v=blocks.input_offsets_v(offsets, sampled))
     blocks.save_parameters(parameters, folder / "parameters.json")
     bits = run(parameters, [xin * FULL_SCALE_V] * (settle + counted)).bits[settle:]
     return density(bits.tolist())

@@ -504,6 +504,17 @@ def offsets_of(log_text):
     return [found[code] for code in range(CODES)]
 
 
+def input_offsets_v(offsets_mv, sampled_mv):
+    """Input offset that the loop sees at each code, in volts.
+
+    It is the DC offset of the code plus the switches' charge injection,
+    which the sampled offset gives at midscale and which is taken as the
+    same at every code.
+    """
+    injection = sampled_mv - offsets_mv[MIDSCALE]
+    return tuple((offset + injection) * 1e-3 for offset in offsets_mv)
+
+
 def trim_offsets_mv(folder, vdd):
     """DC input-referred offset of ota1 with trimdac at each of the 64 codes, in mV."""
     header, netlist = environment()
