@@ -14,7 +14,9 @@ cal_polarity: input short and trim direction of the whole modulator
 .param cal        = 1
 .param code_start = 0
 .param code_end   = 63
-.param settle     = 32
+* The loop settles from power-up in as many cycles as after the code
+* change, so the run is as long as one of mod_dc.
+.param settle     = 16
 .param window     = 64
 .param resettle   = 16
 .param t_code     = {t0 + (settle + window) * tper}
@@ -28,8 +30,10 @@ cal_polarity: input short and trim direction of the whole modulator
 
 * Every net carries 10 fF to ground (cshunt), an estimate of the wiring of
 * a drawn net. Without it Newton stopped at clock edges on nodes that have
-* no capacitance of their own in the device models.
-.options method=gear reltol=1e-4 cshunt=1e-14
+* no capacitance of their own in the device models. KLU factors the matrix
+* in half the time of Sparse 1.3 and moves the NaN stop of the slow corner
+* (whole-circuit timestep note).
+.options method=gear reltol=1e-4 cshunt=1e-14 klu
 .save v(bs)
 .tran 10p {t0 + (settle + 2 * window + resettle) * tper} 0 10n
 

@@ -142,9 +142,9 @@ xr_int2n int2n vcm 0 rppd w=10u l=1.65u
 * the outputs at VCM.
 .ic v(xint1.sump)=1.5 v(xint1.sumn)=1.5 v(o1p)=1.5 v(o1n)=1.5
 
-* Backward Euler (maxord=1), because gear stopped at the slow corner on the
-* NaN of the kit's hv PMOS card described in the whole-circuit timestep note.
-.options method=gear maxord=1 reltol=1e-4 cshunt=1e-14
+* KLU, because with Sparse 1.3 gear stopped at the slow corner on a NaN
+* (whole-circuit timestep note).
+.options method=gear reltol=1e-4 cshunt=1e-14 klu
 .save v(o1p) v(o1n) v(p2)
 
 .control

@@ -25,8 +25,10 @@ mod_dc: whole modulator from power-up, DC input, trim at midscale
 
 * Every net carries 10 fF to ground (cshunt), an estimate of the wiring of
 * a drawn net. Without it Newton stopped at clock edges on nodes that have
-* no capacitance of their own in the device models.
-.options method=gear reltol=1e-4 cshunt=1e-14
+* no capacitance of their own in the device models. KLU factors the matrix
+* in half the time of Sparse 1.3 and moves the NaN stop of the slow corner
+* (whole-circuit timestep note).
+.options method=gear reltol=1e-4 cshunt=1e-14 klu
 .save v(bs) v(vdda) v(vddd) i(vsup_a) i(vsup_d) i(vref_p) i(vref_n) i(vref_cm)
 + v(src_refp) v(src_refn) v(src_cm) v(ibias)
 .tran 10p {t0 + (settle + counted) * tper} 0 10n

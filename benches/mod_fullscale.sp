@@ -22,8 +22,8 @@ mod_fullscale: whole modulator at 0.9 of full scale, integrator peaks
 .csparam counted = {counted}
 .csparam vddd_v  = {vddd}
 
-* Every net carries 10 fF to ground (cshunt), as in mod_dc.
-.options method=gear reltol=1e-4 cshunt=1e-14
+* Every net carries 10 fF to ground (cshunt), and KLU solves, as in mod_dc.
+.options method=gear reltol=1e-4 cshunt=1e-14 klu
 .save v(bs) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(vcm)
 .tran 10p {t0 + (settle + counted) * tper} 0 10n
 

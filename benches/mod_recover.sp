@@ -41,8 +41,8 @@ xdut vinp vinn vrefp vrefn vcm ibias clk trim0 trim1 trim2 trim3 trim4 trim5
 + cal_short bs vdda vddd 0 plasd2
 xload bs_load bs vddd 0 sg13g2_inv_1
 
-* Every net carries 10 fF to ground (cshunt), as in mod_dc.
-.options method=gear reltol=1e-4 cshunt=1e-14
+* Every net carries 10 fF to ground (cshunt), and KLU solves, as in mod_dc.
+.options method=gear reltol=1e-4 cshunt=1e-14 klu
 .save v(bs)
 .tran 10p {t0 + (settle + held + after) * tper} 0 10n
 

@@ -136,9 +136,10 @@ The table below lists every finding.
        and backward Euler were tried and stop as well. No fix inside the
        project; the decks keep gear at reltol 1e-4. The reproducer is make
        timestep_repro. The drawn leaves are simulated with the fingers of
-       each transistor joined, which cut the CPU by a third at tt. In CI
-       the tt and fast runs took 57 to 65 CPU minutes (aim 20 and 40), and
-       both slow runs stopped (54.9 us and 133.0 us).
+       each transistor joined, which cut the CPU by a third at tt, and KLU
+       solves in place of Sparse 1.3, which cut another tenth. The tt and
+       fast runs took 49 to 50 CPU minutes (aim 20 and 40), and both slow
+       runs stopped later than with Sparse (375.2 us and 242.4 us).
      - mod_dc and cal_polarity print cpu_s; density at every corner
      - reproducer yes, fix open
    * - R12

@@ -412,7 +412,7 @@ xr_int2p int2p vcm 0 rppd w=10u l=1.65u
 xr_int2n int2n vcm 0 rppd w=10u l=1.65u
 
 .ic v(xint1.sump)=1.5 v(xint1.sumn)=1.5 v(o1p)=1.5 v(o1n)=1.5
-.options method=gear reltol=1e-4 cshunt=1e-14
+.options method=gear reltol=1e-4 cshunt=1e-14 klu
 .save v(o1p) v(o1n)
 
 .control

@@ -8,7 +8,16 @@ Other findings of the same bisect: int1 with ideal phase sources (1 ns edges) ru
 
 A reading of ngspice's source (src/osdi/osdiload.c, not run under a debugger) suggests why a run never gets past a NaN: the OSDI load hands the model the previous Newton iterate (CKTrhsOld) as its terminal voltages, with no predicted starting point, so after a rejected step the retry starts from the iterate that held the NaN.
 
-Fix: none inside the project yet. The whole-circuit decks keep gear integration at reltol 1e-4 with cshunt 1e-14 (10 fF on every net as a wiring estimate) and a 10 ns step ceiling, the setting with the fewest stops seen so far. The cpu_s figure of mod_dc and cal_polarity records the cost.
+Fix: none inside the project yet. The whole-circuit decks keep gear integration at reltol 1e-4 with cshunt 1e-14 (10 fF on every net as a wiring estimate) and a 10 ns step ceiling, the setting with the fewest stops seen so far, and solve with KLU in place of ngspice's default Sparse 1.3. The cpu_s figure of mod_dc and cal_polarity records the cost.
+
+The linear solver moves the stop but does not remove it. Ten-cycle runs at tt (xin = 0.3, gear, reltol 1e-4), `rusage all`:
+
+| solver | accepted points | rejected points | iterations | CPU s | load | factor and solve |
+|---|---|---|---|---|---|---|
+| Sparse 1.3 | 14,532 | 4,731 | 63,228 | 217.7 | 175.7 | 33.7 |
+| KLU | 14,536 | 4,746 | 63,362 | 195.6 | 167.8 | 17.9 |
+
+Both gave the same eight bits, and a ten-cycle run at slow took 216.3 CPU s with KLU, 1.1 times tt. In whole runs with KLU (six mod_dc runs and cal_polarity side by side on 8 cores, outside CI) the tt and fast runs took 2,940 to 2,982 CPU s with the same densities, density errors and density_delta as the Sparse runs of CI, while the slow runs stopped later on the same NaN: at 375.2 us with xin = +0.3 (54.9 us with Sparse) and at 242.4 us with xin = -0.3 (133.0 us). The reproducer (tt, reltol 1e-3) stops at 1.72 us with KLU against 9.98 us with Sparse. A step ceiling of 2 ns or 5 ns in place of 10 ns, and gmin 1e-9, also stopped the reproducer (at 11.87 us, 11.87 us and 23.59 us), so the stop does not come from long steps over an edge. trtol 10 cut the points of the ten-cycle run by 8 %, and chgtol 1e-13 stopped at 19.7 us; neither is used.
 
 Integration method, ten-cycle runs (2 settling and 8 counted cycles, xin = 0.3, drawn leaves, eight runs side by side on 8 cores as in CI, signoff sim on configuration copies outside the project):
 
@@ -20,7 +29,7 @@ Integration method, ten-cycle runs (2 settling and 8 counted cycles, xin = 0.3, 
 
 All nine ran the ten cycles with the same eight bits, and the trapezoidal rule took a fifth fewer points and 1.2 to 1.6 times less CPU than gear. It does not cure the stop, though. In whole runs (32 settling and 128 counted cycles) at reltol 1e-4 it stopped at tt with xin = 0.3 at 160.3 us and at the slow corner with xin = -0.3 at 37.3 us, and the runs at 0.9 of full scale (mod_fullscale, tt) stopped at 27.5 us (xin = -0.9) and 7.97 us (xin = 0.9), all with the same timestep too small at node vrefp. At reltol 1e-3 it stopped at 7.98 us (slow) and 21.6 us (fast), and the tt run that finished its ten cycles gave a density error of 0.245 where every reltol 1e-4 run gave 0.005, so the larger steps also lose accuracy. The whole-circuit decks keep gear at reltol 1e-4. A fix needs a model card whose impact-ionization term stays finite, or a limiting function in the model, which belongs to the kit.
 
-The same stop met int1_settle at the slow corner once ota1, sampler1 and nramp were simulated from their extracted layouts (14.3 us into the run). That short bench now integrates with backward Euler (maxord=1), which ran at all three corners; the settling times moved by less than 2 % against gear at tt and fast.
+The same stop met int1_settle at the slow corner once ota1, sampler1 and nramp were simulated from their extracted layouts (14.3 us into the run). That short bench first integrated with backward Euler (maxord=1). With KLU in place of Sparse 1.3 it runs with gear again at all three corners, and so does int1_step: int1_settle took 22 s against 88 s at slow, and the settling time came out 17 ns shorter at each corner (slow 1014 ns against 1031 ns), since backward Euler damps the ringing at the end of the step. The planted bias fault still fails the row (1927 ns at tt).
 
 Cost of the drawn leaves: Magic writes one transistor per gate finger, so ota1, sampler1 and nramp came to 316 PSP instances against 99 in their schematics, and the whole circuit took about 1.32 times the CPU of the schematic run. The models configuration now simulates Magic's extraction with the fingers of each transistor joined into one multi-finger instance (scripts/join_fingers.py, run by make extracted), keeping the junction areas and perimeters and every wiring capacitor. Ten-cycle runs as above, six side by side: tt 185 CPU s joined against 271 s per finger, fast 184 against 265 s, slow 425 against 511 s, with the same eight bits; ota1_loop at tt gave 94.815 dB and 80.67 degrees joined against 94.815 dB and 80.48 degrees per finger. The reproducer (make timestep_repro) still stops on the joined netlists, at 9.98 us.
 
