@@ -259,7 +259,7 @@ the crossing record (plasd2 crossing corners, section 1).
 =============================
 
 Each figure below is the worst over the corners and samples of its row in
-the CI sign-off run of commit ee9aa1b (``.ci/run`` in a fresh clone, 61 minutes
+the CI sign-off run of commit 6fedd2f (``.ci/run`` in a fresh clone, 60 minutes
 on 8 cores). The
 source names what was simulated. "Transistors" means the blocks in ngspice,
 with the blocks named as extracted taken from their Magic extraction with
@@ -283,127 +283,127 @@ The rows of the specification are listed below.
      - 0.01063
      - tt, xin = -0.3
      - transistors (sampler1, ota1, nramp extracted)
-     - CI ee9aa1b
+     - CI 6fedd2f
    * - density
      - <= 0.03
      - 0.01063 (tt and fast), slow not measured
      - tt and fast, xin = -0.3
      - transistors (sampler1, ota1, nramp extracted)
-     - CI ee9aa1b
+     - CI 6fedd2f
    * - power
      - <= 1500 uW
      - 618.7 uW
      - tt, xin = -0.3
      - transistors (sampler1, ota1, nramp extracted)
-     - CI ee9aa1b
+     - CI 6fedd2f
    * - ota1_gain
      - >= 66 dB
      - 94.76 dB
      - fast
      - transistors (ota1 extracted)
-     - CI ee9aa1b
+     - CI 6fedd2f
    * - ota1_phase_margin
      - >= 55 deg
      - 80.36 deg
      - fast
      - transistors (ota1 extracted)
-     - CI ee9aa1b
+     - CI 6fedd2f
    * - ota1_cm_stability
      - >= 45 deg
      - 87.43 deg
      - fast
      - transistors (ota1 extracted)
-     - CI ee9aa1b
+     - CI 6fedd2f
    * - int1_settling
      - <= 1500 ns
-     - 1054 ns
+     - 1036 ns
      - fast
      - transistors (sampler1, ota1, nramp extracted)
-     - CI ee9aa1b
+     - CI 6fedd2f
    * - ota2_stability
      - >= 55 deg
      - 89.99 deg
      - fast
      - transistors (schematic)
-     - CI ee9aa1b
+     - CI 6fedd2f
    * - ota2_cm_stability
      - >= 45 deg
      - 89.20 deg
      - fast
      - transistors (schematic)
-     - CI ee9aa1b
+     - CI 6fedd2f
    * - nr_stability
      - >= 45 deg
      - 95.83 deg
      - slow
      - transistors (sampler1, nramp extracted)
-     - CI ee9aa1b
+     - CI 6fedd2f
    * - noise
      - <= 20 uV
      - 16.02 uV
      - slow, 85 C
      - transistors, estimate (ota1 extracted)
-     - CI ee9aa1b
+     - CI 6fedd2f
    * - ktc_reduction (stretch)
      - >= 2 dB
      - not measured
      - tt
      - transistors
-     - CI ee9aa1b
+     - CI 6fedd2f
    * - offset
      - <= 0.5 mV
-     - 0.3053 mV
-     - slow, sample 16 (20 samples at each corner)
+     - 0.3076 mV
+     - slow, sample 7 (20 samples at each corner)
      - model with transistor offsets (ota1, sampler1, nramp extracted)
-     - CI ee9aa1b
+     - CI 6fedd2f
    * - sndr
      - >= 78 dB
-     - 83.17 dB
-     - slow
+     - 83.29 dB
+     - fast
      - model (ota1 and sampler1 parameters from their extraction)
-     - CI ee9aa1b
+     - CI 6fedd2f
    * - sndr_stretch (stretch)
      - >= 84 dB
-     - 83.17 dB, missed
-     - slow
+     - 83.29 dB, missed
+     - fast
      - model (ota1 and sampler1 parameters from their extraction)
-     - CI ee9aa1b
+     - CI 6fedd2f
    * - agreement
      - <= 0.02
      - 0.0078 (tt and fast), slow not measured
      - tt xin = -0.3, fast xin = ±0.3
      - model against transistors (sampler1, ota1, nramp extracted)
-     - CI ee9aa1b
+     - CI 6fedd2f
    * - logic_bench
      - 0 failures
      - 0 of 45 checks
      - once
      - RTL (Icarus)
-     - CI ee9aa1b
+     - CI 6fedd2f
    * - logic_reset
      - 0 unknown outputs
      - 0
      - once
      - RTL (Icarus)
-     - CI ee9aa1b
+     - CI 6fedd2f
    * - logic_route
      - 0 violations
      - 0
      - once
      - routed netlist (OpenROAD flow)
-     - CI ee9aa1b
+     - CI 6fedd2f
    * - logic_setup
      - >= 0 ns
      - 1906.13 ns
      - slow, 5 % derate
      - routed netlist (OpenROAD flow)
-     - CI ee9aa1b
+     - CI 6fedd2f
    * - logic_hold
      - >= 0 ns
      - 0.125 ns
      - fast, 5 % derate
      - routed netlist (OpenROAD flow)
-     - CI ee9aa1b
+     - CI 6fedd2f
 
 The density and agreement rows have no figure at the slow corner because
 both slow-corner whole-circuit runs stop in ngspice (section 10). At tt and
@@ -431,49 +431,49 @@ own.
      - 69.83 deg
      - fast
      - transistors (sampler1, nramp extracted)
-     - CI ee9aa1b
+     - CI 6fedd2f
    * - nr_excursion
      - <= 400 mV
      - 308.9 mV
      - fast, sample 6 of 20
      - transistors (sampler1, nramp extracted)
-     - CI ee9aa1b
+     - CI 6fedd2f
    * - offset_before
      - within ±16 mV
      - -1.522 mV
      - fast, sample 3 (60 samples over tt, slow, fast)
      - transistors (ota1, sampler1, nramp extracted)
-     - CI ee9aa1b
+     - CI 6fedd2f
    * - trim_step
      - <= 0.70 mV
      - 0.6838 mV
      - fast, sample 8 (60 samples)
      - transistors (ota1, sampler1, nramp extracted)
-     - CI ee9aa1b
+     - CI 6fedd2f
    * - input_short
      - <= 0.03
-     - 0.01799
+     - 0.01705
      - tt
      - transistors (sampler1, ota1, nramp extracted)
-     - CI ee9aa1b
+     - CI 6fedd2f
    * - trim_polarity
      - >= 0.008
-     - 0.02367
+     - 0.02273
      - tt
      - transistors (sampler1, ota1, nramp extracted)
-     - CI ee9aa1b
+     - CI 6fedd2f
    * - int1_settling
      - <= 1500 ns
-     - 1055 ns
+     - 1039 ns
      - fast
      - extracted layout (int1)
-     - CI ee9aa1b
+     - CI 6fedd2f
    * - int1 DRC, LVS
      - clean
      - clean
      -
      - extracted layout (int1)
-     - CI ee9aa1b
+     - CI 6fedd2f
 
 6. Dynamic performance
 ======================
@@ -524,7 +524,7 @@ integrator peaks of the model for DC inputs at -1.0 and +1.0 of full
 scale.
 
 The figures of the sndr bench at each corner, from the CI sign-off run of
-commit ee9aa1b, are given below. The SNDR and sndr_stretch rows take the
+commit 6fedd2f, are given below. The SNDR and sndr_stretch rows take the
 worst of them.
 
 .. list-table::
@@ -536,9 +536,9 @@ worst of them.
      - slow
      - fast
    * - SNDR at -3 dBFS (dB)
-     - 83.58
-     - 83.17
-     - 83.87
+     - 83.43
+     - 84.32
+     - 83.29
    * - SNDR of the ideal loop (dB)
      - 85.81
      - 85.81
@@ -548,13 +548,13 @@ worst of them.
      - 12.64
      - 15.71
    * - int1 peak per side (V)
-     - +0.452, -0.454
-     - +0.450, -0.444
-     - +0.452, -0.435
+     - +0.452, -0.453
+     - +0.450, -0.451
+     - +0.437, -0.446
    * - int2 peak per side (V)
-     - +0.182, -0.186
-     - +0.180, -0.176
-     - +0.184, -0.166
+     - +0.184, -0.185
+     - +0.180, -0.182
+     - +0.168, -0.177
    * - density at -1.0 and +1.0 of full scale
      - 0.0986, 0.9014
      - 0.1016, 0.8984
@@ -562,7 +562,7 @@ worst of them.
    * - largest int1 and int2 swing at full scale (V)
      - 0.532, 0.358
      - 0.530, 0.347
-     - 0.537, 0.383
+     - 0.537, 0.384
 
 The plots of this section were drawn from the run folders of the same CI
 run with ``make datasheet_plots PLOT_RUNS=FOLDER`` and ``make sndr_sweep``
@@ -591,16 +591,16 @@ build/records/sndr_sweep.csv and the plot. The results are given below.
      - model
      - ideal loop
    * - SNDR at -3 dBFS (dB)
-     - 83.3
+     - 82.9
      - 84.8
    * - peak SNDR (dB)
-     - 84.1 at -4 dBFS
+     - 83.7 at -4 dBFS
      - 84.8 at -3 dBFS
    * - SNDR at 0 dBFS (dB)
-     - 77.4
+     - 78.3
      - 77.7
    * - input where the SNDR reaches 0 dB (dBFS)
-     - -94.7
+     - -93.8
      -
 
 Below about -50 dBFS the model gives a higher SNDR than the ideal loop.
@@ -634,11 +634,11 @@ joined extraction. Their values and runs are listed below.
    * - -0.3
      - 50
      - 0.390625
-     - mod_dc, CI sign-off run of commit ee9aa1b
+     - mod_dc, CI sign-off run of commit 6fedd2f
    * - +0.3
      - 80
      - 0.625
-     - mod_dc, CI sign-off run of commit ee9aa1b
+     - mod_dc, CI sign-off run of commit 6fedd2f
    * - +0.9
      - 110
      - 0.859375
@@ -647,9 +647,9 @@ joined extraction. Their values and runs are listed below.
 The agreement row compares the model with mod_dc over the same window and
 stimulus: mod_dc's post step runs the model with its own corner's block
 decks, without noise because ngspice's devices are silent in transient. In
-the CI run of commit ee9aa1b the model gave 49 and 80 ones at tt and 49 and
-81 at fast, against 50 and 80 for the transistors at both corners
-(density_delta at most 0.0078).
+the CI run of commit 6fedd2f the model gave 49 and 80 ones at tt and at
+fast, against 50 and 80 for the transistors at both corners (density_delta
+at most 0.0078).
 
 .. figure:: density.png
    :width: 800px
@@ -674,7 +674,7 @@ sampling term is plain bottom-plate kT/C of Cs1 and takes no credit for the
 noise reduction, so it is an upper bound.
 
 The budget at the worst corner, slow at 85 C, is given below. It comes from
-the noise bench at slow and 85 C in the CI sign-off run of commit ee9aa1b,
+the noise bench at slow and 85 C in the CI sign-off run of commit 6fedd2f,
 with ota1 from its joined extraction.
 
 .. list-table::
@@ -785,20 +785,20 @@ samples at each corner is given below.
      - slow
      - fast
    * - residual offset, worst magnitude (mV)
-     - 0.303
      - 0.305
-     - 0.285
+     - 0.308
+     - 0.281
    * - offset before trim at code 32, worst (mV)
      - see offset_before in section 5
      -
      - 
 
-The residuals come from the CI sign-off run of commit ee9aa1b. They stay
+The residuals come from the CI sign-off run of commit 6fedd2f. They stay
 below half of the 0.68 mV trim step at every corner. Figure 5 shows the
 search of sample 1 at tt (seed 1, ota1, sampler1 and nramp from their joined
 extraction) in the same run. The sample had an offset of -0.839 mV at code 32 and
-2.02 mV of charge injection. The search ended at code 34 with a residual
-offset of -0.138 mV.
+2.01 mV of charge injection. The search ended at code 34 with a residual
+offset of -0.147 mV.
 
 .. figure:: calibration.png
    :width: 800px
@@ -815,8 +815,8 @@ offset of -0.138 mV.
 
 The first integrator (int1, made of sampler1, ota1 and nramp) is drawn with
 Magic from a script and shown in figure 6. Its bounding box is 470 um by 568 um.
-In the CI sign-off run of commit ee9aa1b int1 passed DRC and LVS, and its
-settling after the largest step was 1055 ns at fast on the extracted layout
+In the CI sign-off run of commit 6fedd2f int1 passed DRC and LVS, and its
+settling after the largest step was 1039 ns at fast on the extracted layout
 as a whole.
 
 .. figure:: int1_layout.png
@@ -826,7 +826,7 @@ as a whole.
 
 Figure 7 shows the differential loop gain of ota1 in its phi2 loop at the
 fast corner, the worst for the ota1 rows, from ota1_loop in the CI sign-off
-run of commit ee9aa1b with ota1 from its joined extraction. The run gave
+run of commit 6fedd2f with ota1 from its joined extraction. The run gave
 94.76 dB of DC gain, 80.36 deg of phase margin and 87.43 deg in the
 common-mode loop.
 
@@ -841,23 +841,23 @@ common-mode loop.
 10. Open items
 ==============
 
-The items below were open after the CI sign-off run of commit ee9aa1b. Each
+The items below were open after the CI sign-off run of commit 6fedd2f. Each
 stands in the project's list of open items, which CI prints.
 
 - The slow-corner whole-circuit runs do not finish. ngspice stops with a
   timestep too small on a NaN from the impact-ionization branch of the
-  kit's hv PMOS card (plasd2 design review, finding R11), at 54.9 us with
-  xin = +0.3 and at 133.0 us with xin = -0.3 of the 631 us run, at the
-  same points in four CI runs. The density and agreement rows are judged
-  at tt and fast only.
-- The model's SNDR misses the 84 dB stretch row by 0.1 to 0.8 dB over the
-  corners. The ideal loop gives 85.8 dB on the same tone and record.
+  kit's hv PMOS card (plasd2 design review, finding R11), at 375.2 us with
+  xin = +0.3 and at 242.4 us with xin = -0.3 of the 631 us run with the KLU
+  solver (54.9 and 133.0 us with Sparse 1.3). The density and agreement
+  rows are judged at tt and fast only.
+- The model's SNDR misses the 84 dB stretch row by 0.6 and 0.7 dB at tt
+  and fast and meets it at slow (84.32 dB). The ideal loop gives 85.8 dB
+  on the same tone and record.
 - The ktc bench gives 0.85 dB of sampling-phase reduction at slow against
   the 2 dB aim on the schematic netlists, with the cause not found.
 - The ktc bench at tt stops at its first time step with nramp and sampler1
   from their joined extraction, so the stretch row ktc_reduction has no
   figure.
-- A 160-cycle whole-circuit run takes 54 to 68 CPU minutes at tt and fast
-  (cal_polarity, 176 cycles, 61 to 72) in the last two CI runs, against aims
-  of 20 minutes at tt and 40 at every corner, and the CI run took 61 and
-  73.5 minutes against its 70-minute budget.
+- A 160-cycle whole-circuit run takes 55 to 57 CPU minutes at tt and fast
+  in the CI run (cal_polarity 56), and 49 to 50 on a less loaded machine,
+  against aims of 20 minutes at tt and 40 at every corner.

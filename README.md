@@ -22,7 +22,7 @@ The modulator is built from the blocks below, each a hand-written SPICE subcircu
 
 The table below is written by scripts/results_table.py from the reports of the last whole sign-off run, one table per configuration. Each figure names its source: the model, the transistors in ngspice (listing the blocks that the run took from their extracted layout, with the fingers of each transistor joined, while every other block is its schematic), or the extracted layout of the whole first integrator (configuration int1). The worst value is taken over the corners tt, slow (ss, 3.0 V, 1.08 V, -40 C) and fast (ff, 3.6 V, 1.32 V, 85 C). signoff words a row whose run still holds schematic blocks as "met on the schematic".
 
-The run was `.ci/run` in a fresh clone of commit ee9aa1b with an empty HOME, on 8 cores, in 61 minutes. A second run of commit e1c6a9b, which changed only documents, plots and the text of open items, gave every figure equal and took 73.5 minutes, its whole-circuit runs taking 66 to 68 CPU minutes where the first took 54 to 56. Both slow-corner mod_dc runs stopped in ngspice with a timestep too small (design review R11), at the same points as in the three CI runs before, so the density and agreement rows have no value there and stand in signoff/pending; at tt and fast the density error is at most 0.0106 (50 and 80 ones of 128 at xin = -0.3 and +0.3) and the model differs from the transistors by at most one decision of 128 (density_delta 0.0078). The tt and fast mod_dc runs took 54 to 56 CPU minutes each and cal_polarity 61. The model's SNDR is 83.58, 83.17 and 83.87 dB at tt, slow and fast, against 85.81 dB for the ideal loop, so the 84 dB stretch row is missed. The ktc bench stops at its first time step on the extracted leaves, so ktc_reduction has no value (doc/failures/ktc-first-step.md). The datasheet, doc/datasheet.rst, gives every figure with its source and run, the model's parameters and the plots.
+The run was `.ci/run` in a fresh clone of commit 6fedd2f with an empty HOME, on 8 cores, in 60.0 minutes. Both slow-corner mod_dc runs stopped in ngspice with a timestep too small (design review R11), at 375.2 us (xin = +0.3) and 242.4 us (xin = -0.3) of the 631 us run, so the density and agreement rows have no value there and stand in signoff/pending; at tt and fast the density error is at most 0.0106 (50 and 80 ones of 128 at xin = -0.3 and +0.3) and the model differs from the transistors by at most one decision of 128 (density_delta 0.0078). The tt and fast mod_dc runs took 55 to 57 CPU minutes each in that run and cal_polarity 56. The model's SNDR is 83.43, 84.32 and 83.29 dB at tt, slow and fast, against 85.81 dB for the ideal loop, so the 84 dB stretch row is missed at tt and fast. The ktc bench stops at its first time step on the extracted leaves, so ktc_reduction has no value (doc/failures/ktc-first-step.md). The datasheet, doc/datasheet.rst, gives every figure with its source and run, the model's parameters and the plots.
 
 <!-- results:begin -->
 Sign-off run of configuration plasd2, verdict OPEN.
@@ -35,15 +35,15 @@ Sign-off run of configuration plasd2, verdict OPEN.
 | ota1_gain | ≥ 66 dB | 94.76 dB | fast | transistors (ota1 extracted, the rest schematic) | pass |
 | ota1_phase_margin | ≥ 55 deg | 80.36 deg | fast | transistors (ota1 extracted, the rest schematic) | pass |
 | ota1_cm_stability | ≥ 45 deg | 87.43 deg | fast | transistors (ota1 extracted, the rest schematic) | pass |
-| int1_settling | ≤ 1500 ns | 1054 ns | fast | transistors (sampler1, ota1, nramp extracted, the rest schematic) | pass |
+| int1_settling | ≤ 1500 ns | 1036 ns | fast | transistors (sampler1, ota1, nramp extracted, the rest schematic) | pass |
 | ota2_stability | ≥ 55 deg | 89.99 deg | fast | transistors (schematic) | pass |
 | ota2_cm_stability | ≥ 45 deg | 89.2 deg | fast | transistors (schematic) | pass |
 | nr_stability | ≥ 45 deg | 95.83 deg | slow | transistors (sampler1, nramp extracted, the rest schematic) | pass |
 | noise | ≤ 20 uV | 16.02 uV | slow temp=85 | transistors, estimate (ota1 extracted, the rest schematic) | pass |
 | ktc_reduction | ≥ 2 dB | not measured |  |  | stretch, not measured |
-| offset | ≤ 0.5 mV | 0.3053 mV | slow sample 16 | model, parameters from block decks (ota1, sampler1, nramp extracted, the rest schematic) | pass |
-| sndr | ≥ 78 dB | 83.17 dB | slow | model, parameters from block decks (ota1, sampler1, nramp extracted, the rest schematic) | pass |
-| sndr_stretch | ≥ 84 dB | 83.17 dB | slow | model, parameters from block decks (ota1, sampler1, nramp extracted, the rest schematic) | stretch, missed on the schematic |
+| offset | ≤ 0.5 mV | 0.3076 mV | slow sample 7 | model, parameters from block decks (ota1, sampler1, nramp extracted, the rest schematic) | pass |
+| sndr | ≥ 78 dB | 83.29 dB | fast | model, parameters from block decks (ota1, sampler1, nramp extracted, the rest schematic) | pass |
+| sndr_stretch | ≥ 84 dB | 83.29 dB | fast | model, parameters from block decks (ota1, sampler1, nramp extracted, the rest schematic) | stretch, missed on the schematic |
 | agreement | ≤ 0.02 | not measured |  |  | error, open |
 | logic_bench | ≤ 0 | 0 | tt | RTL (Icarus) | pass |
 | logic_reset | ≤ 0 | 0 | tt | RTL (Icarus) | pass |
@@ -59,14 +59,14 @@ Sign-off run of configuration plasd2_cal, verdict PASS.
 
 | row | limit | worst value | where | source | status |
 |---|---|---|---|---|---|
-| input_short | ≤ 0.03 | 0.01799 | tt | transistors (sampler1, ota1, nramp extracted, the rest schematic) | pass |
-| trim_polarity | ≥ 0.008 | 0.02367 | tt | transistors (sampler1, ota1, nramp extracted, the rest schematic) | pass |
+| input_short | ≤ 0.03 | 0.01705 | tt | transistors (sampler1, ota1, nramp extracted, the rest schematic) | pass |
+| trim_polarity | ≥ 0.008 | 0.02273 | tt | transistors (sampler1, ota1, nramp extracted, the rest schematic) | pass |
 
 Sign-off run of configuration int1, verdict PASS.
 
 | row | limit | worst value | where | source | status |
 |---|---|---|---|---|---|
-| int1_settling | ≤ 1500 ns | 1055 ns | fast | extracted layout | pass |
+| int1_settling | ≤ 1500 ns | 1039 ns | fast | extracted layout | pass |
 <!-- results:end -->
 
 ## 3. Ports
@@ -94,7 +94,7 @@ make signoff
 make test
 ```
 
-`make BENCH CORNER=slow` runs one bench at one corner while designing (for example `make ota1_loop CORNER=fast`). `make layout` draws the first integrator from layout/int1.tcl into build/layout and writes doc/int1_layout.png. `make extracted` (which runs `make layout` first) extracts ota1, sampler1 and nramp with Magic through `signoff extract` and joins the fingers of each transistor into one multi-finger instance, as the schematic writes it (scripts/join_fingers.py); the models configuration simulates those netlists, which cuts the whole circuit's CPU time by about a third against one instance per finger. The sign-off needs both, and `make signoff` and CI run them first. `make results` rewrites the table above from the last sign-off report. Records too long for CI are make targets whose results are kept in doc/crossings.rst: `make crossings` (each block's shortest bench at the crossing corners), `make calibration` and `make comparator_offset` (20 mismatch samples), `make mod_fullscale` and `make mod_recover` (whole-circuit runs at ±0.9 of full scale and after a step). `make timestep_repro` reproduces the whole-circuit stop of doc/failures/mod-dc-timestep.md in ten cycles. `make sndr`, `make logic_bench` and `make logic_flow` run the model's SNDR bench and the controller's testbenches and flow alone; `make sndr_sweep` records the model's SNDR against input amplitude and `make datasheet_plots` redraws the datasheet's plots from a sign-off folder (doc/datasheet.rst says which run made each).
+`make BENCH CORNER=slow` runs one bench at one corner while designing (for example `make ota1_loop CORNER=fast`). `make layout` draws the first integrator from layout/int1.tcl into build/layout and writes doc/int1_layout.png. `make extracted` (which runs `make layout` first) extracts ota1, sampler1 and nramp with Magic through `signoff extract` and joins the fingers of each transistor into one multi-finger instance, as the schematic writes it (scripts/join_fingers.py); the models configuration simulates those netlists, which cuts the whole circuit's CPU time by about a third against one instance per finger. The sign-off needs both, and `make signoff` and CI run them first. `make results` rewrites the table above from the last sign-off report. Records too long for CI are make targets whose results are kept in doc/crossings.rst: `make crossings` (each block's shortest bench at the crossing corners), `make calibration` and `make comparator_offset` (20 mismatch samples), `make mod_fullscale` and `make mod_recover` (whole-circuit runs at ±0.9 of full scale and after a step). `make timestep_repro` reproduces the whole-circuit stop of doc/failures/mod-dc-timestep.md in a short run. `make sndr`, `make logic_bench` and `make logic_flow` run the model's SNDR bench and the controller's testbenches and flow alone; `make sndr_sweep` records the model's SNDR against input amplitude and `make datasheet_plots` redraws the datasheet's plots from a sign-off folder (doc/datasheet.rst says which run made each).
 
 The project needs `signoff`, the sign-off command installed on this kind of machine, together with ngspice, Magic, netgen, KLayout, Icarus Verilog, OpenROAD-flow-scripts under FLOW_HOME, the IHP SG13G2 kit under PDK_ROOT and Python 3 with pytest, NumPy and matplotlib (requirements.txt, installed by `make setup`). `signoff run signoff/plasd2.toml` judges every row of the specification on the transistors, `signoff run signoff/plasd2_cal.toml` judges the input short and the trim direction on one whole-circuit run (a configuration of its own, so that CI starts that long run at once beside the others), and `signoff run signoff/int1.toml` judges the drawn first integrator (DRC, LVS and its settling on the extracted layout). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list of open items, which CI prints.
 
