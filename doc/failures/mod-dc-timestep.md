@@ -29,7 +29,7 @@ Integration method, ten-cycle runs (2 settling and 8 counted cycles, xin = 0.3, 
 
 All nine ran the ten cycles with the same eight bits, and the trapezoidal rule took a fifth fewer points and 1.2 to 1.6 times less CPU than gear. It does not cure the stop, though. In whole runs (32 settling and 128 counted cycles) at reltol 1e-4 it stopped at tt with xin = 0.3 at 160.3 us and at the slow corner with xin = -0.3 at 37.3 us, and the runs at 0.9 of full scale (mod_fullscale, tt) stopped at 27.5 us (xin = -0.9) and 7.97 us (xin = 0.9), all with the same timestep too small at node vrefp. At reltol 1e-3 it stopped at 7.98 us (slow) and 21.6 us (fast), and the tt run that finished its ten cycles gave a density error of 0.245 where every reltol 1e-4 run gave 0.005, so the larger steps also lose accuracy. The whole-circuit decks keep gear at reltol 1e-4. A fix needs a model card whose impact-ionization term stays finite, or a limiting function in the model, which belongs to the kit.
 
-The same stop met int1_settle at the slow corner once ota1, sampler1 and nramp were simulated from their extracted layouts (14.3 us into the run). That short bench first integrated with backward Euler (maxord=1). With KLU in place of Sparse 1.3 it runs with gear again at all three corners, and so does int1_step: int1_settle took 22 s against 88 s at slow, and the settling time came out 17 ns shorter at each corner (slow 1014 ns against 1031 ns), since backward Euler damps the ringing at the end of the step. The planted bias fault still fails the row (1927 ns at tt).
+The same stop met int1_settle at the slow corner once ota1, sampler1 and nramp were simulated from their extracted layouts (14.3 us into the run). That short bench first integrated with backward Euler (maxord=1). With KLU in place of Sparse 1.3 it runs with gear again at all three corners, and so does int1_step: int1_settle took 22 s against 88 s at slow, and the settling time came out 17 ns shorter at each corner (slow 1014 ns against 1031 ns). The numerical damping of backward Euler is the likely reason, not traced further. The planted bias fault still fails the row (1927 ns at tt).
 
 Cost of the drawn leaves: Magic writes one transistor per gate finger, so ota1, sampler1 and nramp came to 316 PSP instances against 99 in their schematics, and the whole circuit took about 1.32 times the CPU of the schematic run. The models configuration now simulates Magic's extraction with the fingers of each transistor joined into one multi-finger instance (scripts/join_fingers.py, run by make extracted), keeping the junction areas and perimeters and every wiring capacitor. Ten-cycle runs as above, six side by side: tt 185 CPU s joined against 271 s per finger, fast 184 against 265 s, slow 425 against 511 s, with the same eight bits; ota1_loop at tt gave 94.815 dB and 80.67 degrees joined against 94.815 dB and 80.48 degrees per finger. The reproducer (make timestep_repro) still stops on the joined netlists, at 9.98 us.
 
