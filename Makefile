@@ -16,7 +16,7 @@ CROSSING_BENCHES := ota1_loop ota2_loop nr_excursion int1_settle comparator_dela
 SAMPLES          ?= 20
 
 .PHONY: setup test signoff results layout extracted timestep_repro clean $(BENCHES) $(LOGIC) cal_polarity calibration \
-        comparator_offset crossings mod_fullscale mod_recover
+        comparator_offset crossings mod_fullscale mod_recover slow_partial
 
 include mk/records.mk
 
@@ -36,6 +36,16 @@ test: setup
 signoff: setup extracted
 	status=0; for config in $(CONFIG) $(CAL_CONFIG) signoff/int1.toml; do \
 	    signoff run $$config || status=1; done; exit $$status
+
+# The slow-corner mod_dc runs stop in ngspice before their end (design review
+# R20) and signoff then runs no post step, so this prints their figures over
+# the counted cycles that finished. It feeds no row; CI runs it after the
+# sign-off.
+SLOW_RUNS ?= build/signoff/plasd2/spec/mod_dc/slow_xin_0.3 \
+             build/signoff/plasd2/spec/mod_dc/slow_xin_-0.3
+
+slow_partial:
+	$(PYTHON) -m plasd2.partial $(SLOW_RUNS)
 
 results:
 	$(PYTHON) scripts/results_table.py build/signoff/plasd2 build/signoff/plasd2_cal \

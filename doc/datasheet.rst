@@ -406,8 +406,15 @@ The rows of the specification are listed below.
      - CI 6fedd2f
 
 The density and agreement rows have no figure at the slow corner because
-both slow-corner whole-circuit runs stop in ngspice (section 10). At tt and
-fast the model and the transistors differ by at most one decision of 128. The ktc bench stops at its
+both slow-corner whole-circuit runs stop in ngspice (section 10). Up to the
+stop, make slow_partial reads the same runs' bit streams. At xin = +0.3 the
+62 counted cycles that finished hold 39 ones (density 0.6290) against 0.6129
+for the ideal loop over the same cycles, and at xin = -0.3 the 28 finished
+cycles hold 11 ones (0.3929) against 0.3929. The model at the slow corner
+gives the same densities over the same cycles. These figures come from the
+transistors (sampler1, ota1 and nramp extracted) and stand in for the rows,
+which they do not feed. At tt and fast the model and the transistors differ
+by at most one decision of 128. The ktc bench stops at its
 first time step on the joined extraction of nramp and sampler1, so the
 stretch row ktc_reduction has no figure. Its schematic figures are in
 section 7.
@@ -845,11 +852,13 @@ The items below were open after the CI sign-off run of commit 6fedd2f. Each
 stands in the project's list of open items, which CI prints.
 
 - The slow-corner whole-circuit runs do not finish. ngspice stops with a
-  timestep too small on a NaN from the impact-ionization branch of the
-  kit's hv PMOS card (plasd2 design review, finding R11), at 375.2 us with
-  xin = +0.3 and at 242.4 us with xin = -0.3 of the 631 us run with the KLU
-  solver (54.9 and 133.0 us with Sparse 1.3). The density and agreement
-  rows are judged at tt and fast only.
+  timestep too small at 375.2 us with xin = +0.3 and at 242.4 us with
+  xin = -0.3 of the 631 us run, each 38 ns after a falling clock edge where
+  p2 rises. The kit's PSP 103.6 Verilog-A has no voltage limiting, so within
+  that step Newton iterates drive nramp's chopper gates to about 800 V and
+  int2 far beyond before a NaN (plasd2 design review, findings R11 and R20).
+  The density and agreement rows are judged at tt and fast, and at slow the
+  partial figures of section 5 stand in.
 - The model's SNDR misses the 84 dB stretch row by 0.6 and 0.7 dB at tt
   and fast and meets it at slow (84.32 dB). The ideal loop gives 85.8 dB
   on the same tone and record.

@@ -15,7 +15,10 @@ it is, the change made to the plan and the test or run that covers it. The
 last column says whether that test exists in the project yet. Findings R1 to
 R10 come from the first review of the plan. S1 comes from a second reading of
 the plan and the specification. R11 to R19 come from the review of the first
-whole circuit and of the plan for the drawn first integrator.
+whole circuit and of the plan for the drawn first integrator. R20 to R22 and
+R29 come from the review of the corners, layout, model and logic work. R23
+to R28 concern the plan of the decimator, which is not built yet, and are
+not listed here.
 
 2. Findings
 ===========
@@ -130,9 +133,9 @@ The table below lists every finding.
      - The whole-circuit transient stopped with a timestep too small (slow
        corner, xin = -0.3, at 47 us) and cost 44 to 83 CPU minutes per run.
      - serious
-     - The stop is a NaN from the impact-ionization branch of the kit's hv
-       PMOS card at phase edges taken with large steps, and ngspice's OSDI
-       path retries from the iterate that held it. Trapezoidal integration
+     - The stop is a NaN reached by unbounded Newton iterates of the kit's
+       PSP Verilog-A (R20), and ngspice's OSDI path retries from the
+       iterate that held it. Trapezoidal integration
        and backward Euler were tried and stop as well. No fix inside the
        project; the decks keep gear at reltol 1e-4. The reproducer is make
        timestep_repro. The drawn leaves are simulated with the fingers of
@@ -177,7 +180,8 @@ The table below lists every finding.
      - The agreement row reads mod_dc.density_delta.
      - mod_dc post step
      - yes at tt and fast; the slow-corner runs stop before their bit
-       stream is read (R11)
+       stream is read (R11), and make slow_partial compares the model with
+       the transistors over the cycles that finished (R20)
    * - R16
      - Samples and faults multiplied the CI time past its limit.
      - serious
@@ -207,4 +211,21 @@ The table below lists every finding.
      - nr_loop prints the phase margin of nramp's common-mode loop at every
        corner.
      - nr_loop (row nr_cm_stability)
+     - yes
+   * - R20
+     - The slow-corner whole-circuit runs stop 38 ns after a falling clock
+       edge, where p2 rises, at 375.2 us (xin = +0.3) and 242.4 us
+       (xin = -0.3).
+     - serious
+     - The cause is in the simulator and the kit's model, not the circuit.
+       The PSP 103.6 Verilog-A has no voltage limiting, so within that step
+       Newton iterates put nramp's chopper gates near 800 V and int2 far
+       beyond before a NaN. No circuit or integration setting is changed
+       for it. The slow-corner density and agreement rows stand open with
+       'tool:' reasons, and make slow_partial prints the same runs' figures
+       over the counted cycles that finished, against the ideal loop and
+       the model over those cycles.
+     - make slow_partial, run by CI after the sign-off (it fails when a run
+       can't be read or the partial density error exceeds 0.03); make
+       timestep_repro
      - yes

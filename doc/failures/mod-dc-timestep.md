@@ -1,8 +1,14 @@
 # Whole-circuit transient stopped with a timestep too small
 
-Cause: the stop is a NaN in the solution, not slow Newton convergence. With `set ngdebug` the 10-cycle reproducer (mod_dc, 2 settling and 8 counted cycles, tt, reltol 1e-3) prints "non-convergence, node vrefp is nan" at the failing point, and after the stop every node and every device quantity reads NaN. The node that the message names is only the first free node of the netlist. itl4 of 4, 6, 10 and 50 stopped at the same time point with the same number of accepted points, so the NaN comes within the first iterations of the step that fails, and the rejected step never recovers because every retry starts from the poisoned state.
+Cause: Newton iterates that nothing bounds. The kit's PSP 103.6 Verilog-A has no $limit, so ngspice limits no MOS terminal voltage between iterations, and `.options nodedamping` acts only at operating points. Every slow-corner stop seen with the decks' gear integration falls 38 ns after a falling clock edge, where p2 rises at that corner: 242.4 and 375.2 us in CI, 422.1 and 437.7 us with impact ionization off on every hv PMOS, 15.8 us with a debug build of the model (design review R20). At that edge the bs and cal latches open, the DAC phases and p2 switch, and the chopper flip-flop toggles pch through its level shifter. A debug build of the model, compiled outside the project with a print of terminal voltages beyond 20 V, shows no iterate beyond that band in the steps before the stop, then, within the failing step, nramp's chopper gates driven from level_up of pch near 800 V, int2 at 10^6 to 10^11 V on the next iterate, and a NaN from which no retry recovers. The circuit's state is right up to that step.
 
-The NaN comes from the impact-ionization branch of the kit's sg13_hv_pmos model card. In a copy of the kit's model files outside the project, with SWIMPACT set to 0 on that card alone, the reproducer with vntol 1e-7 and abstol 1e-13 (which stops at 7.97 us otherwise) ran all 10 cycles clean in 112 CPU seconds. Switching it off on the hv NMOS card only, on the low-voltage cards only, or setting SWIGATE or SWGIDL to 0 did not help. Moving the hv PMOS of ota1 alone, of sampler1 alone or of level_up alone to the modified card did not help either, so the NaN is not tied to one device. The kit's files are not changed by the project.
+Impact ionization off on the hv PMOS card delays the stop but does not remove it, and backward Euler at reltol 1e-3, which cleared the ten-cycle reproducer at tt, stopped the slow run at xin = -0.3 at 94.0 us, 150 ns after a falling edge. No integration or tolerance setting is a stand-in, and no circuit is changed for the simulator's sake. The slow-corner density and agreement rows stand open with reasons that start with 'tool:'; `make slow_partial` (run by CI after the sign-off) reads the stopped runs' bit files and prints the density over the counted cycles that finished against the ideal loop's over the same cycles, and the model's over the same cycles. `make timestep_repro` keeps the ten-cycle reproducer at tt.
+
+The sections below are the earlier bisect, when impact ionization was taken for the cause.
+
+First reading: the stop is a NaN in the solution, not slow Newton convergence. With `set ngdebug` the 10-cycle reproducer (mod_dc, 2 settling and 8 counted cycles, tt, reltol 1e-3) prints "non-convergence, node vrefp is nan" at the failing point, and after the stop every node and every device quantity reads NaN. The node that the message names is only the first free node of the netlist. itl4 of 4, 6, 10 and 50 stopped at the same time point with the same number of accepted points, so the NaN comes within the first iterations of the step that fails, and the rejected step never recovers because every retry starts from the poisoned state.
+
+The NaN was first put down to the impact-ionization branch of the kit's sg13_hv_pmos model card. In a copy of the kit's model files outside the project, with SWIMPACT set to 0 on that card alone, the reproducer with vntol 1e-7 and abstol 1e-13 (which stops at 7.97 us otherwise) ran all 10 cycles clean in 112 CPU seconds. Switching it off on the hv NMOS card only, on the low-voltage cards only, or setting SWIGATE or SWGIDL to 0 did not help. Moving the hv PMOS of ota1 alone, of sampler1 alone or of level_up alone to the modified card did not help either, so the NaN is not tied to one device. The kit's files are not changed by the project.
 
 Other findings of the same bisect: int1 with ideal phase sources (1 ns edges) runs 30 cycles clean at reltol 1e-3, and so does the whole circuit when only int1's phases come from ideal sources. With the real p1 and p1_b fed to int1 (the ota1 CMFB refresh switches) it stops at 27.5 us, and with the real p1i or p2 alone it runs clean. The rppd resistors are not involved (all of them as linear resistors still stop). The stop follows the step size: reltol 1e-3 stops within 3 to 9 cycles, reltol 1e-4 with trtol 70 stops as well, backward Euler (maxord 1) at reltol 1e-3 runs clean but takes 1,850 accepted points per cycle (300 CPU seconds for 10 cycles, slower than gear at reltol 1e-4), and backward Euler with trtol 30 or 100 stops again.
 
@@ -27,7 +33,7 @@ Integration method, ten-cycle runs (2 settling and 8 counted cycles, xin = 0.3, 
 | slow | 14,581 points, 720 CPU s | 11,536 points, 447 CPU s | 18,777 points, 961 CPU s |
 | fast | 14,161 points, 415 CPU s | 11,311 points, 279 CPU s | 18,235 points, 608 CPU s |
 
-All nine ran the ten cycles with the same eight bits, and the trapezoidal rule took a fifth fewer points and 1.2 to 1.6 times less CPU than gear. It does not cure the stop, though. In whole runs (32 settling and 128 counted cycles) at reltol 1e-4 it stopped at tt with xin = 0.3 at 160.3 us and at the slow corner with xin = -0.3 at 37.3 us, and the runs at 0.9 of full scale (mod_fullscale, tt) stopped at 27.5 us (xin = -0.9) and 7.97 us (xin = 0.9), all with the same timestep too small at node vrefp. At reltol 1e-3 it stopped at 7.98 us (slow) and 21.6 us (fast), and the tt run that finished its ten cycles gave a density error of 0.245 where every reltol 1e-4 run gave 0.005, so the larger steps also lose accuracy. The whole-circuit decks keep gear at reltol 1e-4. A fix needs a model card whose impact-ionization term stays finite, or a limiting function in the model, which belongs to the kit.
+All nine ran the ten cycles with the same eight bits, and the trapezoidal rule took a fifth fewer points and 1.2 to 1.6 times less CPU than gear. It does not cure the stop, though. In whole runs (32 settling and 128 counted cycles) at reltol 1e-4 it stopped at tt with xin = 0.3 at 160.3 us and at the slow corner with xin = -0.3 at 37.3 us, and the runs at 0.9 of full scale (mod_fullscale, tt) stopped at 27.5 us (xin = -0.9) and 7.97 us (xin = 0.9), all with the same timestep too small at node vrefp. At reltol 1e-3 it stopped at 7.98 us (slow) and 21.6 us (fast), and the tt run that finished its ten cycles gave a density error of 0.245 where every reltol 1e-4 run gave 0.005, so the larger steps also lose accuracy. The whole-circuit decks keep gear at reltol 1e-4. A fix needs a limiting function ($limit) in the model, which belongs to the kit.
 
 The same stop met int1_settle at the slow corner once ota1, sampler1 and nramp were simulated from their extracted layouts (14.3 us into the run). That short bench first integrated with backward Euler (maxord=1). With KLU in place of Sparse 1.3 it runs with gear again at all three corners, and so does int1_step: int1_settle took 22 s against 88 s at slow, and the settling time came out 17 ns shorter at each corner (slow 1014 ns against 1031 ns). The numerical damping of backward Euler is the likely reason, not traced further. The planted bias fault still fails the row (1927 ns at tt).
 
