@@ -35,7 +35,8 @@ test: setup
 # --------------------------------------------------------------------------
 signoff: setup extracted
 	status=0; for config in $(CONFIG) $(CAL_CONFIG) signoff/int1.toml; do \
-	    signoff run $$config || status=1; done; exit $$status
+	    signoff run $$config || status=1; done; \
+	$(PYTHON) -m plasd2.partial $(SLOW_RUNS) || status=1; exit $$status
 
 # The slow-corner mod_dc runs stop in ngspice before their end (design review
 # R20) and signoff then runs no post step, so this prints their figures over
