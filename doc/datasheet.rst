@@ -571,6 +571,66 @@ worst of them.
      - 0.530, 0.347
      - 0.537, 0.384
 
+The SNDR budget below is printed by ``make sndr_budget``
+(scripts/sndr_budget.py) from the parameters of the sndr bench at the three
+corners. Each row is the ideal loop with one impairment of the model. It is
+run on 32 records whose tone starts 0 to 496 samples later than the bench's,
+with seeds 1 to 32, and the SNDR of their mean error power is given. The
+parameters came from sndr runs (signoff sim, ota1, sampler1 and nramp from
+their joined extraction) that gave the same SNDR as the CI run above, and
+the figures come from the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - mean SNDR over 32 records (dB)
+     - tt
+     - slow
+     - fast
+   * - ideal loop
+     - 84.06
+     - 84.06
+     - 84.06
+   * - in-band noise alone
+     - 83.50
+     - 83.56
+     - 83.32
+   * - gain against output alone
+     - 84.28
+     - 84.00
+     - 84.03
+   * - settling alone
+     - 84.06
+     - 84.06
+     - 84.06
+   * - capacitor ratios alone
+     - 84.31
+     - 84.07
+     - 84.55
+   * - comparator offset alone
+     - 84.05
+     - 84.05
+     - 84.05
+   * - every impairment but the noise
+     - 84.00
+     - 84.24
+     - 84.47
+   * - model
+     - 83.46
+     - 83.43
+     - 83.42
+
+The ideal loop gives 82.2 to 85.8 dB over these records, and the bench's
+record is its best case. The model gives 82.3 to 84.6 dB over the same
+records at every corner. Only the in-band noise lowers the mean by more than
+the 0.1 dB that 32 records resolve. Gain, settling, capacitor ratios and
+comparator offset together move the model's mean against the noise alone by
+-0.13 to +0.09 dB. The 84 dB stretch row is therefore held by the loop's own
+quantization error at -3 dBFS with the in-band noise, and a lower error
+needs a change of the loop, such as the third-order loop that the
+specification names as later work (doc/failures/sndr-stretch.md).
+
 The plots of this section were drawn from the run folders of the same CI
 run with ``make datasheet_plots PLOT_RUNS=FOLDER`` and ``make sndr_sweep``
 (scripts/plots.py and scripts/sndr_sweep.py). Figure 1 shows the spectrum
@@ -860,8 +920,10 @@ stands in the project's list of open items, which CI prints.
   The density and agreement rows are judged at tt and fast, and at slow the
   partial figures of section 5 stand in.
 - The model's SNDR misses the 84 dB stretch row by 0.6 and 0.7 dB at tt
-  and fast and meets it at slow (84.32 dB). The ideal loop gives 85.8 dB
-  on the same tone and record.
+  and fast on the bench's record and meets it at slow (84.32 dB). Over 32
+  start phases and seeds the model averages 83.4 dB at every corner and the
+  ideal loop 84.06 dB, so the row lies at the loop's own quantization error
+  with the in-band noise (section 6).
 - The ktc bench gives 0.85 dB of sampling-phase reduction at slow against
   the 2 dB aim on the schematic netlists, with the cause not found.
 - The ktc bench at tt stops at its first time step with nramp and sampler1

@@ -6,7 +6,7 @@ RECORDS   := build/records
 PLOT_RUNS ?= build/signoff/plasd2/spec
 SNDR_RUN  ?= $(PLOT_RUNS)/sndr/tt
 
-.PHONY: sndr_sweep datasheet_plots
+.PHONY: sndr_sweep sndr_budget datasheet_plots
 
 # --------------------------------------------------------------------------
 # SNDR against amplitude, model and ideal loop (about a minute on two cores)
@@ -16,6 +16,12 @@ sndr_sweep:
 	$(PYTHON) scripts/sndr_sweep.py $(SNDR_RUN)/parameters.json --csv $(RECORDS)/sndr_sweep.csv -j 2
 	$(PYTHON) scripts/plots.py sweep $(RECORDS)/sndr_sweep.csv --png doc/sndr_sweep.png \
 	    --run "model, parameters of $(SNDR_RUN); make sndr_sweep"
+
+# --------------------------------------------------------------------------
+# SNDR per impairment at every corner (about 3 minutes on two cores)
+# --------------------------------------------------------------------------
+sndr_budget:
+	$(PYTHON) scripts/sndr_budget.py $(PLOT_RUNS)/sndr/tt $(PLOT_RUNS)/sndr/slow $(PLOT_RUNS)/sndr/fast -j 2
 
 # --------------------------------------------------------------------------
 # Datasheet plots from the bench runs of a sign-off folder
