@@ -199,11 +199,38 @@ let cdm = -(i(vtp) - i(vtn)) / 2
 let tdm = -(ac1.bdm + cdm) / (1 + ac1.bdm + cdm)
 let tdm_mag = mag(tdm)
 let tdm_ph = 180 / pi * cph(tdm)
+let gain = 20 * log10(mag(ac1.adm))
+let gain_ph = 180 / pi * cph(ac1.adm)
+
+* Band of the loop gain
+* The probe opens the main loop but not ota1's own couplings from its
+* outputs and folding nodes to its gates. Their local loops rule the reading
+* at low frequency, so the band starts where tdm / adm stays within 0.5 dB
+* and 3 deg of its value at 1 MHz, one step of the dec 20 sweep above the
+* last point that does not.
+let ratio_db = db(tdm) - gain
+let ratio_ph = tdm_ph - gain_ph
+let ref_db = -1000
+let ref_ph = -1000
+meas ac ref_db find ratio_db at = 1e6
+meas ac ref_ph find ratio_ph at = 1e6
+let off_band = (abs(ratio_db - ref_db) gt 0.5) | (abs(ratio_ph - ref_ph) gt 3)
+let off_band = off_band & (real(frequency) le 1e6)
+let band = vecmax(off_band * real(frequency)) * 10^(1 / 20)
+if band eq 0
+  let band = real(frequency[0])
+end
+let band = band / 1e3
+if ref_db > -1000
+  if ref_ph > -1000
+    echo "loop_band_khz = $&band"
+  end
+end
+
 * loop gain for the datasheet plot
 set wr_singlescale
 set wr_vecnames
-wrdata loop_gain.txt db(tdm) tdm_ph
-let gain = 20 * log10(mag(ac1.adm))
+wrdata loop_gain.txt db(tdm) tdm_ph gain gain_ph
 let fu = -1
 let pm = -1
 let a0 = -1

@@ -897,11 +897,22 @@ run of commit 6fedd2f with ota1 from its joined extraction. The run gave
 94.76 dB of DC gain, 80.36 deg of phase margin and 87.43 deg in the
 common-mode loop.
 
+The curve starts at the frequency that ota1_loop prints as loop_band_khz,
+from which the loop gain divided by ota1's gain stays within 0.5 dB and
+3 deg of its value at 1 MHz (31.6, 31.6 and 28.2 kHz at tt, slow and fast
+in signoff sim runs of ota1_loop with ota1 extracted). Below it the probe
+also reads ota1's own couplings from its outputs and folding nodes to its
+gates, which the probe does not open and which rule the reading there. At
+low frequency the loop gain is ota1's gain times the feedback factor
+Ci1 / (Ci1 + Cs1 + wiring + gate) = 4.00 / (4.00 + 1.00 + 0.12 + 1.44) =
+0.61, about 90.5 dB at 10 Hz (doc/failures/ota1-loop-low-frequency.md).
+
 .. figure:: ota1_loop.png
    :width: 800px
 
    Figure 7. Loop gain and phase of ota1 in its phi2 loop at fast (extracted
-   layout of ota1, bias and trimdac schematic). The phase margin is 180 deg
+   layout of ota1, bias and trimdac schematic), from the band edge that the
+   bench prints. The phase margin is 180 deg
    plus the phase at unity gain. Plotted with ``python3 scripts/plots.py
    loop RUN_FOLDER``.
 

@@ -229,3 +229,22 @@ The table below lists every finding.
        can't be read or the partial density error exceeds 0.03); make
        timestep_repro
      - yes
+   * - R29
+     - ota1_loop read a flat, negative-real loop gain of 73.3 dB at 10 Hz
+       that turned toward -90 deg near 2 kHz, 20 dB below ota1's gain
+       times the feedback factor.
+     - minor
+     - The bench's DC-setting network is not the cause (inductors 1000
+       times larger move the reading by 0.6 dB at 10 Hz). The probe opens
+       the main loop but not ota1's own couplings from its outputs to its
+       gates: the pair's gate-drain capacitance to the folding nodes and,
+       on the extraction, 3.0 fF from inn and 0.6 fF from inp to the
+       refresh plate crnt, which p2 ties to outn, whose positive part gives
+       the right-half-plane pole. ota1_loop prints loop_band_khz, from
+       which the loop gain over ota1's gain stays within 0.5 dB and 3 deg
+       of its 1 MHz value, and the plot starts there. Below it the loop
+       gain is ota1's gain times the feedback factor of 0.61.
+     - ota1_loop (loop_band_khz, ota1_phase_margin), scripts/plots.py loop,
+       which recomputes the band and refuses a run that disagrees, and its
+       tests
+     - yes

@@ -38,6 +38,9 @@ DENSITY_COUNT  = 128
 DENSITY_LIMIT  = 0.03
 NOISE_LIMIT_UV = 20.0
 SAMPLED_TERMS  = ("sampling_uv", "integration_uv", "ota1_thermal_uv", "nramp_uv")
+LOOP_REF_HZ    = 1e6
+LOOP_BAND_DB   = 0.5
+LOOP_BAND_DEG  = 3.0
 
 
 class PlotError(RuntimeError):
@@ -341,27 +344,51 @@ def crossing(frequencies, magnitude_db):
     raise PlotError("the loop gain never falls through 0 dB")
 
 
+def loop_band(frequencies, magnitude_db, phase, gain_db, gain_phase):
+    """Lowest frequency from which loop gain over OTA gain stays flat up to LOOP_REF_HZ."""
+    if not frequencies[0] <= LOOP_REF_HZ <= frequencies[-1]:
+        raise PlotError(f"the sweep does not hold {LOOP_REF_HZ:g} Hz")
+    ratio_db = magnitude_db - gain_db
+    ratio_phase = phase - gain_phase
+    log_f = np.log10(frequencies)
+    ref_db = np.interp(np.log10(LOOP_REF_HZ), log_f, ratio_db)
+    ref_phase = np.interp(np.log10(LOOP_REF_HZ), log_f, ratio_phase)
+    off = ((np.abs(ratio_db - ref_db) > LOOP_BAND_DB) | (np.abs(ratio_phase - ref_phase) > LOOP_BAND_DEG)) \
+        & (frequencies <= LOOP_REF_HZ)
+    if not off.any():
+        return frequencies[0]
+    return frequencies[np.nonzero(off)[0][-1] + 1]
+
+
 def plot_loop(args):
     path = find_file(args.input, "loop_gain.txt")
-    table = wrdata_table(path, 3)
-    frequencies, magnitude_db, phase = table.T
+    table = wrdata_table(path, 5)
+    frequencies, magnitude_db, phase, gain_db, gain_phase = table.T
+    band_hz = loop_band(frequencies, magnitude_db, phase, gain_db, gain_phase)
     unity_hz = crossing(frequencies, magnitude_db)
     margin = 180 + np.interp(np.log10(unity_hz), np.log10(frequencies), phase)
 
-    # the plot must tell the same margin as the bench
+    # the plot must tell the same margin and band as the bench
     log = find_file(path.parent, "run.log")
-    bench_margin, bench_unity = need(log_figures(log), ("phase_margin_deg", "unity_mhz"), log)
+    bench_margin, bench_unity, bench_band = need(log_figures(log),
+                                                 ("phase_margin_deg", "unity_mhz", "loop_band_khz"), log)
     if abs(margin - bench_margin) > 0.5 or abs(unity_hz / 1e6 / bench_unity - 1) > 0.02:
         raise PlotError(f"{path}: {margin:.2f} deg at {unity_hz / 1e6:.3f} MHz, but the bench "
                         f"printed {bench_margin:.2f} deg at {bench_unity:.3f} MHz")
+    if abs(band_hz / 1e3 / bench_band - 1) > 0.01:
+        raise PlotError(f"{path}: band from {band_hz / 1e3:.3g} kHz, but the bench printed "
+                        f"{bench_band:.3g} kHz")
+    if band_hz >= unity_hz:
+        raise PlotError(f"{path}: band from {band_hz / 1e3:.3g} kHz starts above unity gain")
 
     # the bench's own figures are printed, so the plot and the report read alike
     unity_hz, margin = bench_unity * 1e6, bench_margin
+    shown = frequencies >= band_hz
     fig, (top, bottom) = figure(2)
-    top.semilogx(frequencies, magnitude_db, color="C0", lw=1.2)
+    top.semilogx(frequencies[shown], magnitude_db[shown], color="C0", lw=1.2)
     top.axhline(0, color="0.3", lw=0.6)
     top.set_ylabel("loop gain (dB)")
-    bottom.semilogx(frequencies, phase, color="C0", lw=1.2)
+    bottom.semilogx(frequencies[shown], phase[shown], color="C0", lw=1.2)
     bottom.axhline(-180, color="0.3", lw=0.6)
     bottom.set_ylabel("phase (deg)")
     bottom.set_xlabel("frequency (Hz)")
@@ -371,7 +398,9 @@ def plot_loop(args):
         axis.grid(True, which="both", lw=0.3)
     top.text(unity_hz * 1.15, 40, f"unity gain {unity_hz / 1e6:.2f} MHz", color="C3", fontsize=9)
     bottom.text(unity_hz * 1.15, -130, f"phase margin {margin:.1f} deg", color="C3", fontsize=9)
-    bottom.set_xlim(frequencies[0], frequencies[-1])
+    top.text(band_hz * 1.1, -25, f"not shown below {band_hz / 1e3:.0f} kHz (ota1's own gate couplings)",
+             fontsize=8, color="0.3")
+    bottom.set_xlim(band_hz, frequencies[-1])
     save(fig, args, "ota1 differential loop gain in its phi2 loop, fast (ota1 extracted layout)",
          str(path))
 
