@@ -119,9 +119,10 @@ xdhi   vdda   hi    vss rppd w=4u l=0.5u
 xnr in_nr_p in_nr_n vrefp vrefn vcm sum_nr_p sum_nr_n int_nr_p int_nr_n
 + nri_nr_p nri_nr_n nro_nr_p nro_nr_n p1i p1i_b lo hi p1b p1b_b ps ps_b pz pz_b
 + p2 p2_b p2p p2p_b p2n p2n_b vdda vss sampler1
-* ps switch noise on the fine grid, nramp noise (input referred) on a
-* uniform 10 ns grid; a wide-band source at the gate would push unphysical
-* current through the gate capacitance onto the bottom plate
+* ps switch noise and nramp noise (input referred) in series at the nramp
+* input, both on grids far coarser than the input leg's, because a
+* wide-band source there pushes unphysical current through the gate and
+* wiring capacitance onto the bottom plate
 vnps_p  nri_nr_p nrs_nr_p pwl(0 0 1u 0)
 vnps_n  nri_nr_n nrs_nr_n pwl(0 0 1u 0)
 vnamp_p nrs_nr_p nra_nr_p pwl(0 0 1u 0)
@@ -149,7 +150,11 @@ irep  ib_rep vss 5u
 lrep_p rep_op vcm_s 1k
 lrep_n rep_on vcm_s 1k
 
-.options method=gear reltol=1e-4 rshunt=1e12
+* Every net carries 10 fF to ground (cshunt), as in the whole-circuit
+* decks. Without it the run on the joined extraction stops at its first
+* time step. The 10 fF adds 1 % to each plate of Cs1 and takes 2 % off Cc
+* through the middle node of each pair.
+.options method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-14
 
 .csparam tck   = {tck}
 .csparam thalf = {thalf}
@@ -236,7 +241,6 @@ let sk_pl = sqrt((s_in + onbk*s_bp)/(2*dqk))
 let sk_nr = sqrt((s_in + onbk*s_bp + onzk*s_pz)/(2*dqk))
 * ps is off at t = 0; its density is scaled from pz by the width ratio
 let s_ps = 20*s_pz
-let sk_ps = onzk*sqrt(s_ps/(2*dqk))
 
 let pw = (1 - odd)*tgk + odd*sk_nr*sgauss(k)
 alter @vn_nrp[pwl] = pw
@@ -246,9 +250,34 @@ let pw = (1 - odd)*tgk + odd*sk_pl*sgauss(k)
 alter @vn_plp[pwl] = pw
 let pw = (1 - odd)*tgk + odd*sk_pl*sgauss(k)
 alter @vn_pln[pwl] = pw
-let pw = (1 - odd)*tgk + odd*sk_ps*sgauss(k)
+
+* ps noise on a grid of its own, 1 ns over the last 45 ns before the pz
+* fall. No resistance separates the source from the nrip wiring and the
+* nramp input, so a 30 ps grid drove 1.3 mV samples straight onto the
+* amplifier input and set most of the residual. The channel noise reaches
+* those nodes through the switch's own 6 kohm (about 250 MHz with 0.1 pF).
+let pn0 = floor((thalf - 40n)/10n)
+let pt1 = pn0*10n
+let pn1 = floor((thalf + 2n - pt1)/1n)
+let pt2 = pt1 + pn1*1n
+let pn2 = floor((tck - pt2)/50n)
+let pper = pn0 + pn1 + pn2
+let kp = vector(2*(pper*ncyc + 1))
+let oddp = kp - 2*floor(kp/2)
+let idxp = floor(kp/2)
+let cycp = floor(idxp/pper)
+let qp = idxp - pper*cycp
+let in0 = qp lt pn0
+let in1 = (qp ge pn0)*(qp lt pn0 + pn1)
+let in2 = qp ge pn0 + pn1
+let tqp = in0*qp*10n + in1*(pt1 + (qp - pn0)*1n) + in2*(pt2 + (qp - pn0 - pn1)*50n)
+let dqp = in0*10n + in1*1n + in2*50n
+let tgp = cycp*$&tck + tqp
+let onzp = (tqp ge 51n)*(tqp lt thalf + 1n)
+let sk_ps = onzp*sqrt(s_ps/(2*dqp))
+let pw = (1 - oddp)*tgp + oddp*sk_ps*sgauss(kp)
 alter @vnps_p[pwl] = pw
-let pw = (1 - odd)*tgk + odd*sk_ps*sgauss(k)
+let pw = (1 - oddp)*tgp + oddp*sk_ps*sgauss(kp)
 alter @vnps_n[pwl] = pw
 
 let namp = floor(ncyc*tck/10n) + 1

@@ -421,10 +421,14 @@ seconds per sample.
 ===========================
 
 ktc ran at the three locked corners with the cascoded nramp and its
-common-mode loop, on the schematic, with ``signoff sim signoff/plasd2.toml
-ktc --corner C`` (132 cycles, seeded PWL noise sources). The table below
-gives the sampled noise below plain 1 pF sampling, in the sampling phase
-alone and over both phases.
+common-mode loop, nramp and sampler1 from their joined extraction, with
+``signoff sim signoff/plasd2.toml ktc --corner tt,slow,fast -j 3`` (132
+cycles, seeded PWL noise sources, 10 fF on every net). The ps switch noise
+has a grid of its own, 1 ns over the last 45 ns before the pz fall, since
+its source has no resistance toward the nrip wiring and the nramp input and
+the 30 ps grid of the other sources set its size (failure note on the
+slow-corner ktc reduction). The table below gives the sampled noise below
+plain 1 pF sampling, in the sampling phase alone and over both phases.
 
 .. list-table::
    :header-rows: 1
@@ -437,28 +441,30 @@ alone and over both phases.
      - fast
    * - sampling-phase reduction (dB)
      - >= 2 (stretch row at tt)
-     - 3.36
-     - 0.85
-     - 4.88
+     - 3.12
+     - 1.08
+     - 4.26
    * - reduction over both phases (dB)
      -
-     - 1.36
-     - 0.40
-     - 1.79
-   * - CPU (s)
+     - 1.29
+     - 0.51
+     - 1.63
+   * - CPU (minutes)
      -
-     - 2111
-     - 2125
-     - 1774
+     - 34
+     - 34
+     - 34
 
-The slow corner misses the 2 dB aim. Its loop gain and bandwidth are close
-to those of the other corners, and the cause is open (failure note on the
-slow-corner ktc reduction). The case is listed in signoff/pending.
-
-Since ota1, sampler1 and nramp are simulated from their joined extraction,
-ktc at tt stops at its first time step (0.9 fs, NaN at node vcm) and gives
-no figure (failure note on ktc's first time step); it was not rerun at slow
-and fast. The figures above are those of the schematic netlists.
+The slow corner misses the 2 dB aim. With noise reduction the residual is
+38 to 40 uV at every corner while plain sampling falls from 62.8 uV at fast
+to 45.8 uV at slow. A budget per source at tt (28-cycle copies of the deck,
+each source alone) puts most of it in the input leg and bottom-plate switch
+(28.9 uV against 32.6 uV plain), ahead of nramp (15.6 uV), pz (13.0 uV) and
+ps (9.7 uV). The cause of the input-leg term is open, and the case is listed
+in signoff/pending. The schematic netlists of nramp and sampler1 now stop
+at the bench's first time step with and without the 10 fF per net, so the
+earlier schematic figures (3.36, 0.85 and 4.88 dB) were not reproduced
+(failure note on ktc's first time step).
 
 nr_excursion (nramp with both 9 pF loads, Cc and four cycles of its phases)
 ran at the three crossing corners with ``signoff sim crossings/crossings.toml

@@ -414,9 +414,7 @@ cycles hold 11 ones (0.3929) against 0.3929. The model at the slow corner
 gives the same densities over the same cycles. These figures come from the
 transistors (sampler1, ota1 and nramp extracted) and stand in for the rows,
 which they do not feed. At tt and fast the model and the transistors differ
-by at most one decision of 128. The ktc bench stops at its
-first time step on the joined extraction of nramp and sampler1, so the
-stretch row ktc_reduction has no figure. Its schematic figures are in
+by at most one decision of 128. The ktc figures at every corner are in
 section 7.
 
 The project adds the rows below to the specification's, and judges the
@@ -775,25 +773,45 @@ with ota1 from its joined extraction.
    scripts/plots.py noise RUN_FOLDER``.
 
 The ktc bench runs the sampler with seeded noise sources over 132 cycles and
-gives the sampled noise below plain 1 pF sampling. On the schematic
-netlists it gave the reductions below (plasd2 crossing corners, section 7).
+gives the sampled noise below plain 1 pF sampling. Every net carries 10 fF
+to ground (cshunt), as in the whole-circuit decks, because the bench
+otherwise stops at its first time step. That adds 1 % to each plate of Cs1
+and takes 2 % off Cc. With nramp and sampler1 from their joined extraction
+it gave the reductions below, in ``signoff sim signoff/plasd2.toml ktc
+--corner tt,slow,fast`` runs outside CI on the circuit of this release
+(transistors, about 34 CPU minutes per corner). The ktc_reduction row takes
+tt from the CI run.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - figure (schematic)
+   * - figure (extracted nramp and sampler1)
      - tt
      - slow
      - fast
+   * - plain sampling (uVrms)
+     - 54.9
+     - 45.8
+     - 62.8
+   * - with noise reduction (uVrms)
+     - 38.3
+     - 40.5
+     - 38.5
    * - sampling-phase reduction (dB)
-     - 3.36
-     - 0.85
-     - 4.88
+     - 3.12
+     - 1.08
+     - 4.26
    * - reduction over both phases (dB)
-     - 1.36
-     - 0.40
-     - 1.79
+     - 1.29
+     - 0.51
+     - 1.63
+
+With noise reduction the residual is 38 to 40 uV at every corner while
+plain sampling scales with temperature, so the slow corner misses the 2 dB
+aim. A noise budget per source at tt puts most of the residual in the input
+leg and bottom-plate switch term, which the noise reduction hardly lowers
+(28.9 uV against 32.6 uV plain). Its cause is open (section 10).
 
 8. Calibration
 ==============
@@ -935,11 +953,11 @@ stands in the project's list of open items, which CI prints.
   start phases and seeds the model averages 83.4 dB at every corner and the
   ideal loop 84.06 dB, so the row lies at the loop's own quantization error
   with the in-band noise (section 6).
-- The ktc bench gives 0.85 dB of sampling-phase reduction at slow against
-  the 2 dB aim on the schematic netlists, with the cause not found.
-- The ktc bench at tt stops at its first time step with nramp and sampler1
-  from their joined extraction, so the stretch row ktc_reduction has no
-  figure.
+- The ktc bench gives 1.08 dB of sampling-phase reduction at slow against
+  the 2 dB aim on the joined extraction of nramp and sampler1 (3.12 dB at
+  tt, 4.26 dB at fast). The term that sets the residual at the cold corner,
+  the input leg and bottom-plate switch, is barely reduced, and its cause
+  is open after two recorded attempts.
 - A 160-cycle whole-circuit run takes 55 to 57 CPU minutes at tt and fast
   in the CI run (cal_polarity 56), and 49 to 50 on a less loaded machine,
   against aims of 20 minutes at tt and 40 at every corner.

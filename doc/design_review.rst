@@ -151,12 +151,11 @@ The table below lists every finding.
        corner.
      - serious
      - nramp's input pair is cascoded, which raises its open-loop gain to
-       55 to 64 dB. The sampling-phase reduction is 3.4 dB at tt and 4.9 dB
-       at fast, but only 0.85 dB at slow, so the fix holds at two corners of
-       three (schematic netlists). On the joined extraction of nramp and
-       sampler1 the ktc run stops at its first time step, cause not found.
+       55 to 64 dB. The sampling-phase reduction on the joined extraction
+       is 3.12 dB at tt and 4.26 dB at fast, but 1.08 dB at slow, so the
+       fix holds at two corners of three (R21, R22).
      - ktc_reduction at tt, ktc at slow and fast in the crossing record
-     - yes, slow corner open, no figure on the extraction
+     - yes, slow corner open
    * - R13
      - Nothing set nramp's output common mode while it sensed.
      - serious
@@ -228,6 +227,34 @@ The table below lists every finding.
      - make slow_partial, run by CI after the sign-off (it fails when a run
        can't be read or the partial density error exceeds 0.03); make
        timestep_repro
+     - yes
+   * - R21
+     - The noise reduction held only weakly at the cold corner: 0.85 dB of
+       sampling-phase reduction at slow against 3.36 dB at tt and 4.88 dB
+       at fast on the schematic, with a residual that did not scale with
+       kT.
+     - serious
+     - A budget per source at tt showed the bench's ps switch noise setting
+       60 of the 68 uV residual. Its source has no resistance toward the
+       nrip wiring and the nramp input, so the 30 ps grid, not kT/C, set
+       its size. The ps noise has a 1 ns grid of its own, and the
+       extraction gives 3.12, 1.08 and 4.26 dB at tt, slow and fast. The
+       residual is then 38 to 40 uV at every corner, set by the input leg
+       and bottom-plate switch term, which the noise reduction hardly
+       lowers. Its cause is open after two recorded attempts, and the slow
+       corner stays in the list of open items.
+     - ktc_reduction at tt (CI), ktc at slow and fast in the crossing
+       record
+     - yes, slow corner open
+   * - R22
+     - The noise-reduction figure had no value on the drawn core, because
+       ktc stopped at its first time step on the joined extraction.
+     - minor
+     - 10 fF on every net (cshunt), as in the whole-circuit decks, lets the
+       bench run to its end on the extraction in about 34 CPU minutes. It
+       adds 1 % to each plate of Cs1 and takes 2 % off Cc. The schematics
+       now stop at the first step with and without it, cause not found.
+     - ktc at tt (row ktc_reduction)
      - yes
    * - R29
      - ota1_loop read a flat, negative-real loop gain of 73.3 dB at 10 Hz

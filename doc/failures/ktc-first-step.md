@@ -21,4 +21,6 @@ Runs made, each from a copy of the failing run folder outside the project, 100 C
 
 Cause: not found. The stop is not tied to one device or one option: small changes to the netlist move it or remove it, and switching off impact ionization, gate current, GIDL or the junctions of the hv cards leaves it at exactly the same time point, so it is not the impact-ionization NaN of the whole circuit.
 
-Fix: none yet. The bench and the join are unchanged; ktc_reduction stands as not measured at tt and the item stays open in the list of open items. The ktc figures of the design review (3.4 dB at tt, 4.9 dB at fast, 0.85 dB at slow) come from the schematic netlists.
+The schematic netlists stop in the same way. With the deck unchanged, `signoff sim signoff/plasd2.toml ktc --corner C --schematic` stopped at 3.8e-19 s (node vss) at tt and at 1.9e-14 s (node hi) at slow. With cshunt 10 fF the schematic run at tt stopped at the initial time point (vrep_in#branch, the replica's input source). The extraction at slow, without cshunt, ran to its end. So the stop is not tied to the extraction or to the join.
+
+Fix: `.options cshunt=1e-14`, as in the whole-circuit decks, puts 10 fF on every net. The extraction then runs to its end at tt (1497 CPU seconds for the unchanged deck). Against the sampling network this adds 1 % to each plate of Cs1 (1 pF), 10 fF on the middle node of each Cc pair (two 0.25 pF units, so Cc falls by 2 %), and 0.1 % to Cnr (9 pF). It also adds 10 fF to the nrip net and to the nramp input, which made the ps noise fault of ktc-slow-reduction.md worse. Its effect on the reduction figure could not be isolated, because no netlist runs at tt without it and the schematic does not run with it. The schematic stop with cshunt is still open.
