@@ -259,8 +259,8 @@ the crossing record (plasd2 crossing corners, section 1).
 =============================
 
 Each figure below is the worst over the corners and samples of its row in
-the CI sign-off run of commit 6fedd2f (``.ci/run`` in a fresh clone, 60 minutes
-on 8 cores). The
+the CI sign-off run of commit 92fe1c4 (``.ci/run`` in a fresh clone with an
+empty HOME, 55.9 minutes on 8 cores). The
 source names what was simulated. "Transistors" means the blocks in ngspice,
 with the blocks named as extracted taken from their Magic extraction with
 the fingers of each transistor joined, and every other block from its
@@ -283,127 +283,127 @@ The rows of the specification are listed below.
      - 0.01063
      - tt, xin = -0.3
      - transistors (sampler1, ota1, nramp extracted)
-     - CI 6fedd2f
+     - CI 92fe1c4
    * - density
      - <= 0.03
      - 0.01063 (tt and fast), slow not measured
      - tt and fast, xin = -0.3
      - transistors (sampler1, ota1, nramp extracted)
-     - CI 6fedd2f
+     - CI 92fe1c4
    * - power
      - <= 1500 uW
      - 618.7 uW
      - tt, xin = -0.3
      - transistors (sampler1, ota1, nramp extracted)
-     - CI 6fedd2f
+     - CI 92fe1c4
    * - ota1_gain
      - >= 66 dB
      - 94.76 dB
      - fast
      - transistors (ota1 extracted)
-     - CI 6fedd2f
+     - CI 92fe1c4
    * - ota1_phase_margin
      - >= 55 deg
      - 80.36 deg
      - fast
      - transistors (ota1 extracted)
-     - CI 6fedd2f
+     - CI 92fe1c4
    * - ota1_cm_stability
      - >= 45 deg
      - 87.43 deg
      - fast
      - transistors (ota1 extracted)
-     - CI 6fedd2f
+     - CI 92fe1c4
    * - int1_settling
      - <= 1500 ns
      - 1036 ns
      - fast
      - transistors (sampler1, ota1, nramp extracted)
-     - CI 6fedd2f
+     - CI 92fe1c4
    * - ota2_stability
      - >= 55 deg
      - 89.99 deg
      - fast
      - transistors (schematic)
-     - CI 6fedd2f
+     - CI 92fe1c4
    * - ota2_cm_stability
      - >= 45 deg
      - 89.20 deg
      - fast
      - transistors (schematic)
-     - CI 6fedd2f
+     - CI 92fe1c4
    * - nr_stability
      - >= 45 deg
      - 95.83 deg
      - slow
      - transistors (sampler1, nramp extracted)
-     - CI 6fedd2f
+     - CI 92fe1c4
    * - noise
      - <= 20 uV
      - 16.02 uV
      - slow, 85 C
      - transistors, estimate (ota1 extracted)
-     - CI 6fedd2f
+     - CI 92fe1c4
    * - ktc_reduction (stretch)
      - >= 2 dB
-     - not measured
+     - 3.12 dB
      - tt
-     - transistors
-     - CI 6fedd2f
+     - transistors, estimate (sampler1 and nramp extracted)
+     - CI 92fe1c4
    * - offset
      - <= 0.5 mV
      - 0.3076 mV
      - slow, sample 7 (20 samples at each corner)
      - model with transistor offsets (ota1, sampler1, nramp extracted)
-     - CI 6fedd2f
+     - CI 92fe1c4
    * - sndr
      - >= 78 dB
      - 83.29 dB
      - fast
      - model (ota1 and sampler1 parameters from their extraction)
-     - CI 6fedd2f
+     - CI 92fe1c4
    * - sndr_stretch (stretch)
      - >= 84 dB
      - 83.29 dB, missed
      - fast
      - model (ota1 and sampler1 parameters from their extraction)
-     - CI 6fedd2f
+     - CI 92fe1c4
    * - agreement
      - <= 0.02
      - 0.0078 (tt and fast), slow not measured
      - tt xin = -0.3, fast xin = ±0.3
      - model against transistors (sampler1, ota1, nramp extracted)
-     - CI 6fedd2f
+     - CI 92fe1c4
    * - logic_bench
      - 0 failures
      - 0 of 45 checks
      - once
      - RTL (Icarus)
-     - CI 6fedd2f
+     - CI 92fe1c4
    * - logic_reset
      - 0 unknown outputs
      - 0
      - once
      - RTL (Icarus)
-     - CI 6fedd2f
+     - CI 92fe1c4
    * - logic_route
      - 0 violations
      - 0
      - once
      - routed netlist (OpenROAD flow)
-     - CI 6fedd2f
+     - CI 92fe1c4
    * - logic_setup
      - >= 0 ns
      - 1906.13 ns
      - slow, 5 % derate
      - routed netlist (OpenROAD flow)
-     - CI 6fedd2f
+     - CI 92fe1c4
    * - logic_hold
      - >= 0 ns
      - 0.125 ns
      - fast, 5 % derate
      - routed netlist (OpenROAD flow)
-     - CI 6fedd2f
+     - CI 92fe1c4
 
 The density and agreement rows have no figure at the slow corner because
 both slow-corner whole-circuit runs stop in ngspice (section 10). Up to the
@@ -436,49 +436,49 @@ own.
      - 69.83 deg
      - fast
      - transistors (sampler1, nramp extracted)
-     - CI 6fedd2f
+     - CI 92fe1c4
    * - nr_excursion
      - <= 400 mV
      - 308.9 mV
      - fast, sample 6 of 20
      - transistors (sampler1, nramp extracted)
-     - CI 6fedd2f
+     - CI 92fe1c4
    * - offset_before
      - within ±16 mV
      - -1.522 mV
      - fast, sample 3 (60 samples over tt, slow, fast)
      - transistors (ota1, sampler1, nramp extracted)
-     - CI 6fedd2f
+     - CI 92fe1c4
    * - trim_step
      - <= 0.70 mV
      - 0.6838 mV
      - fast, sample 8 (60 samples)
      - transistors (ota1, sampler1, nramp extracted)
-     - CI 6fedd2f
+     - CI 92fe1c4
    * - input_short
      - <= 0.03
      - 0.01705
      - tt
      - transistors (sampler1, ota1, nramp extracted)
-     - CI 6fedd2f
+     - CI 92fe1c4
    * - trim_polarity
      - >= 0.008
      - 0.02273
      - tt
      - transistors (sampler1, ota1, nramp extracted)
-     - CI 6fedd2f
+     - CI 92fe1c4
    * - int1_settling
      - <= 1500 ns
      - 1039 ns
      - fast
      - extracted layout (int1)
-     - CI 6fedd2f
+     - CI 92fe1c4
    * - int1 DRC, LVS
      - clean
      - clean
      -
      - extracted layout (int1)
-     - CI 6fedd2f
+     - CI 92fe1c4
 
 6. Dynamic performance
 ======================
@@ -529,7 +529,7 @@ integrator peaks of the model for DC inputs at -1.0 and +1.0 of full
 scale.
 
 The figures of the sndr bench at each corner, from the CI sign-off run of
-commit 6fedd2f, are given below. The SNDR and sndr_stretch rows take the
+commit 92fe1c4, are given below. The SNDR and sndr_stretch rows take the
 worst of them.
 
 .. list-table::
@@ -574,9 +574,9 @@ The SNDR budget below is printed by ``make sndr_budget``
 corners. Each row is the ideal loop with one impairment of the model. It is
 run on 32 records whose tone starts 0 to 496 samples later than the bench's,
 with seeds 1 to 32, and the SNDR of their mean error power is given. The
-parameters came from sndr runs (signoff sim, ota1, sampler1 and nramp from
-their joined extraction) that gave the same SNDR as the CI run above, and
-the figures come from the model.
+parameters are those of the sndr runs of the CI sign-off run of commit
+92fe1c4 (``make sndr_budget PLOT_RUNS=FOLDER``), and the figures come from
+the model.
 
 .. list-table::
    :header-rows: 1
@@ -699,11 +699,11 @@ joined extraction. Their values and runs are listed below.
    * - -0.3
      - 50
      - 0.390625
-     - mod_dc, CI sign-off run of commit 6fedd2f
+     - mod_dc, CI sign-off run of commit 92fe1c4
    * - +0.3
      - 80
      - 0.625
-     - mod_dc, CI sign-off run of commit 6fedd2f
+     - mod_dc, CI sign-off run of commit 92fe1c4
    * - +0.9
      - 110
      - 0.859375
@@ -712,7 +712,7 @@ joined extraction. Their values and runs are listed below.
 The agreement row compares the model with mod_dc over the same window and
 stimulus: mod_dc's post step runs the model with its own corner's block
 decks, without noise because ngspice's devices are silent in transient. In
-the CI run of commit 6fedd2f the model gave 49 and 80 ones at tt and at
+the CI run of commit 92fe1c4 the model gave 49 and 80 ones at tt and at
 fast, against 50 and 80 for the transistors at both corners (density_delta
 at most 0.0078).
 
@@ -739,7 +739,7 @@ sampling term is plain bottom-plate kT/C of Cs1 and takes no credit for the
 noise reduction, so it is an upper bound.
 
 The budget at the worst corner, slow at 85 C, is given below. It comes from
-the noise bench at slow and 85 C in the CI sign-off run of commit 6fedd2f,
+the noise bench at slow and 85 C in the CI sign-off run of commit 92fe1c4,
 with ota1 from its joined extraction.
 
 .. list-table::
@@ -779,8 +779,8 @@ otherwise stops at its first time step. That adds 1 % to each plate of Cs1
 and takes 2 % off Cc. With nramp and sampler1 from their joined extraction
 it gave the reductions below, in ``signoff sim signoff/plasd2.toml ktc
 --corner tt,slow,fast`` runs outside CI on the circuit of this release
-(transistors, about 34 CPU minutes per corner). The ktc_reduction row takes
-tt from the CI run.
+(transistors, about 34 CPU minutes per corner). The CI sign-off run of
+commit 92fe1c4 gave the same 3.12 dB at tt for the ktc_reduction row.
 
 .. list-table::
    :header-rows: 1
@@ -878,7 +878,7 @@ samples at each corner is given below.
      -
      - 
 
-The residuals come from the CI sign-off run of commit 6fedd2f. They stay
+The residuals come from the CI sign-off run of commit 92fe1c4. They stay
 below half of the 0.68 mV trim step at every corner. Figure 5 shows the
 search of sample 1 at tt (seed 1, ota1, sampler1 and nramp from their joined
 extraction) in the same run. The sample had an offset of -0.839 mV at code 32 and
@@ -900,7 +900,7 @@ offset of -0.147 mV.
 
 The first integrator (int1, made of sampler1, ota1 and nramp) is drawn with
 Magic from a script and shown in figure 6. Its bounding box is 470 um by 568 um.
-In the CI sign-off run of commit 6fedd2f int1 passed DRC and LVS, and its
+In the CI sign-off run of commit 92fe1c4 int1 passed DRC and LVS, and its
 settling after the largest step was 1039 ns at fast on the extracted layout
 as a whole.
 
@@ -911,7 +911,7 @@ as a whole.
 
 Figure 7 shows the differential loop gain of ota1 in its phi2 loop at the
 fast corner, the worst for the ota1 rows, from ota1_loop in the CI sign-off
-run of commit 6fedd2f with ota1 from its joined extraction. The run gave
+run of commit 92fe1c4 with ota1 from its joined extraction. The run gave
 94.76 dB of DC gain, 80.36 deg of phase margin and 87.43 deg in the
 common-mode loop.
 
@@ -937,7 +937,7 @@ Ci1 / (Ci1 + Cs1 + wiring + gate) = 4.00 / (4.00 + 1.00 + 0.12 + 1.44) =
 10. Open items
 ==============
 
-The items below were open after the CI sign-off run of commit 6fedd2f. Each
+The items below were open after the CI sign-off run of commit 92fe1c4. Each
 stands in the project's list of open items, which CI prints.
 
 - The slow-corner whole-circuit runs do not finish. ngspice stops with a
@@ -958,6 +958,6 @@ stands in the project's list of open items, which CI prints.
   tt, 4.26 dB at fast). The term that sets the residual at the cold corner,
   the input leg and bottom-plate switch, is barely reduced, and its cause
   is open after two recorded attempts.
-- A 160-cycle whole-circuit run takes 55 to 57 CPU minutes at tt and fast
-  in the CI run (cal_polarity 56), and 49 to 50 on a less loaded machine,
-  against aims of 20 minutes at tt and 40 at every corner.
+- A 160-cycle whole-circuit run takes 51.4 to 52.2 CPU minutes at tt and
+  fast in the CI run (cal_polarity 51.4), against aims of 20 minutes at tt
+  and 40 at every corner.

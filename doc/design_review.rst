@@ -141,8 +141,8 @@ The table below lists every finding.
        timestep_repro. The drawn leaves are simulated with the fingers of
        each transistor joined, which cut the CPU by a third at tt, and KLU
        solves in place of Sparse 1.3, which cut another tenth. The tt and
-       fast runs took 55 to 57 CPU minutes in CI and 49 to 50 on a less
-       loaded machine (aim 20 and 40), and both slow runs stopped later
+       fast runs took 51 to 57 CPU minutes in CI (aim 20 and 40), and
+       both slow runs stopped later
        than with Sparse (375.2 us and 242.4 us).
      - mod_dc and cal_polarity print cpu_s; density at every corner
      - reproducer yes, fix open
