@@ -21,26 +21,36 @@ def ideal_density(xin):
     return 0.5 + 0.5 * xin * FULL_SCALE_V / REFERENCE_V
 
 
-def read_samples(path, header):
-    """Sampled voltages of the file the bench wrote, after its header line.
+def sample_words(path, header):
+    """Supply, announced count and sample words of the file the bench wrote.
 
     The file holds the header, the logic supply in volts, the number of
-    samples and then one sampled voltage a line.  Anything else is an error,
-    so a truncated or garbled run never gives a figure.
+    samples and then one sample a line.  Anything else is an error, so a
+    truncated or garbled run never gives a figure.
     """
-    lines = Path(path).read_text().split()
-    if len(lines) < 3 or lines[0] != header:
+    words = Path(path).read_text().split()
+    if len(words) < 3 or words[0] != header:
         raise BitstreamError(f"{path}: no '{header}' header")
     try:
-        supply = float(lines[1])
-        count = int(lines[2])
-        values = [float(text) for text in lines[3:]]
+        supply = float(words[1])
+        count = int(words[2])
     except ValueError as error:
         raise BitstreamError(f"{path}: {error}") from None
-    if count <= 0 or len(values) != count:
-        raise BitstreamError(f"{path}: {len(values)} samples where {count} were announced")
+    samples = words[3:]
+    if count <= 0 or len(samples) != count:
+        raise BitstreamError(f"{path}: {len(samples)} samples where {count} were announced")
     if supply <= 0:
         raise BitstreamError(f"{path}: supply {supply} V")
+    return supply, count, samples
+
+
+def read_samples(path, header):
+    """Sampled voltages of the file the bench wrote, every one a number."""
+    supply, _, samples = sample_words(path, header)
+    try:
+        values = [float(text) for text in samples]
+    except ValueError as error:
+        raise BitstreamError(f"{path}: {error}") from None
     return supply, values
 
 

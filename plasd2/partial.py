@@ -20,7 +20,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from plasd2 import benchpost, blocks
-from plasd2.bitstream import FULL_SCALE_V, BitstreamError, decide, density, ideal_density
+from plasd2.bitstream import FULL_SCALE_V, BitstreamError, decide, density, ideal_density, sample_words
 from plasd2.model import ideal_parameters, run
 
 DENSITY_LIMIT = 0.03
@@ -64,17 +64,7 @@ def read_finished_samples(path, header="bs"):
     missing samples may only follow the finished ones.  Anything else is an
     error, as is a file with no finished sample at all.
     """
-    words = Path(path).read_text().split()
-    if len(words) < 3 or words[0] != header:
-        raise BitstreamError(f"{path}: no '{header}' header")
-    try:
-        supply = float(words[1])
-        count = int(words[2])
-    except ValueError as error:
-        raise BitstreamError(f"{path}: {error}") from None
-    samples = words[3:]
-    if count <= 0 or len(samples) != count:
-        raise BitstreamError(f"{path}: {len(samples)} samples where {count} were announced")
+    supply, count, samples = sample_words(path, header)
     finished = 0
     while finished < count and samples[finished] != "missing":
         finished += 1

@@ -106,3 +106,10 @@ def test_unreadable_run_fails_before_the_model(tmp_path, capsys):
     lines = capsys.readouterr().out.splitlines()
     assert "cannot be judged" in lines[0]
     assert lines[-1] == "slow_partial failed"
+
+
+def test_file_without_a_supply_is_refused(tmp_path):
+    path = tmp_path / "bits.txt"
+    path.write_text("bs\n0\n2\n1.07\nmissing\n")
+    with pytest.raises(BitstreamError, match="supply"):
+        partial.read_finished_samples(path)
