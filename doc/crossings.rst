@@ -455,16 +455,22 @@ plain 1 pF sampling, in the sampling phase alone and over both phases.
      - 34
      - 34
 
-The slow corner misses the 2 dB aim. With noise reduction the residual is
-38 to 40 uV at every corner while plain sampling falls from 62.8 uV at fast
-to 45.8 uV at slow. A budget per source at tt (28-cycle copies of the deck,
+The slow corner misses the 2 dB aim. With noise reduction the residual is 38
+to 40 uV at every corner while plain sampling falls from 62.8 uV at fast to
+45.8 uV at slow. A budget per source at tt (28-cycle copies of the deck,
 each source alone) puts most of it in the input leg and bottom-plate switch
 (28.9 uV against 32.6 uV plain), ahead of nramp (15.6 uV), pz (13.0 uV) and
-ps (9.7 uV). The cause of the input-leg term is open, and the case is listed
-in signoff/pending. The schematic netlists of nramp and sampler1 now stop
-at the bench's first time step with and without the 10 fF per net, so the
-earlier schematic figures (3.36, 0.85 and 4.88 dB) were not reproduced
-(failure note on ktc's first time step).
+ps (9.7 uV). A third attempt found the input-leg term to be the input
+switch's noise reaching Cs1 through the Cs1-to-Cc divider, 27.7 uV at tt
+over 60 samples, within about 25 % of kT Cc/Cs1^2 with the extracted
+coupling from each bottom plate to its cx node added to Cc (36.2 uV at 27
+C). Only a smaller Cc lowers it, while the 9 pF nodes' swing grows about as
+1/Cc and nr_excursion already reads 308.9 of its 400 mV (estimate, not run),
+so the slow corner stays listed in signoff/pending with 1.08 dB (failure
+note on the slow-corner ktc reduction). The schematic netlists of nramp and
+sampler1 now stop at the bench's first time step with and without the 10 fF
+per net, so the earlier schematic figures (3.36, 0.85 and 4.88 dB) were not
+reproduced (failure note on ktc's first time step).
 
 nr_excursion (nramp with both 9 pF loads, Cc and four cycles of its phases)
 ran at the three crossing corners with ``signoff sim crossings/crossings.toml

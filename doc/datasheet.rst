@@ -627,7 +627,7 @@ comparator offset together move the model's mean against the noise alone by
 -0.13 to +0.09 dB. The 84 dB stretch row is therefore held by the loop's own
 quantization error at -3 dBFS with the in-band noise, and a lower error
 needs a change of the loop, such as the third-order loop that the
-specification names as later work (doc/failures/sndr-stretch.md).
+specification names as later work (failure note on the model's SNDR stretch row).
 
 The plots of this section were drawn from the run folders of the same CI
 run with ``make datasheet_plots PLOT_RUNS=FOLDER`` and ``make sndr_sweep``
@@ -923,7 +923,7 @@ also reads ota1's own couplings from its outputs and folding nodes to its
 gates, which the probe does not open and which rule the reading there. At
 low frequency the loop gain is ota1's gain times the feedback factor
 Ci1 / (Ci1 + Cs1 + wiring + gate) = 4.00 / (4.00 + 1.00 + 0.12 + 1.44) =
-0.61, about 90.5 dB at 10 Hz (doc/failures/ota1-loop-low-frequency.md).
+0.61, about 90.5 dB at 10 Hz (failure note on ota1_loop's low-frequency reading).
 
 .. figure:: ota1_loop.png
    :width: 800px
@@ -955,9 +955,11 @@ stands in the project's list of open items, which CI prints.
   with the in-band noise (section 6).
 - The ktc bench gives 1.08 dB of sampling-phase reduction at slow against
   the 2 dB aim on the joined extraction of nramp and sampler1 (3.12 dB at
-  tt, 4.26 dB at fast). The term that sets the residual at the cold corner,
-  the input leg and bottom-plate switch, is barely reduced, and its cause
-  is open after two recorded attempts.
+  tt, 4.26 dB at fast), its best figure after three recorded attempts.
+  The residual is set by the input switch's noise reaching Cs1 through the
+  Cs1-to-Cc divider, a term of the technique that only a smaller Cc
+  lowers, while the 9 pF nodes' swing grows about as 1/Cc and
+  nr_excursion already reads 308.9 of its 400 mV (estimate, not run).
 - A 160-cycle whole-circuit run takes 51.4 to 52.2 CPU minutes at tt and
   fast in the CI run (cal_polarity 51.4), against aims of 20 minutes at tt
   and 40 at every corner.

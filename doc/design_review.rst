@@ -239,12 +239,17 @@ The table below lists every finding.
        nrip wiring and the nramp input, so the 30 ps grid, not kT/C, set
        its size. The ps noise has a 1 ns grid of its own, and the
        extraction gives 3.12, 1.08 and 4.26 dB at tt, slow and fast. The
-       residual is then 38 to 40 uV at every corner, set by the input leg
-       and bottom-plate switch term, which the noise reduction hardly
-       lowers. Its cause is open after two recorded attempts, and the slow
-       corner stays in the list of open items.
+       residual is then 38 to 40 uV at every corner, set by the input leg.
+       A third attempt (copies of the deck with one change each) found
+       that term to be the input switch's noise reaching Cs1 through the
+       Cs1-to-Cc divider, within about 25 % of kT Cc/Cs1^2 once the
+       extracted bottom-plate-to-cx coupling is added to Cc: a term of the
+       technique that only a smaller Cc lowers, while the 9 pF nodes' swing
+       grows about as 1/Cc and nr_excursion already reads 308.9 of its
+       400 mV (estimate, not run). The slow corner stays open with 1.08 dB,
+       its best figure after three recorded attempts.
      - ktc_reduction at tt (CI), ktc at slow and fast in the crossing
-       record
+       record, failure note on the slow-corner ktc reduction
      - yes, slow corner open
    * - R22
      - The noise-reduction figure had no value on the drawn core, because

@@ -22,7 +22,7 @@ The modulator is built from the blocks below, each a hand-written SPICE subcircu
 
 The table below is written by scripts/results_table.py from the reports of the last whole sign-off run, one table per configuration. Each figure names its source: the model, the transistors in ngspice (listing the blocks that the run took from their extracted layout, with the fingers of each transistor joined, while every other block is its schematic), or the extracted layout of the whole first integrator (configuration int1). The worst value is taken over the corners tt, slow (ss, 3.0 V, 1.08 V, -40 C) and fast (ff, 3.6 V, 1.32 V, 85 C). signoff words a row whose run still holds schematic blocks as "met on the schematic".
 
-The run was `.ci/run` in a fresh clone of commit 92fe1c4 with an empty HOME, on 8 cores, in 55.9 minutes. Both slow-corner mod_dc runs stopped in ngspice with a timestep too small, at 375.2 us (xin = +0.3) and 242.4 us (xin = -0.3) of the 631 us run, because the kit's PSP Verilog-A bounds no Newton iterate (design review R20), so the density and agreement rows have no value there and stand in signoff/pending with reasons that start with 'tool:'. `make slow_partial`, run by CI after the sign-off, reads the same runs up to the stop: 39 ones of the 62 counted cycles that finished at xin = +0.3 (density error 0.016 against the ideal loop over the same cycles) and 11 of 28 at xin = -0.3 (error 0.000), with the model equal to the transistors over those cycles. At tt and fast the density error is at most 0.0106 (50 and 80 ones of 128 at xin = -0.3 and +0.3) and the model differs from the transistors by at most one decision of 128 (density_delta 0.0078). The tt and fast mod_dc runs took 51.4 to 52.2 CPU minutes each and cal_polarity 51.4. The model's SNDR is 83.43, 84.32 and 83.29 dB at tt, slow and fast, against 85.81 dB for the ideal loop on the same record, its best start phase, so the 84 dB stretch row is missed at tt and fast; over 32 start phases and seeds the ideal loop averages 84.06 dB and the model 83.4 dB at every corner (`make sndr_budget`). The ktc bench, now run with 10 fF on every net, gives 3.12 dB of sampling-phase noise reduction at tt on the extracted nramp and sampler1; outside CI it gives 1.08 dB at slow and 4.26 dB at fast, so the slow corner stays open. The datasheet, doc/datasheet.rst, gives every figure with its source and run, the model's parameters and the plots.
+The run was `.ci/run` in a fresh clone of commit 92fe1c4 with an empty HOME, on 8 cores, in 55.9 minutes. Both slow-corner mod_dc runs stopped in ngspice with a timestep too small, at 375.2 us (xin = +0.3) and 242.4 us (xin = -0.3) of the 631 us run, because the kit's PSP Verilog-A bounds no Newton iterate (design review R20), so the density and agreement rows have no value there and stand in signoff/pending with reasons that start with 'tool:'. `make slow_partial`, run by CI after the sign-off, reads the same runs up to the stop: 39 ones of the 62 counted cycles that finished at xin = +0.3 (density error 0.016 against the ideal loop over the same cycles) and 11 of 28 at xin = -0.3 (error 0.000), with the model equal to the transistors over those cycles. At tt and fast the density error is at most 0.0106 (50 and 80 ones of 128 at xin = -0.3 and +0.3) and the model differs from the transistors by at most one decision of 128 (density_delta 0.0078). The tt and fast mod_dc runs took 51.4 to 52.2 CPU minutes each and cal_polarity 51.4. The model's SNDR is 83.43, 84.32 and 83.29 dB at tt, slow and fast, against 85.81 dB for the ideal loop on the same record, its best start phase, so the 84 dB stretch row is missed at tt and fast; over 32 start phases and seeds the ideal loop averages 84.06 dB and the model 83.4 dB at every corner (`make sndr_budget`). The ktc bench, now run with 10 fF on every net, gives 3.12 dB of sampling-phase noise reduction at tt on the extracted nramp and sampler1; outside CI it gives 1.08 dB at slow and 4.26 dB at fast, so the slow corner stays open. The datasheet gives every figure with its source and run, the model's parameters and the plots.
 
 <!-- results:begin -->
 Sign-off run of configuration plasd2, verdict OPEN.
@@ -94,7 +94,7 @@ make signoff
 make test
 ```
 
-`make BENCH CORNER=slow` runs one bench at one corner while designing (for example `make ota1_loop CORNER=fast`). `make layout` draws the first integrator from layout/int1.tcl into build/layout and writes doc/int1_layout.png. `make extracted` (which runs `make layout` first) extracts ota1, sampler1 and nramp with Magic through `signoff extract` and joins the fingers of each transistor into one multi-finger instance, as the schematic writes it (scripts/join_fingers.py); the models configuration simulates those netlists, which cuts the whole circuit's CPU time by about a third against one instance per finger. The sign-off needs both, and `make signoff` and CI run them first. `make results` rewrites the table above from the last sign-off report. Records too long for CI are make targets whose results are kept in doc/crossings.rst: `make crossings` (each block's shortest bench at the crossing corners), `make calibration` and `make comparator_offset` (20 mismatch samples), `make mod_fullscale` and `make mod_recover` (whole-circuit runs at ±0.9 of full scale and after a step). `make timestep_repro` reproduces the whole-circuit stop of doc/failures/mod-dc-timestep.md in a short run, and `make slow_partial`, which `make signoff` and CI run after the sign-off, prints the figures of the stopped slow-corner mod_dc runs over the counted cycles that finished. `make sndr`, `make logic_bench` and `make logic_flow` run the model's SNDR bench and the controller's testbenches and flow alone; `make sndr_sweep` records the model's SNDR against input amplitude, `make sndr_budget` prints the model's SNDR with one impairment at a time at every corner from the sndr runs of a sign-off folder, and `make datasheet_plots` redraws the datasheet's plots from a sign-off folder (doc/datasheet.rst says which run made each).
+`make BENCH CORNER=slow` runs one bench at one corner while designing (for example `make ota1_loop CORNER=fast`). `make layout` draws the first integrator from layout/int1.tcl into build/layout and writes doc/int1_layout.png. `make extracted` (which runs `make layout` first) extracts ota1, sampler1 and nramp with Magic through `signoff extract` and joins the fingers of each transistor into one multi-finger instance, as the schematic writes it (scripts/join_fingers.py); the models configuration simulates those netlists, which cuts the whole circuit's CPU time by about a third against one instance per finger. The sign-off needs both, and `make signoff` and CI run them first. `make results` rewrites the table above from the last sign-off report. Records too long for CI are make targets whose results are kept in the crossing record: `make crossings` (each block's shortest bench at the crossing corners), `make calibration` and `make comparator_offset` (20 mismatch samples), `make mod_fullscale` and `make mod_recover` (whole-circuit runs at ±0.9 of full scale and after a step). `make timestep_repro` reproduces the whole-circuit stop of the failure note on the whole-circuit timestep stop in a short run, and `make slow_partial`, which `make signoff` and CI run after the sign-off, prints the figures of the stopped slow-corner mod_dc runs over the counted cycles that finished. `make sndr`, `make logic_bench` and `make logic_flow` run the model's SNDR bench and the controller's testbenches and flow alone; `make sndr_sweep` records the model's SNDR against input amplitude, `make sndr_budget` prints the model's SNDR with one impairment at a time at every corner from the sndr runs of a sign-off folder, and `make datasheet_plots` redraws the datasheet's plots from a sign-off folder (the datasheet says which run made each).
 
 The project needs `signoff`, the sign-off command installed on this kind of machine, together with ngspice, Magic, netgen, KLayout, Icarus Verilog, OpenROAD-flow-scripts under FLOW_HOME, the IHP SG13G2 kit under PDK_ROOT and Python 3 with pytest, NumPy and matplotlib (requirements.txt, installed by `make setup`). `signoff run signoff/plasd2.toml` judges every row of the specification on the transistors, `signoff run signoff/plasd2_cal.toml` judges the input short and the trim direction on one whole-circuit run (a configuration of its own, so that CI starts that long run at once beside the others), and `signoff run signoff/int1.toml` judges the drawn first integrator (DRC, LVS and its settling on the extracted layout). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list of open items, which CI prints.
 

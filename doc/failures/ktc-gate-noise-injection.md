@@ -4,4 +4,4 @@ The nramp input-referred noise was first injected at the nramp input on the dens
 
 The nramp noise now uses its own uniform 10 ns grid, which is still far above the 0.7 MHz loop crossover. The ps switch noise, which does act through the gate capacitance, keeps the dense grid in a separate source.
 
-The dense grid of the ps switch noise proved to be the same fault (ktc-slow-reduction.md). The ps noise now has its own grid, 1 ns over the last 45 ns before the pz fall and 10 to 50 ns elsewhere.
+The dense grid of the ps switch noise proved to be the same fault (failure note on the slow-corner ktc reduction). The ps noise now has its own grid, 1 ns over the last 45 ns before the pz fall and 10 to 50 ns elsewhere.
