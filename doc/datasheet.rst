@@ -260,7 +260,9 @@ the crossing record (plasd2 crossing corners, section 1).
 
 Each figure below is the worst over the corners and samples of its row in
 the CI sign-off run of commit 92fe1c4 (``.ci/run`` in a fresh clone with an
-empty HOME, 55.9 minutes on 8 cores). The
+empty HOME, 55.9 minutes on 8 cores). The CI run of commit 18e74e7 (52.9
+minutes), whose circuits and benches are those of 92fe1c4, gave every row
+figure of the README's results table unchanged. The
 source names what was simulated. "Transistors" means the blocks in ngspice,
 with the blocks named as extracted taken from their Magic extraction with
 the fingers of each transistor joined, and every other block from its
@@ -937,7 +939,7 @@ Ci1 / (Ci1 + Cs1 + wiring + gate) = 4.00 / (4.00 + 1.00 + 0.12 + 1.44) =
 10. Open items
 ==============
 
-The items below were open after the CI sign-off run of commit 92fe1c4. Each
+The items below were open after the CI sign-off runs of commits 92fe1c4 and 18e74e7. Each
 stands in the project's list of open items, which CI prints.
 
 - The slow-corner whole-circuit runs do not finish. ngspice stops with a
@@ -958,8 +960,10 @@ stands in the project's list of open items, which CI prints.
   tt, 4.26 dB at fast), its best figure after three recorded attempts.
   The residual is set by the input switch's noise reaching Cs1 through the
   Cs1-to-Cc divider, a term of the technique that only a smaller Cc
-  lowers, while the 9 pF nodes' swing grows about as 1/Cc and
-  nr_excursion already reads 308.9 of its 400 mV (estimate, not run).
-- A 160-cycle whole-circuit run takes 51.4 to 52.2 CPU minutes at tt and
-  fast in the CI run (cal_polarity 51.4), against aims of 20 minutes at tt
-  and 40 at every corner.
+  lowers. A halved Cc waits for a redraw of sampler1, because the 9 pF
+  nodes' swing grows about as 1/Cc and nr_excursion reads 308.9 of its
+  400 mV on the extraction.
+- A 160-cycle whole-circuit run takes 48.2 to 49.3 CPU minutes at tt and
+  fast in the CI run of commit 18e74e7 (cal_polarity 48.1; 51.4 to 52.2 in
+  that of 92fe1c4), against aims of 20 minutes at tt and 40 at every
+  corner.

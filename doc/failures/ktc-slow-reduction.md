@@ -59,9 +59,16 @@ What the runs show:
 - 3a, 3e: with noise reduction the input-leg and bottom-plate term is 27.7 uV at tt over 60 samples (28.9 over 24) and 31.1 uV at slow over 24 samples, and the p1b edge does not move it. The plan gives this term as the input switch's noise reaching Cs1 through the Cs1-to-Cc divider, kT Cc / Cs1^2: 31.5 uV at 27 C and 27.8 uV at -40 C for the drawn Cc (differential), or 36.2 and 31.9 uV with the extracted coupling from each bottom plate to its own cx node (36.5 fF on the positive side, 40.8 fF on the negative) added to Cc. The measured term lies within about 25 % of that formula, so it is the technique's own residual at this Cc rather than a bench or numerical effect (the bottom-plate switch's share is returned by the loop, as the unchanged figure over three p1b edges shows).
 - 3e, 3f: plain figures over 20 to 24 samples scatter far more than a Gaussian 15 % (the three thirds of run 3f give 64.8, 37.7 and 39.8 uV plain), so the plain figures of the 28-cycle budgets are not reliable, and the reductions are taken from the 128-sample runs of attempt 2.
 
-The only lever on the dominant term is Cc. Halving it would take about 3 dB off the input-leg term, but it nearly doubles the swing that the 9 pF nodes need to return a given charge through Cc, and nr_excursion already reads 308.9 mV of its 400 mV at fast (estimate from the divider, not run); it would also mean redrawing sampler1. Taking the extracted bottom-plate-to-cx coupling out by spacing those channel tracks would take about 1.1 dB off the input-leg term by the same formula, which gives about 1.6 dB at slow (estimate, not run), still short of 2 dB.
+The only lever on the dominant term is Cc. Halving it would take about 3 dB off the input-leg term by the same formula, and less off nramp's term, which scales with the feedback factor; on the attempt-2 figures that would give about 3 dB at slow (estimate, not run). Its cost is the swing that the 9 pF nodes need to return a given charge through Cc, which grows about as 1/Cc. A copy of sampler1 with Cc as four units in series (62.5 fF) was run in nr_excursion at fast on the schematic, the only netlist without a redraw (`signoff sim signoff/plasd2.toml nr_excursion --corner fast --schematic --samples 20 -j 1`, about 1 CPU minute per sample):
+
+| Cc | nominal (mV) | worst of 20 samples (mV) |
+|---|---|---|
+| 0.125 pF, as drawn | 55.2 | 92.1 (sample 18) |
+| 62.5 fF, copy | 88.9 | 151.8 (sample 10) |
+
+Both are well inside the 400 mV of the row on the schematic. The extraction of the drawn core, however, reads 308.9 mV at fast in CI, 3.4 times the schematic's worst case, for reasons not traced; scaled by the schematic's 1.65, a halved Cc on the drawn core would come to about 510 mV (estimate, not run). Whether it holds can only be told from a redraw of sampler1 and its extraction, which this attempt did not make; ktc itself does not run on the schematic (failure note on ktc's first time step). Taking the extracted bottom-plate-to-cx coupling out by spacing those channel tracks would take about 1.1 dB off the input-leg term, which gives about 1.6 dB at slow (estimate, not run), still short of 2 dB.
 
 ## Status
 
-After three recorded attempts the slow corner misses 2 dB with 1.08 dB as the best figure (attempt 2, 128 samples), and the row stays in signoff/pending with that figure. tt (3.12 dB) and fast (4.26 dB) meet it. nr_stability and nr_cm_stability are unchanged, since no attempt changed the circuit.
+After three recorded attempts the slow corner misses 2 dB with 1.08 dB as the best figure (attempt 2, 128 samples), and the row stays in signoff/pending with that figure. The next step is a halved Cc drawn and extracted, with ktc and nr_excursion on the extraction. tt (3.12 dB) and fast (4.26 dB) meet it. nr_stability and nr_cm_stability are unchanged, since no attempt changed the circuit.
 
