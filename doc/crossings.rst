@@ -464,14 +464,15 @@ ps (9.7 uV). A third attempt found the input-leg term to be the input
 switch's noise reaching Cs1 through the Cs1-to-Cc divider, 27.7 uV at tt
 over 60 samples, within about 25 % of kT Cc/Cs1^2 with the extracted
 coupling from each bottom plate to its cx node added to Cc (36.2 uV at 27
-C). Only a smaller Cc lowers it. A halved Cc raised nr_excursion's worst
-case at fast from 92.1 to 151.8 mV in a schematic copy, but the extraction
-reads 308.9 mV for the drawn Cc, so a halved Cc waits for a redraw of
-sampler1, and the slow corner stays listed in signoff/pending with 1.08 dB
-(failure note on the slow-corner ktc reduction). The schematic netlists of
-nramp and sampler1 now stop at the bench's first time step with and without
-the 10 fF per net, so the earlier schematic figures (3.36, 0.85 and 4.88 dB)
-were not reproduced (failure note on ktc's first time step).
+C). Only a smaller Cc lowers it. A fourth attempt halved Cc and redrew it:
+ktc gave 4.46 dB at tt (slow and fast stopped at their first time step), but
+nr_excursion on the extraction reached 580.9 mV against its 400 mV at fast
+(308.9 mV for the drawn Cc), so Cc stays at 0.125 pF and the slow corner
+stays listed in signoff/pending with 1.08 dB (failure note on the
+slow-corner ktc reduction). The schematic netlists of nramp and sampler1 now
+stop at the bench's first time step with and without the 10 fF per net, so
+the earlier schematic figures (3.36, 0.85 and 4.88 dB) were not reproduced
+(failure note on ktc's first time step).
 
 nr_excursion (nramp with both 9 pF loads, Cc and four cycles of its phases)
 ran at the three crossing corners with ``signoff sim crossings/crossings.toml

@@ -957,12 +957,12 @@ stands in the project's list of open items, which CI prints.
   with the in-band noise (section 6).
 - The ktc bench gives 1.08 dB of sampling-phase reduction at slow against
   the 2 dB aim on the joined extraction of nramp and sampler1 (3.12 dB at
-  tt, 4.26 dB at fast), its best figure after three recorded attempts.
+  tt, 4.26 dB at fast), its best figure after four recorded attempts.
   The residual is set by the input switch's noise reaching Cs1 through the
   Cs1-to-Cc divider, a term of the technique that only a smaller Cc
-  lowers. A halved Cc waits for a redraw of sampler1, because the 9 pF
-  nodes' swing grows about as 1/Cc and nr_excursion reads 308.9 of its
-  400 mV on the extraction.
+  lowers. Cc halved and redrawn gave 4.46 dB at tt but took nr_excursion
+  on the extraction from 308.9 to 580.9 mV against its 400 mV at fast, so
+  the drawn Cc stays at 0.125 pF.
 - A 160-cycle whole-circuit run takes 48.2 to 49.3 CPU minutes at tt and
   fast in the CI run of commit 18e74e7 (cal_polarity 48.1; 51.4 to 52.2 in
   that of 92fe1c4), against aims of 20 minutes at tt and 40 at every

@@ -244,12 +244,12 @@ The table below lists every finding.
        that term to be the input switch's noise reaching Cs1 through the
        Cs1-to-Cc divider, within about 25 % of kT Cc/Cs1^2 once the
        extracted bottom-plate-to-cx coupling is added to Cc: a term of the
-       technique that only a smaller Cc lowers. A halved Cc would give
-       about 3 dB at slow (estimate); in a schematic copy it raised
-       nr_excursion's worst case at fast from 92.1 to 151.8 mV, but the
-       extraction reads 308.9 of the 400 mV for the drawn Cc, so it waits
-       for a redraw of sampler1. The slow corner stays open with 1.08 dB,
-       its best figure after three recorded attempts.
+       technique that only a smaller Cc lowers. A fourth attempt halved Cc
+       and redrew it: ktc gave 4.46 dB at tt (slow and fast stopped at
+       their first time step), but nr_excursion on the extraction reached
+       580.9 mV against its 400 mV at fast, so the drawn Cc stays at
+       0.125 pF. The slow corner stays open with 1.08 dB, its best figure
+       after four recorded attempts.
      - ktc_reduction at tt (CI), ktc at slow and fast in the crossing
        record, failure note on the slow-corner ktc reduction
      - yes, slow corner open

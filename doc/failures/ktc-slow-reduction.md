@@ -66,9 +66,21 @@ The only lever on the dominant term is Cc. Halving it would take about 3 dB off 
 | 0.125 pF, as drawn | 55.2 | 92.1 (sample 18) |
 | 62.5 fF, copy | 88.9 | 151.8 (sample 10) |
 
-Both are well inside the 400 mV of the row on the schematic. The extraction of the drawn core, however, reads 308.9 mV at fast in CI, 3.4 times the schematic's worst case, for reasons not traced; scaled by the schematic's 1.65, a halved Cc on the drawn core would come to about 510 mV (estimate, not run). Whether it holds can only be told from a redraw of sampler1 and its extraction, which this attempt did not make; ktc itself does not run on the schematic (failure note on ktc's first time step). Taking the extracted bottom-plate-to-cx coupling out by spacing those channel tracks would take about 1.1 dB off the input-leg term, which gives about 1.6 dB at slow (estimate, not run), still short of 2 dB.
+Both are well inside the 400 mV of the row on the schematic. The extraction of the drawn core, however, reads 308.9 mV at fast in CI, 3.4 times the schematic's worst case, for reasons not traced; scaled by the schematic's 1.65, a halved Cc on the drawn core would come to about 510 mV (estimate; attempt 4 below redrew it and measured 580.9 mV). ktc does not run on the schematic (failure note on ktc's first time step), so its gain needs the redraw too. Taking the extracted bottom-plate-to-cx coupling out by spacing those channel tracks would take about 1.1 dB off the input-leg term, which gives about 1.6 dB at slow (estimate, not run), still short of 2 dB.
+
+## Attempt 4: Cc halved and redrawn
+
+Cc became four units in series on each side (62.5 fF) in sampler1's netlist and in its drawing (the Cc row of the first integrator's layout script with eight units, mirrored about the axis), in a scratch copy of the project. int1 passed DRC and LVS and its two rows (`signoff run signoff/int1.toml`). On the joined extraction:
+
+| bench | command | result |
+|---|---|---|
+| ktc | `signoff sim signoff/plasd2.toml ktc --corner tt,slow,fast -j 3` | tt 4.46 dB (plain 54.3, nr 32.5 uV; total 1.68 dB); slow and fast stopped at their first time step (1.3e-14 s and 4.5e-13 s, node vcm), no value |
+| nr_excursion | `signoff sim signoff/plasd2.toml nr_excursion --corner slow,fast -j 3`, 20 mismatch samples each | missed: 351.9 to 497.1 mV at slow, 442.7 to 580.9 mV at fast, 31 of 40 samples above 400 mV |
+| nr_loop | `signoff sim signoff/plasd2.toml nr_loop --corner tt,slow,fast -j 2` | nr_stability 96.3 deg, nr_cm_stability 69.5 deg, both met |
+
+At tt the residual fell from 38.3 to 32.5 uV, as the divider term predicts (32.7 uV with the input-leg term 3 dB lower), and the reduction rose from 3.12 to 4.46 dB. The 9 pF nodes' excursion rose by 1.9 times on the extraction, from 308.9 mV to 580.9 mV at fast, past the 400 mV linear range of nramp's output. The change was therefore not kept: the drawn Cc stays at 0.125 pF. Three units in series (83 fF) would by the same 1/Cc scaling give about 450 mV of excursion, still above 400 mV, for about 1.8 dB less on the input-leg term (estimate, not run). With the excursion limit set by nramp's linear range and Cs1 fixed at 1 pF by the specification, the slow-corner reduction is out of reach with this nramp; the lever left is a redesign of nramp for a wider linear output range, which was not tried.
 
 ## Status
 
-After three recorded attempts the slow corner misses 2 dB with 1.08 dB as the best figure (attempt 2, 128 samples), and the row stays in signoff/pending with that figure. The next step is a halved Cc drawn and extracted, with ktc and nr_excursion on the extraction. tt (3.12 dB) and fast (4.26 dB) meet it. nr_stability and nr_cm_stability are unchanged, since no attempt changed the circuit.
+After four recorded attempts the slow corner misses 2 dB with 1.08 dB as the best figure (attempt 2, 128 samples), and the row stays in signoff/pending with that figure. tt (3.12 dB) and fast (4.26 dB) meet it. nr_stability and nr_cm_stability are unchanged, since the one attempt that changed the circuit (attempt 4) was not kept.
 
