@@ -260,9 +260,10 @@ the crossing record (plasd2 crossing corners, section 1).
 
 Each figure below is the worst over the corners and samples of its row in
 the CI sign-off run of commit 92fe1c4 (``.ci/run`` in a fresh clone with an
-empty HOME, 55.9 minutes on 8 cores). The CI run of commit 18e74e7 (52.9
-minutes), whose circuits and benches are those of 92fe1c4, gave every row
-figure of the README's results table unchanged. The
+empty HOME, 55.9 minutes on 8 cores). The CI runs of commits 18e74e7
+(52.9 minutes) and c209b6a (48.6 minutes), whose circuits and benches are
+those of 92fe1c4, gave every row figure of the README's results table
+unchanged. The
 source names what was simulated. "Transistors" means the blocks in ngspice,
 with the blocks named as extracted taken from their Magic extraction with
 the fingers of each transistor joined, and every other block from its
@@ -939,7 +940,7 @@ Ci1 / (Ci1 + Cs1 + wiring + gate) = 4.00 / (4.00 + 1.00 + 0.12 + 1.44) =
 10. Open items
 ==============
 
-The items below were open after the CI sign-off runs of commits 92fe1c4 and 18e74e7. Each
+The items below were open after the CI sign-off runs of commits 92fe1c4 and c209b6a. Each
 stands in the project's list of open items, which CI prints.
 
 - The slow-corner whole-circuit runs do not finish. ngspice stops with a
@@ -963,7 +964,7 @@ stands in the project's list of open items, which CI prints.
   lowers. Cc halved and redrawn gave 4.46 dB at tt but took nr_excursion
   on the extraction from 308.9 to 580.9 mV against its 400 mV at fast, so
   the drawn Cc stays at 0.125 pF.
-- A 160-cycle whole-circuit run takes 48.2 to 49.3 CPU minutes at tt and
-  fast in the CI run of commit 18e74e7 (cal_polarity 48.1; 51.4 to 52.2 in
+- A 160-cycle whole-circuit run takes 45.0 to 45.5 CPU minutes at tt and
+  fast in the CI run of commit c209b6a (cal_polarity 44.4; 51.4 to 52.2 in
   that of 92fe1c4), against aims of 20 minutes at tt and 40 at every
   corner.
