@@ -964,7 +964,7 @@ stands in the project's list of open items, which CI prints.
   lowers. Cc halved and redrawn gave 4.46 dB at tt but took nr_excursion
   on the extraction from 308.9 to 580.9 mV against its 400 mV at fast, so
   the drawn Cc stays at 0.125 pF.
-- A 160-cycle whole-circuit run takes 45.0 to 45.5 CPU minutes at tt and
+- A 160-cycle whole-circuit run takes 44.8 to 45.5 CPU minutes at tt and
   fast in the CI run of commit c209b6a (cal_polarity 44.4; 51.4 to 52.2 in
   that of 92fe1c4), against aims of 20 minutes at tt and 40 at every
   corner.
