@@ -7,7 +7,7 @@ CAL_CONFIG := signoff/plasd2_cal.toml
 CORNER  ?= tt
 BENCHES := mod_dc ota1_loop ota2_loop nr_loop int1_settle noise ktc \
            trim_sweep clock_phases comparator_delay sndr
-LOGIC   := logic_bench logic_flow
+LOGIC   := logic_bench logic_flow dec_bench
 
 CROSSINGS        := crossings/crossings.toml
 CROSSING_CORNERS := fast_hot_low,slow_bcs,fast_wcs
@@ -81,7 +81,7 @@ $(BENCHES):
 cal_polarity:
 	signoff sim $(CAL_CONFIG) $@ --corner tt
 
-# Calibration logic: the Icarus testbenches and the OpenROAD flow
+# Logic: the Icarus testbenches and the OpenROAD flow
 $(LOGIC):
 	signoff sim $(CONFIG) $@
 

@@ -1,15 +1,15 @@
 # ==========================================================================
-# logic_flow.py - plasd2_cal through the OpenROAD flow to routing
+# logic_flow.py - plasd2_logic through the OpenROAD flow to routing
 # ==========================================================================
-"""Places and routes plasd2_cal on ihp-sg13g2 and times the routed result.
+"""Places and routes plasd2_logic on ihp-sg13g2 and times the routed result.
 
-Runs the kit's stock OpenROAD flow with flow/plasd2_cal/config.mk up to
+Runs the kit's stock OpenROAD flow with flow/plasd2_logic/config.mk up to
 detailed routing, in SIGNOFF_DIR or, when it is unset, a new temporary
-folder. flow/plasd2_cal/report.tcl then reads the routed database once for
+folder. flow/plasd2_logic/report.tcl then reads the routed database once for
 each Liberty corner. Prints ``violations``, ``setup_slack_ns`` and
 ``hold_slack_ns`` (the worst of both corners), the figures of each corner,
-and the flow's wall and CPU seconds. A failed flow step, a crashed report or
-a missing figure exits non-zero.
+the standard-cell and core areas, and the flow's wall and CPU seconds. A
+failed flow step, a crashed report or a missing figure exits non-zero.
 """
 
 import os
@@ -23,8 +23,8 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-FLOW = ROOT / "flow" / "plasd2_cal"
-DESIGN = "plasd2_cal"
+FLOW = ROOT / "flow" / "plasd2_logic"
+DESIGN = "plasd2_logic"
 PLATFORM = "ihp-sg13g2"
 CORES = "2"
 FLOW_TIMEOUT_S = 3600
@@ -100,11 +100,16 @@ def route(folder, flow_home):
         raise FlowError(f"the flow left no {database}")
 
     router_log = work / "logs" / PLATFORM / DESIGN / "base" / "5_2_route.log"
-    counts = re.findall(r"Number of violations = (\d+)\.",
-                        router_log.read_text(errors="replace") if router_log.is_file() else "")
+    router_text = router_log.read_text(errors="replace") if router_log.is_file() else ""
+    counts = re.findall(r"Number of violations = (\d+)\.", router_text)
     if not counts:
         raise FlowError(f"{router_log} gives no violation count")
-    return database, int(counts[-1]), wall, cpu
+
+    # Routed standard cells, before the fill cells go in
+    areas = re.findall(r"^Design area ([0-9.]+) um\^2 ([0-9.]+)% utilization\.", router_text, re.M)
+    if not areas:
+        raise FlowError(f"{router_log} gives no design area")
+    return database, int(counts[-1]), float(areas[-1][0]), wall, cpu
 
 
 def report(folder, database, flow_home, kit_lib):
@@ -113,13 +118,13 @@ def report(folder, database, flow_home, kit_lib):
         work = folder / f"report_{corner}"
         work.mkdir(exist_ok=True)
         env = dict(os.environ,
-                   PLASD2_CAL_ODB=str(database),
-                   PLASD2_CAL_SDC=str(FLOW / "constraint.sdc"),
-                   PLASD2_CAL_LIBERTY=str(kit_lib / liberty),
-                   PLASD2_CAL_CORNER=corner,
-                   PLASD2_CAL_RCX=str(flow_home / "platforms" / PLATFORM / "rcx_patterns.rules"),
-                   PLASD2_CAL_WORK=str(work),
-                   PLASD2_CAL_DRC="1" if corner == CORNERS[0][0] else "0")
+                   PLASD2_LOGIC_ODB=str(database),
+                   PLASD2_LOGIC_SDC=str(FLOW / "constraint.sdc"),
+                   PLASD2_LOGIC_LIBERTY=str(kit_lib / liberty),
+                   PLASD2_LOGIC_CORNER=corner,
+                   PLASD2_LOGIC_RCX=str(flow_home / "platforms" / PLATFORM / "rcx_patterns.rules"),
+                   PLASD2_LOGIC_WORK=str(work),
+                   PLASD2_LOGIC_DRC="1" if corner == CORNERS[0][0] else "0")
         log = folder / f"report_{corner}.log"
         text = run(["openroad", "-no_init", "-no_splash", "-exit", str(FLOW / "report.tcl")],
                    log, work, env, REPORT_TIMEOUT_S)
@@ -128,8 +133,9 @@ def report(folder, database, flow_home, kit_lib):
             if abs(value) >= NO_PATH_NS:
                 raise FlowError(f"{log}: no {kind} path was timed at {corner}")
             figures[f"{kind}_slack_ns_{corner}"] = value
-        if env["PLASD2_CAL_DRC"] == "1":
+        if env["PLASD2_LOGIC_DRC"] == "1":
             figures["check_violations"] = int(figure("route_violations", text, log))
+            figures["core_area_um2"] = figure("core_area_um2", text, log)
     return figures
 
 
@@ -140,7 +146,7 @@ def main():
     try:
         flow_home = environment_folder("FLOW_HOME")
         kit_lib = environment_folder("PDK_ROOT") / PLATFORM / "libs.ref" / "sg13g2_stdcell" / "lib"
-        database, router_violations, wall, cpu = route(folder, flow_home)
+        database, router_violations, cell_area, wall, cpu = route(folder, flow_home)
         figures = report(folder, database, flow_home, kit_lib)
     except FlowError as error:
         print(f"logic_flow: {error}", file=sys.stderr)
@@ -158,6 +164,8 @@ def main():
         print(f"hold_slack_ns_{corner} = {figures[f'hold_slack_ns_{corner}']:.4f}")
     print(f"router_violations = {router_violations}")
     print(f"check_violations = {figures['check_violations']}")
+    print(f"cell_area_um2 = {cell_area:.0f}")
+    print(f"core_area_um2 = {figures['core_area_um2']:.0f}")
     print(f"flow_wall_s = {wall:.0f}")
     print(f"flow_cpu_s = {cpu:.0f}")
     return 0

@@ -215,6 +215,9 @@ rising edge of clk, where bs is stable.
      - out
      - 32 in reset, the trial codes during the search, then the final code
 
+The decimator plasd2_dec and the logic top plasd2_logic, which holds both
+pieces of logic, are described in section 10.
+
 4. Operating conditions
 =======================
 
@@ -409,7 +412,7 @@ The rows of the specification are listed below.
      - CI 92fe1c4
 
 The density and agreement rows have no figure at the slow corner because
-both slow-corner whole-circuit runs stop in ngspice (section 10). Up to the
+both slow-corner whole-circuit runs stop in ngspice (section 11). Up to the
 stop, make slow_partial reads the same runs' bit streams. At xin = +0.3 the
 62 counted cycles that finished hold 39 ones (density 0.6290) against 0.6129
 for the ideal loop over the same cycles, and at xin = -0.3 the 28 finished
@@ -814,7 +817,7 @@ With noise reduction the residual is 38 to 40 uV at every corner while
 plain sampling scales with temperature, so the slow corner misses the 2 dB
 aim. A noise budget per source at tt puts most of the residual in the input
 leg and bottom-plate switch term, which the noise reduction hardly lowers
-(28.9 uV against 32.6 uV plain). Its cause is open (section 10).
+(28.9 uV against 32.6 uV plain). Its cause is open (section 11).
 
 8. Calibration
 ==============
@@ -937,7 +940,291 @@ Ci1 / (Ci1 + Cs1 + wiring + gate) = 4.00 / (4.00 + 1.00 + 0.12 + 1.44) =
    plus the phase at unity gain. Plotted with ``python3 scripts/plots.py
    loop RUN_FOLDER``.
 
-10. Open items
+10. Decimator
+=============
+
+The decimator plasd2_dec (rtl/plasd2_dec.sv) turns the bit stream into
+20-bit signed words that the transceiver's monitor firmware reads. It runs
+from VDDD on sg13g2_stdcell cells and takes every input on the rising edge
+of clk, where bs is stable, as the calibration controller does. A
+fourth-order cascaded integrator-comb filter decimates by 32 to 8 kS/s, and
+a symmetric 63-tap FIR filter decimates by 2 to 4 kS/s. The FIR filter
+corrects the comb's droop, is flat to 1 kHz and stops from 1.5 kHz, so that
+the modulator's shaped noise between 1 and 2 kHz stays out of every single
+word. A second mode averages 16 words into one at 250 S/s for slow monitor
+signals, which cuts the noise bandwidth to 125 Hz.
+
+The decimator has the pins below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - pin
+     - direction
+     - function
+   * - clk
+     - in
+     - the modulator's 256 kHz clock
+   * - rst_n
+     - in
+     - asynchronous reset, active low; its release passes two flip-flops, as
+       in plasd2_cal
+   * - bs
+     - in
+     - the modulator's bit stream
+   * - cal_done
+     - in
+     - from plasd2_cal on the same clock, taken without a synchroniser
+   * - mode
+     - in
+     - 0 for 4 kS/s words, 1 for 250 S/s averages; from the monitor
+       firmware's register through a two-flop synchroniser
+   * - word[19:0]
+     - out
+     - signed output word, 0 after reset, held until the next output
+   * - word_valid
+     - out
+     - high for one clock with each new word, low after reset
+
+The logic top plasd2_logic (rtl/plasd2_logic.sv) holds plasd2_cal and
+plasd2_dec. cal_done runs from the controller into the decimator and also
+leaves the top as a pin. The top's inputs are clk, rst_n, bs and mode, and
+its outputs are trim[5:0], cal_short, cal_done, word[19:0] and word_valid.
+
+10.1 Filter arithmetic
+----------------------
+
+The arithmetic is integer throughout, and the RTL and the integer model
+(plasd2/decimator.py) agree bit for bit. Each bit enters as +1 for a one and
+-1 for a zero. The stages and their widths are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 46 22
+
+   * - stage
+     - rate
+     - arithmetic
+     - width
+   * - comb integrators
+     - 256 kHz
+     - four in cascade, modulo 2^22
+     - 22 bits
+   * - comb differentiators
+     - 8 kHz
+     - fourth difference of every 32nd value of the last integrator
+     - 22 bits, range ±2^20
+   * - sample
+     - 8 kHz
+     - divided by 16, rounded half away from zero
+     - 18 bits, range ±2^16
+   * - FIR filter
+     - 4 kHz
+     - 63 symmetric taps whose sum is 2^17, applied to every second sample
+     - 36-bit accumulator
+   * - word
+     - 4 kHz
+     - divided by 2^14, rounded half away from zero, saturated to
+       ±(2^19 - 1)
+     - 20 bits
+   * - average
+     - 250 Hz
+     - sum of 16 consecutive words divided by 16, rounded half away from
+       zero
+     - 24-bit sum
+
+The taps are in plasd2/dec_coefficients.txt and, as the same integers, in
+rtl/plasd2_dec_coefficients.svh. Both are written by
+scripts/dec_coefficients.py. The integrators wrap as they count, but the
+comb's output is exact, because an all-ones stream drives it to exactly
++2^20, within its 22 bits. The samples are kept in a circular buffer of 64 entries. The FIR
+filter makes one multiply-accumulate per clock, 63 per word, with its read
+pointer latched at the start of each sweep. A new sample arrives every 32
+clocks, in the middle of a sweep, and is written into the one entry that
+the sweep does not read.
+
+The response of comb and FIR filter together, computed from the taps with
+``python3 -m plasd2.decimator`` (model), is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - quantity
+     - value
+   * - passband ripple, 0 to 1 kHz
+     - 0.007 dB
+   * - stopband attenuation, 1.5 to 4 kHz
+     - at least 64.1 dB
+   * - rejection of every band that folds onto 0 to 1 kHz at 4 kS/s
+     - at least 67.6 dB (worst at 7 kHz)
+   * - group delay
+     - 1,054 clocks (4.12 ms)
+
+.. figure:: decimator_response.png
+   :width: 800px
+
+   Figure 8. Response of the comb and FIR filter against frequency,
+   computed from the taps (model). Plotted with ``python3
+   scripts/dec_plots.py response``.
+
+10.2 Words and their timing
+---------------------------
+
+A DC input of xin times full scale gives a ones density of 0.5 + 0.4 xin,
+so a word reads 0.8 x 2^19 x xin. The input of +1 V reads +419,430 and
+-1 V reads -419,430, so one step of the word is 2.38 uV at the input. The
+word saturates at ±524,287, which only an input beyond full scale or the
+filter's overshoot after a large step reaches. Such an input reads as the
+largest word of its own sign.
+
+The edges are counted from the first rising edge at which the filter takes
+a bit after the reset, which is the third rising edge after rst_n rises.
+The same edge starts the calibration search. Word m takes its newest sample
+at edge 64m + 64. Its output is seen with word_valid high at edge
+64m + 64 + 65 in both modes. The centre of a word's response lies 1,058
+clocks before edge 64m + 64, so a word leaves 1,123 clocks (4.39 ms) after
+the centre of the input that it stands for. An average carries the index of
+its last word, so it leaves 1,603 clocks (6.26 ms) after its own centre.
+
+The two modes are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 72
+
+   * - mode
+     - output rate
+     - output
+   * - 0
+     - 4 kS/s
+     - every clean word
+   * - 1
+     - 250 S/s
+     - the average of each block of 16 consecutive clean words, with the
+       blocks counted from the first clean word after a restart
+
+10.3 Validity after reset, cal_done and a mode change
+-----------------------------------------------------
+
+The filters still hold the shorted input and the trial codes when cal_done
+rises, so the decimator flags no word valid until they hold only new input.
+The fill count restarts at the reset, at every edge at which cal_done
+differs from its value at the edge before, and at every edge at which the
+synchronised mode changes. The mode pin is sampled through two flip-flops,
+so the mode in effect at edge n is the pin's value at edge n - 2. After a restart at edge r, the first clean word is the first whose 63
+samples hold only bits taken at or after edge r, which is word
+ceil((r + 2048) / 64). A word m is clean when cal_done is high at edge
+64m + 64 and m is at least the first clean word of the latest restart at or
+before that edge. No word is output while cal_done is low, so nothing comes
+out during the calibration search.
+
+After cal_done rises the first word comes 2,177 to 2,240 clocks later
+(8.50 to 8.75 ms). The search lasts 29,376 = 459 x 64 clocks, so with
+plasd2_cal cal_done is first seen high at edge 29,376, and the first word
+is word 491 at edge 31,553 (123.3 ms after the reset is released). The word
+judged on the edge that first sees cal_done is held back, because it is
+made only of calibration input (failure note on a stale word when cal_done
+is first seen on a word edge). In the averaging mode the first average
+follows 960 clocks after the first word, once its block of 16 clean words
+is complete.
+
+A mode change restarts the count in the same way. The words made before it
+in the old mode are output as usual, and a block of the averaging mode that
+is not yet complete at a restart is dropped.
+
+10.4 Results
+------------
+
+The decimator's rows are listed below. The SNDR rows are judged on the
+sndr bench's record, 250 Hz at -3 dBFS, decimated by the integer model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 17 13 14 14 30 12
+
+   * - row
+     - limit
+     - worst figure
+     - where
+     - source
+     - run
+   * - dec_bench
+     - 0 failures
+     - pending
+     - once
+     - RTL (Icarus) against the integer model
+     - pending
+   * - dec_reset
+     - 0 unknown outputs
+     - pending
+     - once
+     - RTL (Icarus)
+     - pending
+   * - word_sndr_loss
+     - <= 0.5 dB
+     - pending
+     - tt, slow, fast
+     - model (loop model and integer decimator)
+     - pending
+   * - word_single_sndr
+     - >= 78 dB
+     - pending
+     - tt, slow, fast
+     - model (loop model and integer decimator)
+     - pending
+   * - logic_route
+     - 0 violations
+     - 0
+     - once
+     - routed netlist (OpenROAD flow)
+     - logic_flow outside CI
+   * - logic_setup
+     - >= 0 ns
+     - 1905.31 ns
+     - slow, 5 % derate
+     - routed netlist (OpenROAD flow)
+     - logic_flow outside CI
+   * - logic_hold
+     - >= 0 ns
+     - 0.110 ns
+     - fast, 5 % derate
+     - routed netlist (OpenROAD flow)
+     - logic_flow outside CI
+   * - cell area
+     - none
+     - 202,888 um2
+     - core 580 um square
+     - routed netlist (OpenROAD flow)
+     - logic_flow outside CI
+
+The logic top goes through the stock OpenROAD flow with flow/plasd2_logic,
+under the controller's constraints. bs is timed from the rising edge before
+it, and rst_n and mode are not timed against clk, because each passes a
+two-flop synchroniser first. Every output must settle
+within half a period, and both Liberty corners of sg13g2_stdcell are timed
+with a 5 % derate. Synthesis gives about 176,400 um2 of cells with 1,531
+flip-flops, 1,152 of them in the sample buffer. That is about twice the
+rough synthesis of a third-order comb with 47 taps (92,000 um2, plasd2
+design review, finding R26), so the core is 580 um square rather than the
+420 um expected there. The synthesised cells fill
+0.53 of it, which leaves the RTL a fifth to grow before placement reaches
+its density of 0.65, and the routed cells fill 0.61. Hold repair adds 1,413
+delay cells (23,074 um2), 1,151 of them on the loops that hold the entries
+of the sample buffer, and the clock tree adds 394 buffers (sg13g2_buf_4).
+Two runs of the same flow on two threads took 18 and 21 minutes and 34 and
+40 CPU minutes, most of it in detailed routing.
+
+.. figure:: decimator_spectrum.png
+   :width: 800px
+
+   Figure 9. Spectrum of 2,048 consecutive words of the sndr bench's record
+   at tt, 250 Hz at -3 dBFS (model with the parameters of the sndr bench,
+   integer decimator, run pending). Plotted with ``python3
+   scripts/dec_plots.py spectrum RUN_FOLDER``.
+
+11. Open items
 ==============
 
 The items below were open after the CI sign-off runs of commits 92fe1c4 and c209b6a. Each

@@ -17,8 +17,7 @@ R10 come from the first review of the plan. S1 comes from a second reading of
 the plan and the specification. R11 to R19 come from the review of the first
 whole circuit and of the plan for the drawn first integrator. R20 to R22 and
 R29 come from the review of the corners, layout, model and logic work. R23
-to R28 concern the plan of the decimator, which is not built yet, and are
-not listed here.
+to R28 come from the review of the decimator's plan.
 
 2. Findings
 ===========
@@ -262,6 +261,76 @@ The table below lists every finding.
        adds 1 % to each plate of Cs1 and takes 2 % off Cc. The schematics
        now stop at the first step with and without it, cause not found.
      - ktc at tt (row ktc_reduction)
+     - yes
+   * - R23
+     - An input beyond full scale wrapped to a large negative word: an
+       all-ones stream drives the comb one bit beyond N log2(R) + 1 bits
+       and the word one beyond the largest 20-bit value, and the FIR
+       overshoots a step by 6.4 %.
+     - serious
+     - Comb registers of 22 bits for the fourth-order comb (its full
+       +-2^20 range), comb samples and words rounded half away from zero,
+       two guard bits in the 36-bit FIR accumulator, and the word
+       saturated to +-(2^19 - 1).
+     - dec_bench cases dec_case_overrange (loop at +-1.4 V, 8,000 ones
+       and 8,000 zeros) and dec_case_step (steps to +-0.95 of the
+       reference), word for word against the integer model; pytest
+       test_full_scale_stream_saturates_without_wrapping; the planted
+       fault plasd2_dec_comb_width (21-bit comb registers) fails dec_bench
+     - yes
+   * - R24
+     - A single 4 kS/s word missed 78 dB with a stopband from 3 kHz,
+       because the shaped noise between 1 and 3 kHz stayed in the words.
+     - serious
+     - A 63-tap droop-correcting FIR by 2, flat to 1 kHz within 0.007 dB
+       and 64.1 dB down from 1.5 kHz, computed from its coefficients.
+     - sndr (row word_single_sndr at tt, slow and fast)
+     - yes
+   * - R25
+     - Stale words were flagged valid right after calibration, because the
+       filters filled long before cal_done rose.
+     - serious
+     - The fill count restarts at the edge that first sees cal_done
+       changed and at the edge where the synchronised mode changes, and
+       word_valid stays low until a word's 63 samples hold only bits
+       taken from then on (word 32 after reset, about 33 words after a
+       restart) and while cal_done is low. A restart one edge after
+       cal_done, as first planned, still let one stale word through on
+       the edge where plasd2_cal raises cal_done (failure note on the
+       stale word at cal_done).
+     - dec_bench cases dec_case_short (cal_done first seen at edge
+       29,376, as plasd2_cal raises it), dec_case_tone, dec_case_mode and
+       dec_case_average; pytest tests of every phase of cal_done within a
+       word
+     - yes
+   * - R26
+     - The decimator did not fit the controller's floorplan.
+     - minor
+     - The fourth-order comb, the 63 taps and the 64-entry sample buffer
+       synthesise to about 176,400 um2 with 1,531 flip-flops, twice the
+       rough estimate, so the logic top plasd2_logic has a core of 580 um
+       square (0.53 filled at synthesis, 0.61 routed).
+     - logic_flow (cell_area_um2, core_area_um2)
+     - yes
+   * - R27
+     - A bench expecting the words to match the stream would have failed
+       a correct droop-correcting filter. A third-order comb also let the
+       shaped noise near 7 kHz fold into the band, 0.44 dB of loss on the
+       ideal loop.
+     - minor
+     - The words' in-band SNDR is judged against the stream's on the same
+       record, skipping the start-up, within 0.5 dB. A fourth-order comb
+       takes the loss on the ideal loop to 0.13 dB.
+     - sndr (row word_sndr_loss at tt, slow and fast)
+     - yes
+   * - R28
+     - A new sample arrives in the middle of each FIR sweep, so a
+       shifting delay line would hand half the taps a sample one step too
+       new.
+     - minor
+     - A circular buffer of 64 entries for the 63 taps, with the read
+       pointer latched at the start of each sweep.
+     - dec_bench, every word of the six cases against the integer model
      - yes
    * - R29
      - ota1_loop read a flat, negative-real loop gain of 73.3 dB at 10 Hz

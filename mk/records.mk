@@ -38,3 +38,5 @@ datasheet_plots:
 	    --run "ota1 extracted, $(PLOT_RUNS)/ota1_loop/fast"
 	$(PYTHON) scripts/plots.py noise $(wildcard $(PLOT_RUNS)/noise/slow_temp_85*) \
 	    --run "ota1 extracted, $(PLOT_RUNS)/noise, slow at 85 C"
+	$(PYTHON) scripts/dec_plots.py response
+	$(PYTHON) scripts/dec_plots.py spectrum $(SNDR_RUN) --run "model and integer decimator, $(SNDR_RUN)"

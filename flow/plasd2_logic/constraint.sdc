@@ -1,5 +1,5 @@
 # ==========================================================================
-# constraint.sdc - 256 kHz clock and ports of plasd2_cal
+# constraint.sdc - 256 kHz clock and ports of plasd2_logic
 # ==========================================================================
 # The flow reads its synthesis target from a literal clk_period line, so
 # the period must stay a plain number here.
@@ -19,11 +19,12 @@ set_clock_uncertainty 0.1 [get_clocks clk]
 # rising edge, so its delays count from the rising edge before.
 set_input_delay -clock clk -min [expr {$half_period + 20.0}] [get_ports bs]
 set_input_delay -clock clk -max [expr {$half_period + 40.0}] [get_ports bs]
-set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {bs rst_n}]
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {bs rst_n mode}]
 
-# rst_n reaches only the two flops of the reset synchroniser, whose release
-# is retimed to clk, so its timing against clk is not checked.
-set_false_path -from [get_ports rst_n]
+# rst_n reaches only the reset synchronisers and mode, written by the
+# monitor firmware at any time, only the first flop of a two-flop
+# synchroniser. Both are retimed to clk, so neither is timed against it.
+set_false_path -from [get_ports {rst_n mode}]
 
 # --------------------------------------------------------------------------
 # Outputs

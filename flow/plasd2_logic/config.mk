@@ -1,19 +1,22 @@
 # ==========================================================================
-# config.mk - OpenROAD flow set-up of plasd2_cal on ihp-sg13g2
+# config.mk - OpenROAD flow set-up of plasd2_logic on ihp-sg13g2
 # ==========================================================================
-PLASD2_CAL_FLOW := $(abspath $(dir $(DESIGN_CONFIG)))
-PLASD2_ROOT     := $(abspath $(PLASD2_CAL_FLOW)/../..)
-KIT_LIB         := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+PLASD2_LOGIC_FLOW := $(abspath $(dir $(DESIGN_CONFIG)))
+PLASD2_ROOT       := $(abspath $(PLASD2_LOGIC_FLOW)/../..)
+KIT_LIB           := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 
 # --------------------------------------------------------------------------
 # Design
 # --------------------------------------------------------------------------
-export DESIGN_NAME     = plasd2_cal
-export DESIGN_NICKNAME = plasd2_cal
+export DESIGN_NAME     = plasd2_logic
+export DESIGN_NICKNAME = plasd2_logic
 export PLATFORM        = ihp-sg13g2
 
-export VERILOG_FILES = $(PLASD2_ROOT)/rtl/plasd2_cal.sv
-export SDC_FILE      = $(PLASD2_CAL_FLOW)/constraint.sdc
+export VERILOG_FILES        = $(PLASD2_ROOT)/rtl/plasd2_logic.sv \
+                              $(PLASD2_ROOT)/rtl/plasd2_cal.sv \
+                              $(PLASD2_ROOT)/rtl/plasd2_dec.sv
+export VERILOG_INCLUDE_DIRS = $(PLASD2_ROOT)/rtl
+export SDC_FILE             = $(PLASD2_LOGIC_FLOW)/constraint.sdc
 
 # A 3.9 us period leaves ABC nothing to gain from its speed script
 export ABC_AREA = 1
@@ -29,9 +32,12 @@ export TYP_LIB_FILES  = $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib
 # --------------------------------------------------------------------------
 # Floorplan
 # --------------------------------------------------------------------------
-# The power ring needs a core of at least 100 um placed 20 um inside the die.
-export DIE_AREA      = 0 0 180 180
-export CORE_AREA     = 20 20 160 160
+# The synthesised cells (about 176,000 um2) fill 0.53 of the core, so the
+# RTL can grow by a fifth before placement reaches PLACE_DENSITY. Hold delay
+# cells and the clock tree take the routed cells to 0.61 of it. The power
+# ring sits in the 20 um between core and die edge.
+export DIE_AREA      = 0 0 620 620
+export CORE_AREA     = 20 20 600 600
 export PLACE_DENSITY = 0.65
 
 # Decap cells break rule M1.b of the kit's DRC deck
@@ -40,8 +46,8 @@ export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 # --------------------------------------------------------------------------
 # Routing
 # --------------------------------------------------------------------------
-export MAKE_TRACKS   = $(PLASD2_CAL_FLOW)/make_tracks.tcl
-export FASTROUTE_TCL = $(PLASD2_CAL_FLOW)/fastroute.tcl
+export MAKE_TRACKS   = $(PLASD2_LOGIC_FLOW)/make_tracks.tcl
+export FASTROUTE_TCL = $(PLASD2_LOGIC_FLOW)/fastroute.tcl
 
 # --------------------------------------------------------------------------
 # Clock tree and repair
@@ -50,3 +56,7 @@ export FASTROUTE_TCL = $(PLASD2_CAL_FLOW)/fastroute.tcl
 export CTS_CLUSTER_SIZE  = 8
 export CTS_BUF_DISTANCE  = 100
 export HOLD_SLACK_MARGIN = 0.15
+
+# Left to itself the tree builder takes sg13g2_buf_16 throughout, which at
+# 256 kHz adds about 13,000 um2 and saves no slack.
+export CTS_BUF_LIST      = sg13g2_buf_4

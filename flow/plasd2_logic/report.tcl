@@ -1,15 +1,23 @@
 # ==========================================================================
-# report.tcl - routed slack at one corner and route DRC of plasd2_cal
+# report.tcl - routed slack at one corner and route DRC of plasd2_logic
 # ==========================================================================
 # Reads the routed database with the Liberty of one corner, as sign-off
-# times one corner at a time. The caller sets PLASD2_CAL_ODB, _SDC, _LIBERTY,
+# times one corner at a time. The caller sets PLASD2_LOGIC_ODB, _SDC, _LIBERTY,
 # _CORNER, _RCX and _WORK, and _DRC to 1 to count route DRC markers as well.
 foreach name {ODB SDC LIBERTY CORNER RCX WORK DRC} {
-    set $name $::env(PLASD2_CAL_$name)
+    set $name $::env(PLASD2_LOGIC_$name)
 }
 
 read_db      $ODB
 read_liberty $LIBERTY
+
+# --------------------------------------------------------------------------
+# Core area
+# --------------------------------------------------------------------------
+set block [ord::get_db_block]
+set core  [$block getCoreArea]
+set dbu   [$block getDbUnitsPerMicron]
+puts "core_area_um2 = [format %.1f [expr {double([$core dx]) * [$core dy] / ($dbu * $dbu)}]]"
 
 # --------------------------------------------------------------------------
 # Route DRC
@@ -34,8 +42,8 @@ if {$DRC} {
 # --------------------------------------------------------------------------
 define_process_corner -ext_model_index 0 X
 extract_parasitics -ext_model_file $RCX
-write_spef $WORK/plasd2_cal_$CORNER.spef
-read_spef  $WORK/plasd2_cal_$CORNER.spef
+write_spef $WORK/plasd2_logic_$CORNER.spef
+read_spef  $WORK/plasd2_logic_$CORNER.spef
 
 # --------------------------------------------------------------------------
 # Timing with a 5 % derate

@@ -1,5 +1,5 @@
 # ==========================================================================
-# fastroute.tcl - global routing layers of plasd2_cal
+# fastroute.tcl - global routing layers of plasd2_logic
 # ==========================================================================
 set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
 set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)

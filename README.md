@@ -1,10 +1,10 @@
 # plasd2
 
-plasd2 is the offset-nulling diagnostic ADC of an optical-transceiver chip: a second-order, single-bit, fully differential switched-capacitor delta-sigma modulator on IHP SG13G2. It converts a ±1 V differential input in a 1 kHz band at a 256 kHz clock (OSR 128) with 78 dB SNDR as its target, samples its input with active kT/C noise reduction, and trims its own offset at start-up with a 6-bit current DAC. The analog core runs on 3.3 V sg13_hv devices and the logic on 1.2 V sg13g2_stdcell cells.
+plasd2 is the offset-nulling diagnostic ADC of an optical-transceiver chip: a second-order, single-bit, fully differential switched-capacitor delta-sigma modulator on IHP SG13G2. It converts a ±1 V differential input in a 1 kHz band at a 256 kHz clock (OSR 128) with 78 dB SNDR as its target, samples its input with active kT/C noise reduction, trims its own offset at start-up with a 6-bit current DAC, and hands the monitor firmware 20-bit words at 4 kS/s, or averages of 16 words at 250 S/s, from a fourth-order comb and a 63-tap droop-correcting FIR filter. The analog core runs on 3.3 V sg13_hv devices and the logic on 1.2 V sg13g2_stdcell cells.
 
 ## 1. Block diagram
 
-The modulator is built from the blocks below, each a hand-written SPICE subcircuit under circuits/.
+The modulator is built from the blocks below, each a hand-written SPICE subcircuit under circuits/. The calibration controller plasd2_cal and the decimator plasd2_dec are synthesisable SystemVerilog under rtl/, placed and routed together as the logic top plasd2_logic.
 
 ```
             +------------------- int1 ------------------+     +--------- int2 ---------+
@@ -15,7 +15,12 @@ The modulator is built from the blocks below, each a hand-written SPICE subcircu
  vrefp/vrefn/vcm +--> both samplers                                     comparator <-----+
  ibias --> bias --> ota1, ota2, nramp, trimdac                               |
  clk --> clockgen --> level_up --> every switch phase      d <-- level_down <-+
-                          +--> decision flip-flop --> bs --> plasd2_cal (SystemVerilog) --> trim[5:0], cal_short, cal_done
+                          +--> decision flip-flop --> bs --+--> plasd2_cal (SystemVerilog) --> trim[5:0], cal_short, cal_done
+                                                           |        | cal_done
+                                                           |        v
+                                                           +--> plasd2_dec (SystemVerilog) --> word[19:0], word_valid
+                                                                    ^
+                                                                    mode
 ```
 
 ## 2. Results
@@ -94,7 +99,7 @@ make signoff
 make test
 ```
 
-`make BENCH CORNER=slow` runs one bench at one corner while designing (for example `make ota1_loop CORNER=fast`). `make layout` draws the first integrator from layout/int1.tcl into build/layout and writes doc/int1_layout.png. `make extracted` (which runs `make layout` first) extracts ota1, sampler1 and nramp with Magic through `signoff extract` and joins the fingers of each transistor into one multi-finger instance, as the schematic writes it (scripts/join_fingers.py); the models configuration simulates those netlists, which cuts the whole circuit's CPU time by about a third against one instance per finger. The sign-off needs both, and `make signoff` and CI run them first. `make results` rewrites the table above from the last sign-off report. Records too long for CI are make targets whose results are kept in the crossing record: `make crossings` (each block's shortest bench at the crossing corners), `make calibration` and `make comparator_offset` (20 mismatch samples), `make mod_fullscale` and `make mod_recover` (whole-circuit runs at ±0.9 of full scale and after a step). `make timestep_repro` reproduces the whole-circuit stop of the failure note on the whole-circuit timestep stop in a short run, and `make slow_partial`, which `make signoff` and CI run after the sign-off, prints the figures of the stopped slow-corner mod_dc runs over the counted cycles that finished. `make sndr`, `make logic_bench` and `make logic_flow` run the model's SNDR bench and the controller's testbenches and flow alone; `make sndr_sweep` records the model's SNDR against input amplitude, `make sndr_budget` prints the model's SNDR with one impairment at a time at every corner from the sndr runs of a sign-off folder, and `make datasheet_plots` redraws the datasheet's plots from a sign-off folder (the datasheet says which run made each).
+`make BENCH CORNER=slow` runs one bench at one corner while designing (for example `make ota1_loop CORNER=fast`). `make layout` draws the first integrator from layout/int1.tcl into build/layout and writes doc/int1_layout.png. `make extracted` (which runs `make layout` first) extracts ota1, sampler1 and nramp with Magic through `signoff extract` and joins the fingers of each transistor into one multi-finger instance, as the schematic writes it (scripts/join_fingers.py); the models configuration simulates those netlists, which cuts the whole circuit's CPU time by about a third against one instance per finger. The sign-off needs both, and `make signoff` and CI run them first. `make results` rewrites the table above from the last sign-off report. Records too long for CI are make targets whose results are kept in the crossing record: `make crossings` (each block's shortest bench at the crossing corners), `make calibration` and `make comparator_offset` (20 mismatch samples), `make mod_fullscale` and `make mod_recover` (whole-circuit runs at ±0.9 of full scale and after a step). `make timestep_repro` reproduces the whole-circuit stop of the failure note on the whole-circuit timestep stop in a short run, and `make slow_partial`, which `make signoff` and CI run after the sign-off, prints the figures of the stopped slow-corner mod_dc runs over the counted cycles that finished. `make sndr`, `make logic_bench`, `make dec_bench` and `make logic_flow` run the model's SNDR bench (with the words of the integer decimator), the controller's testbenches, the decimator's testbenches against its integer model, and the flow of the logic top alone; `make sndr_sweep` records the model's SNDR against input amplitude, `make sndr_budget` prints the model's SNDR with one impairment at a time at every corner from the sndr runs of a sign-off folder, and `make datasheet_plots` redraws the datasheet's plots from a sign-off folder (the datasheet says which run made each).
 
 The project needs `signoff`, the sign-off command installed on this kind of machine, together with ngspice, Magic, netgen, KLayout, Icarus Verilog, OpenROAD-flow-scripts under FLOW_HOME, the IHP SG13G2 kit under PDK_ROOT and Python 3 with pytest, NumPy and matplotlib (requirements.txt, installed by `make setup`). `signoff run signoff/plasd2.toml` judges every row of the specification on the transistors, `signoff run signoff/plasd2_cal.toml` judges the input short and the trim direction on one whole-circuit run (a configuration of its own, so that CI starts that long run at once beside the others), and `signoff run signoff/int1.toml` judges the drawn first integrator (DRC, LVS and its settling on the extracted layout). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list of open items, which CI prints.
 
@@ -106,13 +111,13 @@ The folders are listed below.
 |---|---|
 | circuits/ | one subcircuit per block, leaves and the wrappers int1, int2, clocks and plasd2 |
 | layout/ | the Magic script that draws ota1, sampler1, nramp and int1 |
-| benches/ | ngspice decks, one per bench, the fixtures they share, the command benches (calibration, sndr, logic_bench, logic_flow) and the controller's testbenches |
-| plasd2/ | Python: the behavioural model of the loop, its block decks, the spectrum and SNDR code, the trim search and the figures computed after a run |
-| rtl/ | the calibration controller plasd2_cal in SystemVerilog |
-| flow/ | the configuration, constraints and report script of the controller's OpenROAD flow |
+| benches/ | ngspice decks, one per bench, the fixtures they share, the command benches (calibration, sndr, logic_bench, dec_bench, logic_flow) and the testbenches of the controller and the decimator |
+| plasd2/ | Python: the behavioural model of the loop, its block decks, the spectrum and SNDR code, the trim search, the decimator's integer model with its taps and the figures computed after a run |
+| rtl/ | the calibration controller plasd2_cal, the decimator plasd2_dec with its generated taps, and the logic top plasd2_logic, in SystemVerilog |
+| flow/ | the configurations, constraints and report scripts of the OpenROAD flows of the controller alone and of the logic top |
 | mk/ | make targets of the long model records and the datasheet plots |
 | signoff/ | sign-off configurations, the locked limits and the open items |
 | crossings/ | the crossing corners, outside CI |
 | doc/ | datasheet and its plots, design review, crossing record, layout picture and notes on design failures |
-| scripts/ | results table, datasheet plots, the SNDR sweep, layout picture, GDS fix-up and the joining of extracted fingers |
-| tests/ | tests of the Python code, the RTL search replayed against the Python search, their cases and the planted faults |
+| scripts/ | results table, datasheet plots, the decimator's taps and plots, the SNDR sweep, layout picture, GDS fix-up and the joining of extracted fingers |
+| tests/ | tests of the Python code, the RTL search replayed against the Python search, the decimator bench's own tests, their cases and the planted faults |
