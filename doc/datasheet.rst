@@ -266,7 +266,10 @@ the CI sign-off run of commit 92fe1c4 (``.ci/run`` in a fresh clone with an
 empty HOME, 55.9 minutes on 8 cores). The CI runs of commits 18e74e7
 (52.9 minutes) and c209b6a (48.6 minutes), whose circuits and benches are
 those of 92fe1c4, gave every row figure of the README's results table
-unchanged. The
+unchanged. The CI run of commit 8abe9be (58.6 minutes), which adds the
+decimator, gave the same figures again except for logic_setup and
+logic_hold. The three rows of the flow now judge the logic top with the
+calibration controller and the decimator (section 10). The
 source names what was simulated. "Transistors" means the blocks in ngspice,
 with the blocks named as extracted taken from their Magic extraction with
 the fingers of each transistor joined, and every other block from its
@@ -396,20 +399,20 @@ The rows of the specification are listed below.
      - 0 violations
      - 0
      - once
-     - routed netlist (OpenROAD flow)
-     - CI 92fe1c4
+     - routed netlist of the logic top (OpenROAD flow)
+     - CI 8abe9be
    * - logic_setup
      - >= 0 ns
-     - 1906.13 ns
+     - 1905.31 ns
      - slow, 5 % derate
-     - routed netlist (OpenROAD flow)
-     - CI 92fe1c4
+     - routed netlist of the logic top (OpenROAD flow)
+     - CI 8abe9be
    * - logic_hold
      - >= 0 ns
-     - 0.125 ns
+     - 0.110 ns
      - fast, 5 % derate
-     - routed netlist (OpenROAD flow)
-     - CI 92fe1c4
+     - routed netlist of the logic top (OpenROAD flow)
+     - CI 8abe9be
 
 The density and agreement rows have no figure at the slow corner because
 both slow-corner whole-circuit runs stop in ngspice (section 11). Up to the
@@ -1152,52 +1155,52 @@ sndr bench's record, 250 Hz at -3 dBFS, decimated by the integer model.
      - run
    * - dec_bench
      - 0 failures
-     - pending
+     - 0 of 3,299 words in 6 streams
      - once
      - RTL (Icarus) against the integer model
-     - pending
+     - CI 8abe9be
    * - dec_reset
      - 0 unknown outputs
-     - pending
+     - 0
      - once
      - RTL (Icarus)
-     - pending
+     - CI 8abe9be
    * - word_sndr_loss
-     - <= 0.5 dB
-     - pending
-     - tt, slow, fast
+     - within ±0.5 dB
+     - 0.035 dB (-0.005, -0.013 at tt, slow)
+     - fast
      - model (loop model and integer decimator)
-     - pending
+     - CI 8abe9be
    * - word_single_sndr
      - >= 78 dB
-     - pending
-     - tt, slow, fast
+     - 80.00 dB (80.63, 81.50 at tt, slow)
+     - fast
      - model (loop model and integer decimator)
-     - pending
+     - CI 8abe9be
    * - logic_route
      - 0 violations
      - 0
      - once
      - routed netlist (OpenROAD flow)
-     - logic_flow outside CI
+     - CI 8abe9be
    * - logic_setup
      - >= 0 ns
      - 1905.31 ns
      - slow, 5 % derate
      - routed netlist (OpenROAD flow)
-     - logic_flow outside CI
+     - CI 8abe9be
    * - logic_hold
      - >= 0 ns
      - 0.110 ns
      - fast, 5 % derate
      - routed netlist (OpenROAD flow)
-     - logic_flow outside CI
+     - CI 8abe9be
    * - cell area
      - none
      - 202,888 um2
      - core 580 um square
      - routed netlist (OpenROAD flow)
-     - logic_flow outside CI
+     - CI 8abe9be
 
 The logic top goes through the stock OpenROAD flow with flow/plasd2_logic,
 under the controller's constraints. bs is timed from the rising edge before
@@ -1213,21 +1216,22 @@ design review, finding R26), so the core is 580 um square rather than the
 its density of 0.65, and the routed cells fill 0.61. Hold repair adds 1,413
 delay cells (23,074 um2), 1,151 of them on the loops that hold the entries
 of the sample buffer, and the clock tree adds 394 buffers (sg13g2_buf_4).
-Two runs of the same flow on two threads took 18 and 21 minutes and 34 and
-40 CPU minutes, most of it in detailed routing.
+In the CI run of commit 8abe9be the flow took 24 minutes and 43 CPU
+minutes on two threads beside the whole-circuit runs, most of it in
+detailed routing.
 
 .. figure:: decimator_spectrum.png
    :width: 800px
 
    Figure 9. Spectrum of 2,048 consecutive words of the sndr bench's record
    at tt, 250 Hz at -3 dBFS (model with the parameters of the sndr bench,
-   integer decimator, run pending). Plotted with ``python3
+   integer decimator, CI sign-off run of commit 8abe9be). Plotted with ``python3
    scripts/dec_plots.py spectrum RUN_FOLDER``.
 
 11. Open items
 ==============
 
-The items below were open after the CI sign-off runs of commits 92fe1c4 and c209b6a. Each
+The items below were open after the CI sign-off runs of commits 92fe1c4, c209b6a and 8abe9be. Each
 stands in the project's list of open items, which CI prints.
 
 - The slow-corner whole-circuit runs do not finish. ngspice stops with a
@@ -1251,7 +1255,8 @@ stands in the project's list of open items, which CI prints.
   lowers. Cc halved and redrawn gave 4.46 dB at tt but took nr_excursion
   on the extraction from 308.9 to 580.9 mV against its 400 mV at fast, so
   the drawn Cc stays at 0.125 pF.
-- A 160-cycle whole-circuit run takes 44.8 to 45.5 CPU minutes at tt and
-  fast in the CI run of commit c209b6a (cal_polarity 44.4; 51.4 to 52.2 in
+- A 160-cycle whole-circuit run takes 52.1 to 52.8 CPU minutes at tt and
+  fast in the CI run of commit 8abe9be beside the logic top's flow
+  (cal_polarity 52.3; 44.8 to 45.5 in that of c209b6a, 51.4 to 52.2 in
   that of 92fe1c4), against aims of 20 minutes at tt and 40 at every
   corner.

@@ -91,6 +91,11 @@ def worst_of(values, name, row):
     found = [entry for entry in values if entry["row"] == name]
     if not found:
         return None
+    if "min" in row and "max" in row:
+        def margin(entry):
+            value = float(entry["value"])
+            return min(value - row["min"], row["max"] - value)
+        return min(found, key=margin)
     if "min" in row:
         return min(found, key=lambda entry: float(entry["value"]))
     return max(found, key=lambda entry: float(entry["value"]))
