@@ -13,6 +13,9 @@ from typing import NamedTuple
 
 import numpy as np
 
+from plasd2.bitstream import BitstreamError
+from plasd2.spectrum import BITS_HEADER, BITS_PER_LINE, read_bits
+
 # --------------------------------------------------------------------------
 # Filter constants
 # --------------------------------------------------------------------------
@@ -23,7 +26,7 @@ TAPS             = 63
 COMB_BITS        = 22
 SAMPLE_SHIFT     = 4
 FRACTION         = 14
-DC_GAIN          = 8
+DC_GAIN          = 8            # 18-bit samples (2^16 at full scale) to 2^19 words
 WORD_MAX         = 2 ** 19 - 1
 FULL_SCALE_WORD  = 419430
 WORD_RATE_HZ     = 4000.0
@@ -38,9 +41,7 @@ STOP_HZ          = 1500.0
 
 COEFFICIENTS = Path(__file__).resolve().parent / "dec_coefficients.txt"
 CASE_HEADER   = "plasd2-dec-case"
-BITS_HEADER   = "plasd2-bits"
 WORDS_HEADER  = "plasd2-words"
-BITS_PER_LINE = 64
 
 COMB_MASK = (1 << COMB_BITS) - 1
 
@@ -168,9 +169,7 @@ def sequence(values, name, count=None):
 
 def restart_edges(cal_done, mode_in_effect):
     """Sorted edges at which the fill count restarts."""
-    cal_changes = np.flatnonzero(np.diff(np.concatenate(([0], cal_done))) != 0)
-    mode_changes = np.flatnonzero(np.diff(mode_in_effect) != 0) + 1
-    return sorted({0, *cal_changes.tolist(), *mode_changes.tolist()})
+    return sorted({0, *change_edges(cal_done), *change_edges(mode_in_effect)})
 
 
 def decimate(bits, cal_done=None, mode=None):
@@ -280,9 +279,10 @@ def read_case(path):
 
     # plain bit file of plasd2.spectrum.write_bits
     if lines[0] == BITS_HEADER:
-        if len(lines) < 2 or not lines[1].isdigit():
-            raise DecimatorError(f"{path}: no bit count after the '{BITS_HEADER}' header")
-        bits = parse_bits(lines[2:], int(lines[1]), path)
+        try:
+            bits = read_bits(path)
+        except BitstreamError as error:
+            raise DecimatorError(str(error)) from None
         return Case(bits, np.ones(bits.size, np.int64), np.zeros(bits.size, np.int64))
 
     if lines[0] != CASE_HEADER:

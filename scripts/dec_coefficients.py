@@ -9,25 +9,23 @@ writes plasd2/dec_coefficients.txt for the integer model and
 rtl/plasd2_dec_coefficients.svh for the RTL, both from the same integers.
 """
 
+import sys
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-TEXT = ROOT / "plasd2" / "dec_coefficients.txt"
+sys.path.insert(0, str(ROOT))
+
+from plasd2.decimator import (CLOCK_HZ, COEFFICIENTS, DC_GAIN, FRACTION, PASS_HZ, RATIO, STOP_HZ,
+                              TAPS, comb_response)
+
+TEXT = COEFFICIENTS
 INCLUDE = ROOT / "rtl" / "plasd2_dec_coefficients.svh"
 
 # --------------------------------------------------------------------------
-# Filter plan
+# Fit
 # --------------------------------------------------------------------------
-CLOCK_HZ    = 256e3
-RATIO       = 32           # comb decimation
-ORDER       = 4            # comb order
-TAPS        = 63
-PASS_HZ     = 1000.0
-STOP_HZ     = 1500.0
-FRACTION    = 14           # coefficient fraction bits
-DC_GAIN     = 8            # 18-bit comb samples (2^16 at full scale) to 2^19 words
 STOP_WEIGHT = 1.0          # stopband error against relative passband error
 ITERATIONS  = 800
 GRID_PASS   = 300
@@ -35,14 +33,6 @@ GRID_STOP   = 900
 
 RATE_HZ = CLOCK_HZ / RATIO
 HALF = (TAPS - 1) // 2
-
-
-def comb_response(frequency_hz):
-    """Magnitude of the comb filter, 1 at DC."""
-    x = np.pi * np.asarray(frequency_hz, dtype=float) / CLOCK_HZ
-    safe = np.where(x == 0, 1.0, x)
-    ratio = np.where(x == 0, 1.0, np.sin(RATIO * safe) / (RATIO * np.sin(safe)))
-    return np.abs(ratio) ** ORDER
 
 
 def cosine_basis(frequency_hz):
