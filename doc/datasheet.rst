@@ -1231,7 +1231,7 @@ detailed routing.
 11. Open items
 ==============
 
-The items below were open after the CI sign-off runs of commits 92fe1c4, c209b6a and 8abe9be. Each
+The items below were open after the CI sign-off runs of commits 92fe1c4, c209b6a, 8abe9be and ec16582. Each
 stands in the project's list of open items, which CI prints.
 
 - The slow-corner whole-circuit runs do not finish. ngspice stops with a
@@ -1255,8 +1255,8 @@ stands in the project's list of open items, which CI prints.
   lowers. Cc halved and redrawn gave 4.46 dB at tt but took nr_excursion
   on the extraction from 308.9 to 580.9 mV against its 400 mV at fast, so
   the drawn Cc stays at 0.125 pF.
-- A 160-cycle whole-circuit run takes 52.1 to 52.8 CPU minutes at tt and
-  fast in the CI run of commit 8abe9be beside the logic top's flow
-  (cal_polarity 52.3; 44.8 to 45.5 in that of c209b6a, 51.4 to 52.2 in
+- A 160-cycle whole-circuit run takes 46.5 to 47.6 CPU minutes at tt and
+  fast in the CI run of commit ec16582 beside the logic top's flow
+  (cal_polarity 46.9; 52.1 to 52.8 in that of 8abe9be; 44.8 to 45.5 in that of c209b6a, 51.4 to 52.2 in
   that of 92fe1c4), against aims of 20 minutes at tt and 40 at every
   corner.
