@@ -26,7 +26,9 @@ ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow" / "plasd2_logic"
 DESIGN = "plasd2_logic"
 PLATFORM = "ihp-sg13g2"
-CORES = "2"
+# Detailed routing takes most of the flow's time and shares out over
+# threads; four end it within about ten minutes beside the whole-circuit runs.
+CORES = "4"
 FLOW_TIMEOUT_S = 3600
 REPORT_TIMEOUT_S = 600
 

@@ -32,13 +32,14 @@ export TYP_LIB_FILES  = $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib
 # --------------------------------------------------------------------------
 # Floorplan
 # --------------------------------------------------------------------------
-# The synthesised cells (about 176,000 um2) fill 0.53 of the core, so the
-# RTL can grow by a fifth before placement reaches PLACE_DENSITY. Hold delay
-# cells and the clock tree take the routed cells to 0.61 of it. The power
-# ring sits in the 20 um between core and die edge.
+# The synthesised cells (about 176,000 um2) fill 0.53 of the core. A
+# placement density just above that spreads them evenly: at 0.65 they
+# clumped, and detailed routing took a third more CPU time clearing the
+# shorts on Metal2. The power ring sits in the 20 um between core and die
+# edge.
 export DIE_AREA      = 0 0 620 620
 export CORE_AREA     = 20 20 600 600
-export PLACE_DENSITY = 0.65
+export PLACE_DENSITY = 0.56
 
 # Decap cells break rule M1.b of the kit's DRC deck
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
@@ -55,7 +56,10 @@ export FASTROUTE_TCL = $(PLASD2_LOGIC_FLOW)/fastroute.tcl
 # Liberty limits every output to a fanout of 8, the clock buffers included.
 export CTS_CLUSTER_SIZE  = 8
 export CTS_BUF_DISTANCE  = 100
-export HOLD_SLACK_MARGIN = 0.15
+# Hold is repaired to 0.05 ns beyond the 0.1 ns clock uncertainty. With
+# 0.15 ns the repair put 1,151 delay cells on the sample buffer's entries,
+# whose hold paths run from a flip-flop back to itself and see no skew.
+export HOLD_SLACK_MARGIN = 0.05
 
 # Left to itself the tree builder takes sg13g2_buf_16 throughout, which at
 # 256 kHz adds about 13,000 um2 and saves no slack.

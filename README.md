@@ -118,7 +118,7 @@ The folders are listed below.
 | benches/ | ngspice decks, one per bench, the fixtures they share, the command benches (calibration, sndr, logic_bench, dec_bench, logic_flow) and the testbenches of the controller and the decimator |
 | plasd2/ | Python: the behavioural model of the loop, its block decks, the spectrum and SNDR code, the trim search, the decimator's integer model with its taps and the figures computed after a run |
 | rtl/ | the calibration controller plasd2_cal, the decimator plasd2_dec with its generated taps, and the logic top plasd2_logic, in SystemVerilog |
-| flow/ | the configurations, constraints and report scripts of the OpenROAD flows of the controller alone and of the logic top |
+| flow/ | the configuration, constraints and report script of the OpenROAD flow of the logic top |
 | mk/ | make targets of the long model records and the datasheet plots |
 | signoff/ | sign-off configurations, the locked limits and the open items |
 | crossings/ | the crossing corners, outside CI |
