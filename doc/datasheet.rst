@@ -268,7 +268,9 @@ empty HOME, 55.9 minutes on 8 cores). The CI runs of commits 18e74e7
 those of 92fe1c4, gave every row figure of the README's results table
 unchanged. The CI run of commit 8abe9be (58.6 minutes), which adds the
 decimator, gave the same figures again except for logic_setup and
-logic_hold. The three rows of the flow now judge the logic top with the
+logic_hold, and the CI run of commit 8f46d11 (64.2 minutes), whose flow
+spreads the logic top's placement and repairs hold to a smaller margin,
+gave them again except for those two. The three rows of the flow now judge the logic top with the
 calibration controller and the decimator (section 10). The
 source names what was simulated. "Transistors" means the blocks in ngspice,
 with the blocks named as extracted taken from their Magic extraction with
@@ -400,19 +402,19 @@ The rows of the specification are listed below.
      - 0
      - once
      - routed netlist of the logic top (OpenROAD flow)
-     - CI 8abe9be
+     - CI 8f46d11
    * - logic_setup
      - >= 0 ns
-     - 1905.31 ns
+     - 1904.80 ns
      - slow, 5 % derate
      - routed netlist of the logic top (OpenROAD flow)
-     - CI 8abe9be
+     - CI 8f46d11
    * - logic_hold
      - >= 0 ns
-     - 0.110 ns
+     - 0.062 ns
      - fast, 5 % derate
      - routed netlist of the logic top (OpenROAD flow)
-     - CI 8abe9be
+     - CI 8f46d11
 
 The density and agreement rows have no figure at the slow corner because
 both slow-corner whole-circuit runs stop in ngspice (section 11). Up to the
@@ -1182,25 +1184,25 @@ sndr bench's record, 250 Hz at -3 dBFS, decimated by the integer model.
      - 0
      - once
      - routed netlist (OpenROAD flow)
-     - CI 8abe9be
+     - CI 8f46d11
    * - logic_setup
      - >= 0 ns
-     - 1905.31 ns
+     - 1904.80 ns
      - slow, 5 % derate
      - routed netlist (OpenROAD flow)
-     - CI 8abe9be
+     - CI 8f46d11
    * - logic_hold
      - >= 0 ns
-     - 0.110 ns
+     - 0.062 ns
      - fast, 5 % derate
      - routed netlist (OpenROAD flow)
-     - CI 8abe9be
+     - CI 8f46d11
    * - cell area
      - none
-     - 202,888 um2
+     - 176,632 um2
      - core 580 um square
      - routed netlist (OpenROAD flow)
-     - CI 8abe9be
+     - CI 8f46d11
 
 The logic top goes through the stock OpenROAD flow with flow/plasd2_logic,
 under the controller's constraints. bs is timed from the rising edge before
@@ -1212,13 +1214,18 @@ flip-flops, 1,152 of them in the sample buffer. That is about twice the
 rough synthesis of a third-order comb with 47 taps (92,000 um2, plasd2
 design review, finding R26), so the core is 580 um square rather than the
 420 um expected there. The synthesised cells fill
-0.53 of it, which leaves the RTL a fifth to grow before placement reaches
-its density of 0.65, and the routed cells fill 0.61. Hold repair adds 1,413
-delay cells (23,074 um2), 1,151 of them on the loops that hold the entries
-of the sample buffer, and the clock tree adds 394 buffers (sg13g2_buf_4).
-In the CI run of commit 8abe9be the flow took 24 minutes and 43 CPU
-minutes on two threads beside the whole-circuit runs, most of it in
-detailed routing.
+0.53 of it, and placement spreads them evenly with a density of 0.56.
+Hold is repaired to 0.05 ns beyond the 0.1 ns clock uncertainty, which
+adds 2 delay cells; the loops that hold the sample buffer's entries run
+from a flip-flop back to itself and see no skew. The clock tree adds 257
+buffers (sg13g2_buf_4), and the routed cells fill 0.53 of the core. In the
+CI run of commit 8f46d11 the flow took 14 minutes and 35 CPU minutes on
+four threads beside the whole-circuit runs, 10 minutes of it in detailed
+routing. With a density of 0.65 and a hold margin of 0.15 ns (CI run of
+commit 8abe9be) hold repair added 1,413 delay cells, the routed cells were
+202,888 um2 and the flow took 24 minutes on two threads; in a later run it
+passed the sign-off's 30-minute time-out for a command (failure note on the
+flow's time-out).
 
 .. figure:: decimator_spectrum.png
    :width: 800px
@@ -1231,7 +1238,7 @@ detailed routing.
 11. Open items
 ==============
 
-The items below were open after the CI sign-off runs of commits 92fe1c4, c209b6a, 8abe9be and ec16582. Each
+The items below were open after the CI sign-off runs of commits 92fe1c4, c209b6a, 8abe9be, ec16582 and 8f46d11. Each
 stands in the project's list of open items, which CI prints.
 
 - The slow-corner whole-circuit runs do not finish. ngspice stops with a
@@ -1255,8 +1262,9 @@ stands in the project's list of open items, which CI prints.
   lowers. Cc halved and redrawn gave 4.46 dB at tt but took nr_excursion
   on the extraction from 308.9 to 580.9 mV against its 400 mV at fast, so
   the drawn Cc stays at 0.125 pF.
-- A 160-cycle whole-circuit run takes 46.5 to 47.6 CPU minutes at tt and
-  fast in the CI run of commit ec16582 beside the logic top's flow
-  (cal_polarity 46.9; 52.1 to 52.8 in that of 8abe9be; 44.8 to 45.5 in that of c209b6a, 51.4 to 52.2 in
+- A 160-cycle whole-circuit run takes 60.1 to 60.8 CPU minutes at tt and
+  fast in the CI run of commit 8f46d11 beside the logic top's flow
+  (cal_polarity 60.0; 46.5 to 47.6 in that of ec16582 with the same decks;
+  52.1 to 52.8 in that of 8abe9be; 44.8 to 45.5 in that of c209b6a, 51.4 to 52.2 in
   that of 92fe1c4), against aims of 20 minutes at tt and 40 at every
   corner.

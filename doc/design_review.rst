@@ -309,7 +309,8 @@ The table below lists every finding.
      - The fourth-order comb, the 63 taps and the 64-entry sample buffer
        synthesise to about 176,400 um2 with 1,531 flip-flops, twice the
        rough estimate, so the logic top plasd2_logic has a core of 580 um
-       square (0.53 filled at synthesis, 0.61 routed).
+       square (0.53 filled at synthesis and 0.53 routed, CI run of commit
+       8f46d11).
      - logic_flow (cell_area_um2, core_area_um2)
      - yes
    * - R27
