@@ -27,7 +27,7 @@ FLOW = ROOT / "flow" / "plasd2_logic"
 DESIGN = "plasd2_logic"
 PLATFORM = "ihp-sg13g2"
 # Detailed routing takes most of the flow's time and shares out over
-# threads; four end it within about ten minutes beside the whole-circuit runs.
+# threads; with four the flow took 14 minutes beside the whole-circuit runs.
 CORES = "4"
 FLOW_TIMEOUT_S = 3600
 REPORT_TIMEOUT_S = 600

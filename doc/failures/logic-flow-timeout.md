@@ -9,4 +9,4 @@ Detailed routing took most of it: in the last run of the flow outside CI, 18 of 
 
 ## Fix
 
-PLACE_DENSITY is 0.56, just above the cells' fill, and HOLD_SLACK_MARGIN is 0.05 ns. On this machine, with three flows sharing it, detailed routing then took 22 CPU minutes instead of 33, the flow 28 instead of 40, and hold repair added 2 delay cells. The routed cells are 176,632 um2 instead of 202,888. After routing, the worst hold slack is 0.062 ns at fast with the 5 % derate (0.110 ns before) and the worst setup slack 1904.8 ns at slow, with 0 violations. The flow now runs on four threads and took 9.6 minutes alone. Padding every cell by one site as well cut the router's CPU time by another 7 % but left 0.028 ns of hold slack, so it was not taken.
+PLACE_DENSITY is 0.56, just above the cells' fill, and HOLD_SLACK_MARGIN is 0.05 ns. On this machine, with three flows sharing it, detailed routing then took 22 CPU minutes instead of 33, the flow 28 instead of 40, and hold repair added 2 delay cells. The routed cells are 176,632 um2 instead of 202,888. After routing, the worst hold slack is 0.062 ns at fast with the 5 % derate (0.110 ns before) and the worst setup slack 1904.8 ns at slow, with 0 violations. The flow now runs on four threads: 9.6 minutes beside one other flow run, and 14 minutes (35 CPU minutes, 10 of them in detailed routing) beside the whole-circuit runs in the CI run of commit 8f46d11, with the same routed result. Padding every cell by one site as well cut the router's CPU time by another 7 % but left 0.028 ns of hold slack, so it was not taken.
