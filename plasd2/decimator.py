@@ -14,7 +14,7 @@ from typing import NamedTuple
 import numpy as np
 
 from plasd2.bitstream import BitstreamError
-from plasd2.spectrum import BITS_HEADER, BITS_PER_LINE, read_bits
+from plasd2.spectrum import BITS_HEADER, bit_rows, bits_of_text, read_bits
 
 # --------------------------------------------------------------------------
 # Filter constants
@@ -254,17 +254,15 @@ def write_case(path, bits, cal_done=None, mode=None, comments=()):
               " ".join(["cal_done"] + [str(edge) for edge in change_edges(cal_done)]),
               " ".join(["mode"] + [str(edge) for edge in change_edges(mode)]),
               "bits"]
-    lines += [text[start:start + BITS_PER_LINE] for start in range(0, len(text), BITS_PER_LINE)]
+    lines += bit_rows(text)
     Path(path).write_text("\n".join(lines) + "\n")
 
 
 def parse_bits(rows, count, path):
-    text = "".join(rows)
-    if set(text) - {"0", "1"}:
-        raise DecimatorError(f"{path}: a bit row holds characters other than 0 and 1")
-    if count <= 0 or len(text) != count:
-        raise DecimatorError(f"{path}: {len(text)} bits where {count} were announced")
-    return np.frombuffer(text.encode("ascii"), dtype=np.uint8).astype(np.int64) - ord("0")
+    try:
+        return bits_of_text("".join(rows), count, path)
+    except BitstreamError as error:
+        raise DecimatorError(str(error)) from None
 
 
 def read_case(path):

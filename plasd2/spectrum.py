@@ -124,8 +124,21 @@ def write_bits(path, bits):
     if not bits or set(bits) - {0, 1}:
         raise BitstreamError(f"{path}: bits must be 0 or 1, and at least one")
     text = "".join(str(bit) for bit in bits)
-    rows = [text[start:start + BITS_PER_LINE] for start in range(0, len(text), BITS_PER_LINE)]
-    Path(path).write_text("\n".join([BITS_HEADER, str(len(text))] + rows) + "\n")
+    Path(path).write_text("\n".join([BITS_HEADER, str(len(text))] + bit_rows(text)) + "\n")
+
+
+def bit_rows(text):
+    """A string of 0 and 1 cut into rows of BITS_PER_LINE."""
+    return [text[start:start + BITS_PER_LINE] for start in range(0, len(text), BITS_PER_LINE)]
+
+
+def bits_of_text(text, count, path):
+    """Bits of the joined rows of a file, which must hold count of them."""
+    if set(text) - {"0", "1"}:
+        raise BitstreamError(f"{path}: a row holds characters other than 0 and 1")
+    if count == 0 or len(text) != count:
+        raise BitstreamError(f"{path}: {len(text)} bits where {count} were announced")
+    return np.frombuffer(text.encode("ascii"), dtype=np.uint8).astype(np.int64) - ord("0")
 
 
 def read_bits(path):
@@ -139,10 +152,4 @@ def read_bits(path):
     if not words[1].isdigit():
         raise BitstreamError(f"{path}: bit count '{words[1]}' is not a number")
 
-    count = int(words[1])
-    text = "".join(words[2:])
-    if set(text) - {"0", "1"}:
-        raise BitstreamError(f"{path}: a row holds characters other than 0 and 1")
-    if count == 0 or len(text) != count:
-        raise BitstreamError(f"{path}: {len(text)} bits where {count} were announced")
-    return np.frombuffer(text.encode("ascii"), dtype=np.uint8).astype(np.int64) - ord("0")
+    return bits_of_text("".join(words[2:]), int(words[1]), path)

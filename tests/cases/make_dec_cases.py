@@ -46,8 +46,9 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent.parent))
 
 from plasd2.bitstream import REFERENCE_V
-from plasd2.decimator import BITS_PER_LINE, CASE_HEADER, write_case
+from plasd2.decimator import CASE_HEADER, write_case
 from plasd2.model import coherent_frequency, ideal_parameters, run, tone
+from plasd2.spectrum import bit_rows
 
 # --------------------------------------------------------------------------
 # Case plan
@@ -129,7 +130,7 @@ def average_case():
 # --------------------------------------------------------------------------
 def broken_files():
     text = "".join(str(bit) for bit in (np.arange(8192) % 10 < 9).astype(int).tolist())
-    rows = [text[start:start + BITS_PER_LINE] for start in range(0, len(text), BITS_PER_LINE)]
+    rows = bit_rows(text)
     head = [CASE_HEADER, "# " + WRITER.replace("from the loop model, ideal_parameters(), seed 1",
                                                 "and broken on purpose"),
             "edges 8192", "cal_done 0", "mode", "bits"]
