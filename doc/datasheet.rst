@@ -270,7 +270,8 @@ unchanged. The CI run of commit 8abe9be (58.6 minutes), which adds the
 decimator, gave the same figures again except for logic_setup and
 logic_hold, and the CI run of commit 8f46d11 (64.2 minutes), whose flow
 spreads the logic top's placement and repairs hold to a smaller margin,
-gave them again except for those two. The three rows of the flow now judge the logic top with the
+gave them again except for those two. The CI run of commit 7aa8264
+(60.0 minutes) gave every figure of the run of 8f46d11. The three rows of the flow now judge the logic top with the
 calibration controller and the decimator (section 10). The
 source names what was simulated. "Transistors" means the blocks in ngspice,
 with the blocks named as extracted taken from their Magic extraction with
@@ -1238,7 +1239,7 @@ flow's time-out).
 11. Open items
 ==============
 
-The items below were open after the CI sign-off runs of commits 92fe1c4, c209b6a, 8abe9be, ec16582 and 8f46d11. Each
+The items below were open after the CI sign-off runs of commits 92fe1c4, c209b6a, 8abe9be, ec16582, 8f46d11 and 7aa8264. Each
 stands in the project's list of open items, which CI prints.
 
 - The slow-corner whole-circuit runs do not finish. ngspice stops with a
@@ -1262,9 +1263,10 @@ stands in the project's list of open items, which CI prints.
   lowers. Cc halved and redrawn gave 4.46 dB at tt but took nr_excursion
   on the extraction from 308.9 to 580.9 mV against its 400 mV at fast, so
   the drawn Cc stays at 0.125 pF.
-- A 160-cycle whole-circuit run takes 60.1 to 60.8 CPU minutes at tt and
-  fast in the CI run of commit 8f46d11 beside the logic top's flow
-  (cal_polarity 60.0; 46.5 to 47.6 in that of ec16582 with the same decks;
+- A 160-cycle whole-circuit run takes 54.8 to 56.5 CPU minutes at tt and
+  fast in the CI run of commit 7aa8264 beside the logic top's flow
+  (cal_polarity 54.9; 60.1 to 60.8 in that of 8f46d11 and 46.5 to 47.6 in
+  that of ec16582 with the same decks;
   52.1 to 52.8 in that of 8abe9be; 44.8 to 45.5 in that of c209b6a, 51.4 to 52.2 in
   that of 92fe1c4), against aims of 20 minutes at tt and 40 at every
   corner.

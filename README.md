@@ -27,7 +27,7 @@ The modulator is built from the blocks below, each a hand-written SPICE subcircu
 
 The table below is written by scripts/results_table.py from the reports of the last whole sign-off run, one table per configuration. Each figure names its source: the model, the transistors in ngspice (listing the blocks that the run took from their extracted layout, with the fingers of each transistor joined, while every other block is its schematic), or the extracted layout of the whole first integrator (configuration int1). The worst value is taken over the corners tt, slow (ss, 3.0 V, 1.08 V, -40 C) and fast (ff, 3.6 V, 1.32 V, 85 C). signoff words a row whose run still holds schematic blocks as "met on the schematic".
 
-The run was `.ci/run` in a fresh clone of commit 8f46d11 with an empty HOME, on 8 cores, in 64.2 minutes (53.0 for commit ec16582 and 58.6 for commit 8abe9be, whose tables differ only in logic_hold). Every row that the run of commit 92fe1c4 judged, which the datasheet's figures name, has the same figure as there except logic_setup and logic_hold; the three logic_flow rows now judge the logic top with the calibration controller and the decimator. The decimator's words lose 0.035 dB at most against the bit stream's in-band SNDR, single words reach 80.0 dB at fast, and its RTL matches the integer model on all 3,299 words of the six test streams. Both slow-corner mod_dc runs stopped in ngspice with a timestep too small, at 375.2 us (xin = +0.3) and 242.4 us (xin = -0.3) of the 631 us run, because the kit's PSP Verilog-A bounds no Newton iterate (design review R20), so the density and agreement rows have no value there and stand in signoff/pending with reasons that start with 'tool:'. `make slow_partial`, run by CI after the sign-off, reads the same runs up to the stop: 39 ones of the 62 counted cycles that finished at xin = +0.3 (density error 0.016 against the ideal loop over the same cycles) and 11 of 28 at xin = -0.3 (error 0.000), with the model equal to the transistors over those cycles. At tt and fast the density error is at most 0.0106 (50 and 80 ones of 128 at xin = -0.3 and +0.3) and the model differs from the transistors by at most one decision of 128 (density_delta 0.0078). The tt and fast mod_dc runs took 60.1 to 60.8 CPU minutes each and cal_polarity 60.0, with decks and circuits unchanged since the run of commit ec16582, where they took 46.5 to 47.6 and 46.9 (44.8 to 45.5 and 44.4 in the run of commit c209b6a, before the logic top's flow shared the 8 cores with them); the logic top's flow took 35 CPU minutes on four threads in this run, against 43 to 46 on two before. The model's SNDR is 83.43, 84.32 and 83.29 dB at tt, slow and fast, against 85.81 dB for the ideal loop on the same record, its best start phase, so the 84 dB stretch row is missed at tt and fast; over 32 start phases and seeds the ideal loop averages 84.06 dB and the model 83.4 dB at every corner (`make sndr_budget`). The ktc bench, now run with 10 fF on every net, gives 3.12 dB of sampling-phase noise reduction at tt on the extracted nramp and sampler1; outside CI it gives 1.08 dB at slow and 4.26 dB at fast, so the slow corner stays open after four recorded attempts. The datasheet gives every figure with its source and run, the model's parameters and the plots.
+The run was `.ci/run` in a fresh clone of commit 7aa8264 with an empty HOME, on 8 cores, in 60.0 minutes (the same table in 64.2 minutes for commit 8f46d11; 53.0 for commit ec16582 and 58.6 for commit 8abe9be, whose tables differ only in logic_hold). Every row that the run of commit 92fe1c4 judged, which the datasheet's figures name, has the same figure as there except logic_setup and logic_hold; the three logic_flow rows now judge the logic top with the calibration controller and the decimator. The decimator's words lose 0.035 dB at most against the bit stream's in-band SNDR, single words reach 80.0 dB at fast, and its RTL matches the integer model on all 3,299 words of the six test streams. Both slow-corner mod_dc runs stopped in ngspice with a timestep too small, at 375.2 us (xin = +0.3) and 242.4 us (xin = -0.3) of the 631 us run, because the kit's PSP Verilog-A bounds no Newton iterate (design review R20), so the density and agreement rows have no value there and stand in signoff/pending with reasons that start with 'tool:'. `make slow_partial`, run by CI after the sign-off, reads the same runs up to the stop: 39 ones of the 62 counted cycles that finished at xin = +0.3 (density error 0.016 against the ideal loop over the same cycles) and 11 of 28 at xin = -0.3 (error 0.000), with the model equal to the transistors over those cycles. At tt and fast the density error is at most 0.0106 (50 and 80 ones of 128 at xin = -0.3 and +0.3) and the model differs from the transistors by at most one decision of 128 (density_delta 0.0078). The tt and fast mod_dc runs took 54.8 to 56.5 CPU minutes each and cal_polarity 54.9 (60.1 to 60.8 and 60.0 in the run of commit 8f46d11), with decks and circuits unchanged since the run of commit ec16582, where they took 46.5 to 47.6 and 46.9 (44.8 to 45.5 and 44.4 in the run of commit c209b6a, before the logic top's flow shared the 8 cores with them); the logic top's flow took 35 CPU minutes and 15 minutes on four threads in this run, against 43 to 46 on two before. The model's SNDR is 83.43, 84.32 and 83.29 dB at tt, slow and fast, against 85.81 dB for the ideal loop on the same record, its best start phase, so the 84 dB stretch row is missed at tt and fast; over 32 start phases and seeds the ideal loop averages 84.06 dB and the model 83.4 dB at every corner (`make sndr_budget`). The ktc bench, now run with 10 fF on every net, gives 3.12 dB of sampling-phase noise reduction at tt on the extracted nramp and sampler1; outside CI it gives 1.08 dB at slow and 4.26 dB at fast, so the slow corner stays open after four recorded attempts. The datasheet gives every figure with its source and run, the model's parameters and the plots.
 
 <!-- results:begin -->
 Sign-off run of configuration plasd2, verdict OPEN.
