@@ -4,8 +4,9 @@
 PYTHON  ?= python3
 CONFIG  := signoff/plasd2.toml
 CAL_CONFIG := signoff/plasd2_cal.toml
+ORDER3_CONFIG := signoff/plasd2_order3.toml
 CORNER  ?= tt
-BENCHES := mod_dc ota1_loop ota2_loop nr_loop int1_settle noise ktc \
+BENCHES := mod_dc ota1_loop ota2_loop nr_loop int1_settle int2_step3 noise ktc \
            trim_sweep clock_phases comparator_delay sndr
 LOGIC   := logic_bench logic_flow dec_bench
 
@@ -16,7 +17,7 @@ CROSSING_BENCHES := ota1_loop ota2_loop nr_excursion int1_settle comparator_dela
 SAMPLES          ?= 20
 
 .PHONY: setup test signoff results layout extracted timestep_repro clean $(BENCHES) $(LOGIC) cal_polarity calibration \
-        comparator_offset crossings mod_fullscale mod_recover slow_partial
+        comparator_offset crossings mod_fullscale mod_recover mod_recover3 mod_dc3 slow_partial
 
 include mk/records.mk
 
@@ -34,7 +35,7 @@ test: setup
 # Sign-off and results
 # --------------------------------------------------------------------------
 signoff: setup extracted
-	status=0; for config in $(CONFIG) $(CAL_CONFIG) signoff/int1.toml; do \
+	status=0; for config in $(CONFIG) $(CAL_CONFIG) $(ORDER3_CONFIG) signoff/int1.toml; do \
 	    signoff run $$config || status=1; done; \
 	$(PYTHON) -m plasd2.partial $(SLOW_RUNS) || status=1; exit $$status
 
@@ -43,14 +44,15 @@ signoff: setup extracted
 # the counted cycles that finished. It feeds no row; CI runs it after the
 # sign-off.
 SLOW_RUNS ?= build/signoff/plasd2/spec/mod_dc/slow_xin_0.3 \
-             build/signoff/plasd2/spec/mod_dc/slow_xin_-0.3
+             build/signoff/plasd2/spec/mod_dc/slow_xin_-0.3 \
+             build/signoff/plasd2_order3/spec/mod_dc3/slow_counted_64_order_1_xin_0.5
 
 slow_partial:
 	$(PYTHON) -m plasd2.partial $(SLOW_RUNS)
 
 results:
 	$(PYTHON) scripts/results_table.py build/signoff/plasd2 build/signoff/plasd2_cal \
-	    build/signoff/int1 README.md
+	    build/signoff/plasd2_order3 build/signoff/int1 README.md
 
 # --------------------------------------------------------------------------
 # Drawn first integrator (GDS in build/layout, picture in doc)
@@ -80,6 +82,10 @@ $(BENCHES):
 
 cal_polarity:
 	signoff sim $(CAL_CONFIG) $@ --corner tt
+
+# The third-order whole-circuit run as its rows set it
+mod_dc3:
+	signoff sim $(ORDER3_CONFIG) $@ --corner $(CORNER) --at xin=0.5 --at order=1 --at counted=64
 
 # Logic: the Icarus testbenches and the OpenROAD flow
 $(LOGIC):
@@ -112,6 +118,9 @@ mod_fullscale:
 
 mod_recover:
 	signoff sim $(CROSSINGS) mod_recover --corner tt
+
+mod_recover3:
+	signoff sim $(CROSSINGS) mod_recover3 --corner tt
 
 # --------------------------------------------------------------------------
 # Whole-circuit stop at reltol 1e-3 (ten cycles, stops within them)

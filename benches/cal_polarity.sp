@@ -12,6 +12,7 @@ cal_polarity: input short and trim direction of the whole modulator
 * moves the density by 0.06.
 .param xin        = 0.3
 .param cal        = 1
+.param order      = 0
 .param code_start = 0
 .param code_end   = 63
 * The loop settles from power-up in as many cycles as after the code

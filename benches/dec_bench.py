@@ -78,12 +78,13 @@ def write_case_files(case_path, folder):
     try:
         case = read_case(case_path)
         bits, cal_done, mode = held(case.bits), held(case.cal_done), held(case.mode)
-        words = decimate(bits, cal_done, mode)
+        order = held(case.order)
+        words = decimate(bits, cal_done, mode, order)
     except (DecimatorError, OSError) as error:
         raise BenchError(f"{case_path.name}: {error}")
 
     stimulus = folder / f"{case_path.stem}.stimulus"
-    rows = [f"{b}{c}{m}" for b, c, m in zip(bits, cal_done, mode)]
+    rows = [f"{b}{c}{m}{o}" for b, c, m, o in zip(bits, cal_done, mode, order)]
     stimulus.write_text(f"edges {len(rows)}\n" + "\n".join(rows) + "\n")
 
     expected = folder / f"{case_path.stem}.expected"
@@ -99,8 +100,9 @@ def write_case_files(case_path, folder):
 # Runs
 # --------------------------------------------------------------------------
 def main():
+    # iverilog and vvp run inside the folder, so a relative path must not reach them
     folder = os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="dec_bench_")
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
     failures = 0

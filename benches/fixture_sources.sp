@@ -1,7 +1,7 @@
 * ==========================================================================
 * fixture_sources.sp - supplies, references, bias, clock and trim
 * ==========================================================================
-* Needs the parameters code_start, code_end, t_code and cal.
+* Needs the parameters code_start, code_end, t_code, cal and order.
 
 .param tper  = 3.90625u
 .param t0    = 6u
@@ -34,7 +34,7 @@ vclk src_clk 0 pulse(0 {vddd} {t0} 2n 2n {tper / 2 - 2n} {tper})
 xr_clk src_clk clk 0 rppd w=10u l=1.65u
 
 * --------------------------------------------------------------------------
-* Trim code and input short, as the controller drives them
+* Trim code, input short and loop order, as the logic drives them
 * --------------------------------------------------------------------------
 vtrim0 trim0 0 pwl(0 0 {tramp} {vddd * bitval(code_start, 0)} {t_code} {vddd * bitval(code_start, 0)} {t_code + 2n} {vddd * bitval(code_end, 0)})
 vtrim1 trim1 0 pwl(0 0 {tramp} {vddd * bitval(code_start, 1)} {t_code} {vddd * bitval(code_start, 1)} {t_code + 2n} {vddd * bitval(code_end, 1)})
@@ -43,3 +43,4 @@ vtrim3 trim3 0 pwl(0 0 {tramp} {vddd * bitval(code_start, 3)} {t_code} {vddd * b
 vtrim4 trim4 0 pwl(0 0 {tramp} {vddd * bitval(code_start, 4)} {t_code} {vddd * bitval(code_start, 4)} {t_code + 2n} {vddd * bitval(code_end, 4)})
 vtrim5 trim5 0 pwl(0 0 {tramp} {vddd * bitval(code_start, 5)} {t_code} {vddd * bitval(code_start, 5)} {t_code + 2n} {vddd * bitval(code_end, 5)})
 vcal   cal_short 0 pwl(0 0 {tramp} {vddd * cal})
+vorder order     0 pwl(0 0 {tramp} {vddd * order})

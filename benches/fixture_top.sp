@@ -17,5 +17,5 @@ xr_inn src_inn vinn 0 rppd w=2u l=7.42u
 * Modulator, bit stream into one logic input
 * --------------------------------------------------------------------------
 xdut vinp vinn vrefp vrefn vcm ibias clk trim0 trim1 trim2 trim3 trim4 trim5
-+ cal_short bs vdda vddd 0 plasd2
++ cal_short order bs vdda vddd 0 plasd2
 xload bs_load bs vddd 0 sg13g2_inv_1

@@ -128,8 +128,9 @@ xint1 vinp vinn vrefp vrefn vcm o1p o1n trimp trimn ib_ota1 ib_nr
 * int1 meets sampler2 only while p1 is high, when the second summing nodes
 * are open, so ota2 is left out and its summing nodes and outputs are held
 * at VCM through kit resistors.
-xload o1p o1n vrefp vrefn vcm sum2p sum2n int2p int2n p1 p1_b p1b p1b_b
-+ p2 p2_b p2p p2p_b p2n p2n_b vdda 0 sampler2
+xload o1p o1n vrefp vrefn vcm sum2p sum2n int2p int2n 0 vdda p1 p1_b p1b p1b_b
++ p2 p2_b p2p p2p_b p2n p2n_b p1 p1_b vdda 0 0 vdda 0 vdda
++ vdda 0 sampler2
 xr_sum2p sum2p vcm 0 rppd w=10u l=1.65u
 xr_sum2n sum2n vcm 0 rppd w=10u l=1.65u
 xr_int2p int2p vcm 0 rppd w=10u l=1.65u

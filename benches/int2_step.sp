@@ -76,8 +76,10 @@ vib1  vdda ib_ota1 0
 vibn  vdda ib_nr   0
 vibt  vdda ib_trim 0
 
-xint2 inp inn vrefp vrefn vcm o2p o2n ib_ota2
-+ p1 p1_b p1b p1b_b p2 p2_b p2p p2p_b p2n p2n_b vdda 0 int2
+* order low: p2s copies p1, p2i is high, p3i and p3s are low
+xint2 inp inn vrefp vrefn vcm o2p o2n ib_ota2 0 vdda
++ p1 p1_b p1b p1b_b p2 p2_b p2p p2p_b p2n p2n_b p1 p1_b vdda 0
++ 0 vdda 0 vdda vdda 0 int2
 
 * comparator gates and wiring
 cw_o2p o2p 0 330f
@@ -88,7 +90,7 @@ cw_o2n o2n 0 330f
 * --------------------------------------------------------------------------
 * The summing nodes have no DC path, so the operating point holds them and
 * the outputs at VCM.
-.ic v(xint2.sump)=1.5 v(xint2.sumn)=1.5 v(o2p)=1.5 v(o2n)=1.5
+.ic v(xint2.sump)=1.5 v(xint2.sumn)=1.5 v(xint2.xsampler.s2p)=1.5 v(xint2.xsampler.s2n)=1.5 v(o2p)=1.5 v(o2n)=1.5
 .options method=gear reltol=1e-4 cshunt=1e-14
 .save v(o2p) v(o2n) v(p2)
 

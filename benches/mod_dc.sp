@@ -12,6 +12,7 @@ mod_dc: whole modulator from power-up, DC input, trim at midscale
 .param code_end   = 32
 .param t_code     = 1
 .param cal        = 0
+.param order      = 0
 .param settle     = 32
 .param counted    = 128
 .param reltol_run = 1e-4

@@ -13,6 +13,7 @@ mod_fullscale: whole modulator at 0.9 of full scale, integrator peaks
 .param code_end   = 32
 .param t_code     = 1
 .param cal        = 0
+.param order      = 0
 .param settle     = 32
 .param counted    = 128
 

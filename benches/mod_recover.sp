@@ -12,6 +12,7 @@ mod_recover: whole modulator stepping from full scale back to 0.3
 .param code_end   = 32
 .param t_code     = 1
 .param cal        = 0
+.param order      = 0
 .param x_high     = 1.0
 .param x_low      = 0.3
 .param settle     = 32
@@ -38,7 +39,7 @@ xr_inn src_inn vinn 0 rppd w=2u l=7.42u
 * Modulator, bit stream into one logic input
 * --------------------------------------------------------------------------
 xdut vinp vinn vrefp vrefn vcm ibias clk trim0 trim1 trim2 trim3 trim4 trim5
-+ cal_short bs vdda vddd 0 plasd2
++ cal_short order bs vdda vddd 0 plasd2
 xload bs_load bs vddd 0 sg13g2_inv_1
 
 * Every net carries 10 fF to ground (cshunt), and KLU solves, as in mod_dc.

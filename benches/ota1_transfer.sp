@@ -153,7 +153,9 @@ set noaskquit
 * ------------------------------------------------------------------------
 * Gain against output, outp - vcm = vs
 * ------------------------------------------------------------------------
-set levels = ( -0.6 -0.45 -0.3 -0.15 0 0.15 0.3 0.45 0.6 )
+* The levels beyond 0.6 V per side come last, so that the points of the
+* second-order range are computed exactly as they were before.
+set levels = ( -0.6 -0.45 -0.3 -0.15 0 0.15 0.3 0.45 0.6 -0.8 -0.7 0.7 0.8 )
 foreach level_vs $levels
   alterparam vs = $level_vs
   reset
@@ -172,7 +174,72 @@ foreach level_vs $levels
   ac lin 1 10 10
   let gain = mag((v(outp) - v(outn)) / (v(gp) - v(gn)))
   echo "point $vout_text $&gain"
+  if $level_vs = 0
+    set rest_text = "$&gain"
+  end
+  if $level_vs = 0.8
+    set high_vout = "$vout_text"
+    set high_gain = "$&gain"
+  end
+  if $level_vs = -0.8
+    set low_vout = "$vout_text"
+    set low_gain = "$&gain"
+  end
   destroy $curplot
+end
+
+* ------------------------------------------------------------------------
+* Clip level of each output
+* ------------------------------------------------------------------------
+* An output clips where its small-signal gain has fallen 40 dB below the
+* gain at rest, interpolated in log gain between the two levels around it.
+* Each side steps outward from 0.8 V per side and stops at the first level
+* below that gain. A side whose gain never falls that far gives the largest
+* output reached, so its clip lies at or beyond that level. The model's
+* trim search needs the gain at rest alone and turns this off.
+set clip_search = 1
+if $clip_search = 1
+  foreach side 1 -1
+    if $side = 1
+      set last_vout = "$high_vout"
+      set last_gain = "$high_gain"
+    else
+      set last_vout = "$low_vout"
+      set last_gain = "$low_gain"
+    end
+    set clip_text = "$last_vout"
+    foreach magnitude 1.0 1.15 1.3 1.45
+      let level = $side * $magnitude
+      alterparam vs = $&level
+      reset
+      repeat 2
+        op
+        let level = v(xota.vbp) - v(vcm)
+        let load = (i(lavp) - i(lavn)) / 2
+        alter @vcmfb[dc] = $&level
+        alter @iavg[dc] = $&load
+        destroy $curplot
+      end
+      op
+      let vout = v(outp) - v(outn)
+      set vout_text = "$&vout"
+      destroy $curplot
+      ac lin 1 10 10
+      let gain = mag((v(outp) - v(outn)) / (v(gp) - v(gn)))
+      echo "clip_point $vout_text $&gain"
+      if gain < $rest_text / 100
+        let clip = ($last_vout) + (($vout_text) - ($last_vout)) * (ln($last_gain) - ln($rest_text / 100)) / (ln($last_gain) - ln(gain))
+        set clip_text = "$&clip"
+        destroy $curplot
+        break
+      end
+      set last_vout = "$vout_text"
+      set last_gain = "$&gain"
+      set clip_text = "$vout_text"
+      destroy $curplot
+    end
+    echo "clip $side $clip_text"
+  end
 end
 .endc
 .end

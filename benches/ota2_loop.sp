@@ -1,4 +1,4 @@
-ota2 loop gain in the phi2 integrating loop
+ota2 loop gain in the integrating loops of both orders
 * ==========================================================================
 * ota2_loop.sp - ota2 loop gain and power
 * ==========================================================================
@@ -8,7 +8,8 @@ ota2 loop gain in the phi2 integrating loop
 * probe across the series resistor between the CMFB sense node and the
 * gates that it steers. Large inductors carry only the DC operating point.
 
-.param vs = 0
+.param vs     = 0
+.param config = 0
 
 * --------------------------------------------------------------------------
 * Supplies, references and bias current
@@ -29,14 +30,45 @@ ibias    vdda     ibias 10u
 xrbias   vdda     ibias 0 rhigh w=0.5u l=1690u
 
 * --------------------------------------------------------------------------
-* Phases held at their phi2 levels
+* Phases held at the levels of the loop under test
 * --------------------------------------------------------------------------
-vhigh    hi_s     0 {vdd}
+* config 0 is the second-order loop in phi2, config 2 ota2 on int2 in phi1
+* after p3i, config 3 ota2 on int3 in phi2. The decision is high in all.
+.param on_int2 = {config == 2}
+.param on_int3 = {config == 3}
+
 vlow     lo_s     0 0
-xrp1     lo_s     p1    0 rppd w=6u l=1u
-xrp1b    hi_s     p1_b  0 rppd w=6u l=1u
-xrp2     hi_s     p2    0 rppd w=6u l=1u
-xrp2b    lo_s     p2_b  0 rppd w=6u l=1u
+vhigh    hi_s     0 {vdd}
+vint2    c2_s     0 {vdd * on_int2}
+vint2_b  c2_b_s   0 {vdd * (1 - on_int2)}
+vint3    c3_s     0 {vdd * on_int3}
+vint3_b  c3_b_s   0 {vdd * (1 - on_int3)}
+
+* p1 and p3s high only with int2 in phi1, p2 and p2p otherwise
+xrp1     c2_s     p1     0 rppd w=6u l=1u
+xrp1_b   c2_b_s   p1_b   0 rppd w=6u l=1u
+xrp3s    c2_s     p3s    0 rppd w=6u l=1u
+xrp3s_b  c2_b_s   p3s_b  0 rppd w=6u l=1u
+xrp2     c2_b_s   p2     0 rppd w=6u l=1u
+xrp2_b   c2_s     p2_b   0 rppd w=6u l=1u
+xrp2p    c2_b_s   p2p    0 rppd w=6u l=1u
+xrp2p_b  c2_s     p2p_b  0 rppd w=6u l=1u
+
+* p2s and p3i high only with int3 in phi2, p2i otherwise
+xrp2s    c3_s     p2s    0 rppd w=6u l=1u
+xrp2s_b  c3_b_s   p2s_b  0 rppd w=6u l=1u
+xrp3i    c3_s     p3i    0 rppd w=6u l=1u
+xrp3i_b  c3_b_s   p3i_b  0 rppd w=6u l=1u
+xrp2i    c3_b_s   p2i    0 rppd w=6u l=1u
+xrp2i_b  c3_s     p2i_b  0 rppd w=6u l=1u
+
+* p1b and p2n low, the comparator's latch high, in every loop
+xrp1b    lo_s     p1b    0 rppd w=6u l=1u
+xrp1b_b  hi_s     p1b_b  0 rppd w=6u l=1u
+xrp2n    lo_s     p2n    0 rppd w=6u l=1u
+xrp2n_b  hi_s     p2n_b  0 rppd w=6u l=1u
+xrq      hi_s     q      0 rppd w=6u l=1u
+xrqb     lo_s     qb     0 rppd w=6u l=1u
 
 * --------------------------------------------------------------------------
 * Blocks
@@ -48,46 +80,18 @@ vo1   vdda ib_ota1 0
 vtr   vdda ib_trim 0
 
 * --------------------------------------------------------------------------
-* Integrating network, one side each
+* Integrating networks of int2 and int3
 * --------------------------------------------------------------------------
-* Cs2 top plates on vcm and Cd2 top plates on the references, each
-* through its switch resistance
-xrtp  vcm   tpp 0 rppd w=1u l=1u
-xrtn  vcm   tpn 0 rppd w=1u l=1u
-xrdp  vrefp tdp 0 rppd w=1u l=1u
-xrdn  vrefn tdn 0 rppd w=1u l=1u
-xcs2p1 tpp bpp cap_cmim w=12.86u l=12.86u
-xcs2p2 tpp bpp cap_cmim w=12.86u l=12.86u
-xcd2p  tdp bpp cap_cmim w=12.86u l=12.86u
-xcs2n1 tpn bpn cap_cmim w=12.86u l=12.86u
-xcs2n2 tpn bpn cap_cmim w=12.86u l=12.86u
-xcd2n  tdn bpn cap_cmim w=12.86u l=12.86u
-cw_bpp bpp 0 30f
-cw_bpn bpn 0 30f
-
-* bottom-plate switches closed in p2
-xswp  bpp p2 sump 0 sg13_hv_nmos w=2u l=0.45u ng=1
-xswn  bpn p2 sumn 0 sg13_hv_nmos w=2u l=0.45u ng=1
-
-* Ci2 from each summing node to the opposite output
-xci2p1 sump outn cap_cmim w=12.86u l=12.86u
-xci2p2 sump outn cap_cmim w=12.86u l=12.86u
-xci2p3 sump outn cap_cmim w=12.86u l=12.86u
-xci2p4 sump outn cap_cmim w=12.86u l=12.86u
-xci2p5 sump outn cap_cmim w=12.86u l=12.86u
-xci2p6 sump outn cap_cmim w=12.86u l=12.86u
-xci2p7 sump outn cap_cmim w=12.86u l=12.86u
-xci2p8 sump outn cap_cmim w=12.86u l=12.86u
-xci2n1 sumn outp cap_cmim w=12.86u l=12.86u
-xci2n2 sumn outp cap_cmim w=12.86u l=12.86u
-xci2n3 sumn outp cap_cmim w=12.86u l=12.86u
-xci2n4 sumn outp cap_cmim w=12.86u l=12.86u
-xci2n5 sumn outp cap_cmim w=12.86u l=12.86u
-xci2n6 sumn outp cap_cmim w=12.86u l=12.86u
-xci2n7 sumn outp cap_cmim w=12.86u l=12.86u
-xci2n8 sumn outp cap_cmim w=12.86u l=12.86u
-cw_sump sump 0 20f
-cw_sumn sumn 0 20f
+* Both samplers as int2 wires them, so every switch in series with Ci2 and
+* Ci3 is in the loop. ota2's outputs are crossed, as in int2, and int1's
+* outputs rest at VCM behind a kit resistor.
+xs2   o1p o1n vrefp vrefn vcm sump sumn outn outp q qb
++ p1 p1_b p1b p1b_b p2 p2_b p2p p2p_b p2n p2n_b p2s p2s_b p2i p2i_b
++ p3i p3i_b p3s p3s_b vdda 0 sampler2
+xs3   sump sumn outn outp vrefp vrefn vcm p2i p2p p2p_b p2n p2n_b
++ p3i p3i_b p3s p3s_b vdda 0 sampler3
+xro1p vcm o1p 0 rppd w=6u l=1u
+xro1n vcm o1n 0 rppd w=6u l=1u
 
 * output wiring and the comparator gates
 cw_outp outp 0 330f
@@ -127,9 +131,32 @@ iavg  outn  outp  dc 0
 vcmfb cmset ocm   dc 0.5
 lcm   cmset xota.cms 1e9
 
+* The plates of the parked integrator, Cd2's bottom plate and the node
+* between Cs2's VCM switches float between off switches in some loops, and
+* the operating point then fails. Each is held at DC on the node that its
+* switch joins it to, which changes nothing where the switch is on.
+lpk_s2p xs2.s2p sump      1e9
+lpk_s2n xs2.s2n sumn      1e9
+lpk_i2p xs2.i2p outn      1e9
+lpk_i2n xs2.i2n outp      1e9
+lpk_s3p xs3.s3p sump      1e9
+lpk_s3n xs3.s3n sumn      1e9
+lpk_i3p xs3.i3p outn      1e9
+lpk_i3n xs3.i3n outp      1e9
+lpk_bdp xs2.bdp xs2.mdp   1e9
+lpk_bdn xs2.bdn xs2.mdn   1e9
+lpk_bwp xs2.bwp xs2.bsp   1e9
+lpk_bwn xs2.bwn xs2.bsn   1e9
+
 * Without the nodeset the fast corner can converge to a nonphysical point
-* with the outputs at vdda and the ib node above the supply.
-.nodeset v(outp)=1.5 v(outn)=1.5 v(sump)=1.5 v(sumn)=1.5
+* with the outputs at vdda and the ib node above the supply. The CMFB nodes
+* are set near v(ib), or the slow corner's first operating point falls back
+* to a transient one that leaves the inductors open.
+.nodeset v(outp)=1.5 v(outn)=1.5 v(sump)=1.5 v(sumn)=1.5 v(gp)=1.5 v(gn)=1.5
+.nodeset v(fbp)=1.5 v(fbn)=1.5 v(avp)=1.5 v(avn)=1.5 v(ocm)=1.5
+.nodeset v(xota.cms)=2 v(cmset)=2
+
+.csparam config = {config}
 
 .options method=gear reltol=1e-4
 .save v(sump) v(sumn) v(gp) v(gn) v(outp) v(outn) v(vcm) v(vdda)
@@ -139,6 +166,10 @@ lcm   cmset xota.cms 1e9
 .control
 set num_threads=1
 set noaskquit
+if (config ne 0) and (config ne 2) and (config ne 3)
+  echo "ota2_loop: config $&config is none of 0, 2 and 3"
+  quit 1
+end
 
 * ------------------------------------------------------------------------
 * CMFB level and power
@@ -156,6 +187,10 @@ end
 op
 let residual = (v(xota.cms) - (v(outp) + v(outn)) / 2 + v(vcm) - v(ib_ota2)) * 1e6
 echo "cmfb level residual $&residual uV"
+if abs(residual) gt 1000
+  echo "ota2_loop: the CMFB level did not settle"
+  quit 1
+end
 let power = -i(vdda1) * v(vdda) * 1e6
 let vocm = (v(outp) + v(outn)) / 2
 echo "ota2 output common mode $&vocm V"

@@ -11,8 +11,10 @@ module plasd2_dec_reset_tb;
     localparam int  CAL_RISE     = 3000;
     localparam int  MODE_RISE    = 9013;
     localparam int  MODE_FALL    = 16049;
+    localparam int  ORDER_RISE   = 17031;
     localparam int  CAL_FALL     = 20000;
     localparam int  CAL_RETURN   = 21000;
+    localparam int  ORDER_FALL   = 23011;
     localparam int  FIRST_RUN    = 26000;
     localparam int  SECOND_RUN   = 9000;
 
@@ -21,12 +23,14 @@ module plasd2_dec_reset_tb;
     logic               bs;
     logic               cal_done;
     logic               mode;
+    logic               order;
     logic signed [19:0] word;
     logic               word_valid;
     logic [15:0]        lfsr         = 16'hACE1;
     logic               inputs_known = 1'b0;
     logic               cal_level    = 1'b0;
     logic               mode_level   = 1'b0;
+    logic               order_level  = 1'b0;
 
     always #(PERIOD / 2) clk = ~clk;
 
@@ -36,6 +40,7 @@ module plasd2_dec_reset_tb;
         .bs        (bs),
         .cal_done  (cal_done),
         .mode      (mode),
+        .order     (order),
         .word      (word),
         .word_valid(word_valid)
     );
@@ -70,9 +75,9 @@ module plasd2_dec_reset_tb;
     // Inputs
     // ----------------------------------------------------------------------
     // Every input is unknown in reset and at the first release edge, and
-    // cal_done also at the second, since no flop takes an input before
-    // edge 0. A fixed-seed LFSR then drives bs 20 to 40 ns after the
-    // falling edge.
+    // cal_done also at the second, since no flop but the falling-edge flop
+    // of order takes an input before edge 0. A fixed-seed LFSR then drives
+    // bs 20 to 40 ns after the falling edge.
     always @(negedge clk) begin
         lfsr <= {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
         bs   <= #(20 + lfsr[3:0]) inputs_known ? lfsr[0] : 1'bx;
@@ -83,7 +88,9 @@ module plasd2_dec_reset_tb;
     end
 
     always @(posedge clk) begin
-        #(PERIOD / 4) mode = inputs_known ? mode_level : 1'bx;
+        #(PERIOD / 4);
+        mode  = inputs_known ? mode_level : 1'bx;
+        order = inputs_known ? order_level : 1'bx;
     end
 
     // ----------------------------------------------------------------------
@@ -112,7 +119,7 @@ module plasd2_dec_reset_tb;
         #10 rst_n = 1'b0;
         release_reset();
 
-        // First run, both modes and a drop of cal_done
+        // First run, both modes, both orders and a drop of cal_done
         edge_now = 0;
         run_to(CAL_RISE - 1, edge_now);
         cal_level = 1'b1;
@@ -120,18 +127,24 @@ module plasd2_dec_reset_tb;
         mode_level = 1'b1;
         run_to(MODE_FALL - 2, edge_now);
         mode_level = 1'b0;
+        run_to(ORDER_RISE - 2, edge_now);
+        order_level = 1'b1;
         run_to(CAL_FALL - 1, edge_now);
         cal_level = 1'b0;
         run_to(CAL_RETURN - 1, edge_now);
         cal_level = 1'b1;
+        run_to(ORDER_FALL - 2, edge_now);
+        order_level = 1'b0;
         run_to(FIRST_RUN, edge_now);
 
         // Reset in mid-cycle, inputs unknown again, then a run in mode 1
+        // and order high
         #(PERIOD / 3);
         rst_n        = 1'b0;
         inputs_known = 1'b0;
         cal_level    = 1'b1;
         mode_level   = 1'b1;
+        order_level  = 1'b1;
         release_reset();
         edge_now = 0;
         run_to(SECOND_RUN, edge_now);

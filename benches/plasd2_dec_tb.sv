@@ -16,6 +16,7 @@ module plasd2_dec_tb;
     logic               bs;
     logic               cal_done;
     logic               mode;
+    logic               order;
     logic signed [19:0] word;
     logic               word_valid;
 
@@ -27,6 +28,7 @@ module plasd2_dec_tb;
         .bs        (bs),
         .cal_done  (cal_done),
         .mode      (mode),
+        .order     (order),
         .word      (word),
         .word_valid(word_valid)
     );
@@ -34,9 +36,9 @@ module plasd2_dec_tb;
     // ----------------------------------------------------------------------
     // Stimulus and expected outputs
     // ----------------------------------------------------------------------
-    // Each stimulus line holds bs, cal_done and mode for one edge. Each
-    // expected line holds the index, value and mode of one output.
-    logic [2:0] stimulus [];
+    // Each stimulus line holds bs, cal_done, mode and order for one edge.
+    // Each expected line holds the index, value and mode of one output.
+    logic [3:0] stimulus [];
     int         expected_index [];
     int         expected_value [];
     int         expected_mode [];
@@ -46,7 +48,7 @@ module plasd2_dec_tb;
     task automatic load_stimulus(input string path);
         int         file;
         int         count;
-        logic [2:0] line;
+        logic [3:0] line;
         file = $fopen(path, "r");
         if (file == 0)
             $fatal(1, "cannot open the stimulus file %s", path);
@@ -146,11 +148,13 @@ module plasd2_dec_tb;
     // Sequence
     // ----------------------------------------------------------------------
     // cal_done moves 1 ns after a rising edge like a flop of plasd2_cal,
-    // mode a quarter period later, and bs 20 to 40 ns after the falling edge.
+    // mode and order a quarter period later, and bs 20 to 40 ns after the
+    // falling edge. order is thus taken by the falling edge before the
+    // rising edge of its row.
     string      stimulus_path;
     string      expected_path;
     logic       finished = 1'b0;
-    logic [2:0] row;
+    logic [3:0] row;
     int         beyond;
 
     initial begin
@@ -165,6 +169,7 @@ module plasd2_dec_tb;
         bs       = 1'b0;
         cal_done = 1'b0;
         mode     = 1'b0;
+        order    = 1'b0;
         repeat (RESET_CYCLES) @(posedge clk);
 
         @(negedge clk);
@@ -176,10 +181,12 @@ module plasd2_dec_tb;
 
         for (int edge_number = 0; edge_number < edges; edge_number++) begin
             row = stimulus[edge_number];
-            #1 cal_done = row[1];
-            #(PERIOD / 4 - 1) mode = row[0];
+            #1 cal_done = row[2];
+            #(PERIOD / 4 - 1);
+            mode  = row[1];
+            order = row[0];
             @(negedge clk);
-            bs <= #(20 + edge_number % 21) row[2];
+            bs <= #(20 + edge_number % 21) row[3];
             @(posedge clk);
             check_edge(edge_number);
         end

@@ -1,8 +1,8 @@
 * ==========================================================================
 * clockgen.sp - non-overlapping switch phases at VDDD
 * ==========================================================================
-.subckt clockgen clk d cal_short p1 p1i p1s p1b pr ps pz p2 p2p p2n pc pch
-+ bs vddd vss
+.subckt clockgen clk d cal_short order p1 p1i p1s p1b pr ps pz p2 p2p p2n pc
++ pch p2s p2i p3i p3s bs vddd vss
 
 * --------------------------------------------------------------------------
 * Delay taps
@@ -42,6 +42,27 @@ xcq    cq     rgq    vddd vss sg13g2_inv_1
 
 xcan   can    ca     vddd vss sg13g2_inv_1
 
+* clk delayed by the hand-over tap, inverted (ctn), and by one gap more at
+* rgu, both with order high only. 102 kOhm and 2 pF: ota2 stays on int3
+* until the decision has reached Cs2's reference switches, with p2i rising
+* 155, 199 and 285 ns after the clock edge at fast, tt and slow, where the
+* decision takes 13, 18 and 27 ns. int2 keeps more than 1.6 us to settle.
+xcao   cao    ca     ord     vddd vss sg13g2_and2_1
+xrgt   cao    rgt    vss  rppd w=0.5u l=200u
+xcgt1  rgt    vss    cap_cmim w=12.86u l=12.86u
+xcgt2  rgt    vss    cap_cmim w=12.86u l=12.86u
+xcgt3  rgt    vss    cap_cmim w=12.86u l=12.86u
+xcgt4  rgt    vss    cap_cmim w=12.86u l=12.86u
+xcgt5  rgt    vss    cap_cmim w=12.86u l=12.86u
+xcgt6  rgt    vss    cap_cmim w=12.86u l=12.86u
+xcgt7  rgt    vss    cap_cmim w=12.86u l=12.86u
+xcgt8  rgt    vss    cap_cmim w=12.86u l=12.86u
+xctn   ctn    rgt    vddd vss sg13g2_inv_1
+
+xrgu   ctn    rgu    vss  rppd w=0.5u l=50u
+xcgu1  rgu    vss    cap_cmim w=12.86u l=12.86u
+xcgu2  rgu    vss    cap_cmim w=12.86u l=12.86u
+
 * --------------------------------------------------------------------------
 * Phase 1 group
 * --------------------------------------------------------------------------
@@ -68,6 +89,21 @@ xp2p   p2p    clkb   cbn     d       vddd vss sg13g2_and3_1
 xp2n   p2n    clkb   cbn     d_b     vddd vss sg13g2_and3_1
 
 * --------------------------------------------------------------------------
+* Loop order
+* --------------------------------------------------------------------------
+* With order low p2s copies p1, p2i is high and p3i and p3s are low. With
+* order high ota2 serves int3 from two gaps after the falling edge until
+* the tap (p3i), and int2 from one gap later until one gap after the
+* falling edge (p2i, p3s). Cs2 tracks int1 with p3i, so its top plate
+* opens at the tap, well after its bottom plate opened with p2.
+xordb  ord_b  ord    vddd vss sg13g2_inv_1
+xw3n   w3n    ctn    cbn     vddd vss sg13g2_nor2_1
+xp3i   p3i    w3n    ord_b   vddd vss sg13g2_nor2_1
+xp3s   p3s    rgu    can     vddd vss sg13g2_nor2_1
+xp2i   p2i    p3s    ord_b   vddd vss sg13g2_or2_1
+xp2s   p2s    ca     ord_b   p3i     vddd vss sg13g2_a21o_1
+
+* --------------------------------------------------------------------------
 * Decision, calibration and chopper state
 * --------------------------------------------------------------------------
 * All three take their timing from p2, which rises two gaps after the falling
@@ -78,6 +114,7 @@ xp2n   p2n    clkb   cbn     d_b     vddd vss sg13g2_and3_1
 * on the p2 rising edge.
 xlatbs  bs     d         p2     vddd vss sg13g2_dlhq_1
 xlatcal cal    cal_short p2     vddd vss sg13g2_dlhq_1
+xlatord ord    order     p2     vddd vss sg13g2_dlhq_1
 xffch   pch    pch_b     p2     pch_b    vddd vddd vss sg13g2_dfrbp_1
 
 * wire loads
@@ -97,4 +134,9 @@ cw_p2n p2n vss 5f
 cw_pc  pc  vss 5f
 cw_pch pch vss 5f
 cw_bs  bs  vss 5f
+cw_ord order vss 10f
+cw_p2s p2s vss 5f
+cw_p2i p2i vss 5f
+cw_p3i p3i vss 5f
+cw_p3s p3s vss 5f
 .ends clockgen

@@ -1,12 +1,13 @@
 * ==========================================================================
 * clocks.sp - clock phases and trim code at VDDA
 * ==========================================================================
-.subckt clocks clk d cal_short trim0 trim1 trim2 trim3 trim4 trim5 bs
+.subckt clocks clk d cal_short order trim0 trim1 trim2 trim3 trim4 trim5 bs
 + p1 p1_b p1i p1i_b p1s p1s_b p1b p1b_b pr pr_b ps ps_b pz pz_b
-+ p2 p2_b p2p p2p_b p2n p2n_b pc pch pch_b c0 c1 c2 c3 c4 c5 vdda vddd vss
++ p2 p2_b p2p p2p_b p2n p2n_b pc pch pch_b p2s p2s_b p2i p2i_b p3i p3i_b
++ p3s p3s_b c0 c1 c2 c3 c4 c5 vdda vddd vss
 
-xclock clk d cal_short lp1 lp1i lp1s lp1b lpr lps lpz lp2 lp2p lp2n lpc lpch
-+ bs vddd vss clockgen
+xclock clk d cal_short order lp1 lp1i lp1s lp1b lpr lps lpz lp2 lp2p lp2n lpc
++ lpch lp2s lp2i lp3i lp3s bs vddd vss clockgen
 
 * --------------------------------------------------------------------------
 * Phases
@@ -23,6 +24,12 @@ xup_p2p  lp2p  p2p  p2p_b  vddd vdda vss level_up
 xup_p2n  lp2n  p2n  p2n_b  vddd vdda vss level_up
 xup_pc   lpc   pc   pc_b   vddd vdda vss level_up
 xup_pch  lpch  pch  pch_b  vddd vdda vss level_up
+
+* sampler2, sampler3 and the ota2 hand-over
+xup_p2s  lp2s  p2s  p2s_b  vddd vdda vss level_up
+xup_p2i  lp2i  p2i  p2i_b  vddd vdda vss level_up
+xup_p3i  lp3i  p3i  p3i_b  vddd vdda vss level_up
+xup_p3s  lp3s  p3s  p3s_b  vddd vdda vss level_up
 
 * --------------------------------------------------------------------------
 * Trim code

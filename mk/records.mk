@@ -9,11 +9,13 @@ SNDR_RUN  ?= $(PLOT_RUNS)/sndr/tt
 .PHONY: sndr_sweep sndr_budget datasheet_plots
 
 # --------------------------------------------------------------------------
-# SNDR against amplitude, model and ideal loop (about a minute on two cores)
+# SNDR against amplitude in both modes, model and ideal loops (about four
+# minutes on two cores)
 # --------------------------------------------------------------------------
 sndr_sweep:
 	mkdir -p $(RECORDS)
-	$(PYTHON) scripts/sndr_sweep.py $(SNDR_RUN)/parameters.json --csv $(RECORDS)/sndr_sweep.csv -j 2
+	$(PYTHON) scripts/sndr_sweep.py $(SNDR_RUN)/parameters.json --order3 $(SNDR_RUN)/parameters_order3.json \
+	    --csv $(RECORDS)/sndr_sweep.csv -j 2
 	$(PYTHON) scripts/plots.py sweep $(RECORDS)/sndr_sweep.csv --png doc/sndr_sweep.png \
 	    --run "model, parameters of $(SNDR_RUN); make sndr_sweep"
 
@@ -30,6 +32,8 @@ sndr_budget:
 # and 85 C in PLOT_RUNS, as make signoff leaves them.
 datasheet_plots:
 	$(PYTHON) scripts/plots.py spectrum $(SNDR_RUN) --run "model, $(SNDR_RUN)"
+	$(PYTHON) scripts/plots.py spectrum $(SNDR_RUN) --order 3 --png doc/spectrum_order3.png \
+	    --run "model, third-order mode, $(SNDR_RUN)"
 	$(PYTHON) scripts/plots.py density doc/data/density_points.csv $(SNDR_RUN) \
 	    --run "model, parameters of $(SNDR_RUN); transistor points in doc/data/density_points.csv"
 	$(PYTHON) scripts/plots.py calibration $(PLOT_RUNS)/calibration/tt_sample_1 \

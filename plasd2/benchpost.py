@@ -4,13 +4,14 @@
 """Figures that the whole-circuit decks leave to Python.
 
 Run as ``python3 -m plasd2.benchpost BENCH`` from the project root, with
-SIGNOFF_DIR pointing at the run folder (and SIGNOFF_XIN for mod_dc).  Every
-figure is printed as ``name = value``; a missing or garbled file exits
-non-zero so that the run gives no figure.
+SIGNOFF_DIR pointing at the run folder (and SIGNOFF_XIN for mod_dc and
+mod_dc3).  Every figure is printed as ``name = value``; a missing or garbled
+file exits non-zero so that the run gives no figure.
 
-mod_dc then runs the model at the same corner on the same input and window
-and prints density_delta.  The transistor figures are printed and flushed
-first, so that a failed block deck of the model loses density_delta alone.
+mod_dc and mod_dc3 (mod_dc's deck with order high) then run the model at
+the same corner on the same input and window and print density_delta.  The
+transistor figures are printed and flushed first, so that a failed block
+deck of the model loses density_delta alone.
 """
 
 import os
@@ -22,7 +23,7 @@ from pathlib import Path
 from plasd2 import blocks
 from plasd2.bitstream import (FULL_SCALE_V, BitstreamError, decide, density, ideal_density,
                               read_samples, triangular_density)
-from plasd2.model import MIDSCALE, run
+from plasd2.model import MIDSCALE, ideal_parameters, run
 
 CPU_LINE = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", re.M)
 
@@ -43,14 +44,48 @@ def bits_of(path):
 # --------------------------------------------------------------------------
 # Benches
 # --------------------------------------------------------------------------
+def settle_cycles():
+    """The deck's settle parameter is 32 unless a run sets it."""
+    return int(float(os.environ.get("SIGNOFF_SETTLE", "32")))
+
+
 def mod_dc(folder, xin):
     bits = bits_of(folder / "bits.txt")
     measured = density(bits)
+    cpu = cpu_seconds((folder / "run.log").read_text(errors="replace"))
     return {
         "bits": len(bits),
         "density": measured,
         "density_error": abs(measured - ideal_density(xin)),
-        "cpu_s": cpu_seconds((folder / "run.log").read_text(errors="replace")),
+        "cpu_s": cpu,
+        "cpu_per_cycle_s": cpu / (settle_cycles() + len(bits)),
+    }
+
+
+def ideal_window_density(xin, settle, counted, order):
+    """Ones density of the ideal loop over the counted cycles, from zero state."""
+    bits = run(ideal_parameters(order=order), [xin * FULL_SCALE_V] * (settle + counted)).bits[settle:]
+    return density(bits.tolist())
+
+
+def mod_dc3(folder, xin):
+    """The third-order run, judged against the ideal third-order loop over
+    the same cycles, since 64 cycles hold a few decisions of quantization
+    error at any input."""
+    order = os.environ.get("SIGNOFF_ORDER")
+    if order is not None and float(order) != 1:
+        raise ValueError(f"mod_dc3 ran with order = {order}, not 1")
+    bits = bits_of(folder / "bits.txt")
+    measured = density(bits)
+    ideal = ideal_window_density(xin, settle_cycles(), len(bits), order=3)
+    cpu = cpu_seconds((folder / "run.log").read_text(errors="replace"))
+    return {
+        "bits": len(bits),
+        "density": measured,
+        "ideal_density": ideal,
+        "density_error": abs(measured - ideal),
+        "cpu_s": cpu,
+        "cpu_per_cycle_s": cpu / (settle_cycles() + len(bits)),
     }
 
 
@@ -66,7 +101,7 @@ def cal_polarity(folder):
     }
 
 
-def model_density(folder, xin, settle, counted):
+def model_density(folder, xin, settle, counted, order=2):
     """Ones density of the model over the mod_dc window, from zero state.
 
     The model runs without noise, because ngspice's devices are silent in
@@ -74,9 +109,9 @@ def model_density(folder, xin, settle, counted):
     """
     offsets = blocks.trim_offsets_mv(folder, float(os.environ["SIGNOFF_VDD"]))
     sampled = blocks.sampled_offset(folder, MIDSCALE)
-    parameters = replace(blocks.loop_parameters(folder), noise_v=0.0,
+    parameters = replace(blocks.loop_parameters(folder, order=order), noise_v=0.0,
                          input_offset_v=blocks.input_offsets_v(offsets, sampled))
-    blocks.save_parameters(parameters, folder / "parameters.json")
+    blocks.save_parameters(parameters, folder / ("parameters.json" if order == 2 else "parameters_order3.json"))
     bits = run(parameters, [xin * FULL_SCALE_V] * (settle + counted)).bits[settle:]
     return density(bits.tolist())
 
@@ -103,24 +138,28 @@ def corner_header(folder):
     return header
 
 
-def mod_dc_agreement(folder, xin, figures):
-    """The deck's settle parameter is 32 unless a run sets it."""
+def mod_dc_agreement(folder, xin, figures, order=2):
     os.environ["SIGNOFF_HEADER"] = str(corner_header(folder))
-    settle = int(float(os.environ.get("SIGNOFF_SETTLE", "32")))
-    modelled = model_density(folder, xin, settle, int(figures["bits"]))
+    modelled = model_density(folder, xin, settle_cycles(), int(figures["bits"]), order)
     measured = figures["density"]
     return {"model_density": modelled, "density_delta": abs(modelled - measured)}
 
 
+BENCHES = ("mod_dc", "mod_dc3", "cal_polarity")
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("mod_dc", "cal_polarity"):
-        print("usage: python3 -m plasd2.benchpost mod_dc|cal_polarity", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m plasd2.benchpost {'|'.join(BENCHES)}", file=sys.stderr)
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         if argv[1] == "mod_dc":
             xin = float(os.environ["SIGNOFF_XIN"])
             figures = mod_dc(folder, xin)
+        elif argv[1] == "mod_dc3":
+            xin = float(os.environ["SIGNOFF_XIN"])
+            figures = mod_dc3(folder, xin)
         else:
             figures = cal_polarity(folder)
     except (BitstreamError, OSError, KeyError, ValueError) as error:
@@ -130,11 +169,11 @@ def main(argv):
         print(f"{name} = {value:.6g}")
     sys.stdout.flush()
 
-    if argv[1] == "mod_dc":
+    if argv[1] in ("mod_dc", "mod_dc3"):
         try:
-            agreement = mod_dc_agreement(folder, xin, figures)
+            agreement = mod_dc_agreement(folder, xin, figures, order=3 if argv[1] == "mod_dc3" else 2)
         except (blocks.BlockError, OSError, KeyError, ValueError) as error:
-            print(f"benchpost mod_dc: model: {error}", file=sys.stderr)
+            print(f"benchpost {argv[1]}: model: {error}", file=sys.stderr)
             return 0
         for name, value in agreement.items():
             print(f"{name} = {value:.6g}")

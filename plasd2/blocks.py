@@ -28,10 +28,14 @@ BENCHES = ROOT / "benches"
 # --------------------------------------------------------------------------
 OSR           = 128
 CI1_F         = 4e-12      # first integrating capacitor per side
+CI2_F         = 2e-12
+CI3_F         = 2e-12
 INT1_STEP_V   = 0.5        # input that int1_step samples
 INT2_STEP_V   = 0.6        # int1 output that int2_step samples
 SETTLE_BAND   = 0.0005
 CS1_OVER_CI1  = 0.25
+SPAN2_V       = 1.2        # differential output span of the second-order gain tables
+STEP3_DECK    = "int2_step3"
 
 
 class BlockError(RuntimeError):
@@ -71,6 +75,7 @@ def simulate(folder, name, deck_text):
 
 
 SWEEP_LINE = re.compile(r"(?m)^set levels = \(.*\)$")
+CLIP_LINE  = re.compile(r"(?m)^set clip_search = 1$")
 
 
 def bench_deck(folder, bench, rest_only=False):
@@ -78,12 +83,31 @@ def bench_deck(folder, bench, rest_only=False):
 
     rest_only cuts an amplifier deck's gain sweep to its point at rest.
     """
-    text = (BENCHES / f"{bench}.sp").read_text()
+    path = BENCHES / f"{bench}.sp"
+    if not path.exists():
+        raise BlockError(f"{bench}: benches/{bench}.sp does not exist")
+    text = path.read_text()
     if rest_only:
         text, count = SWEEP_LINE.subn("set levels = ( 0 )", text)
         if count != 1:
             raise BlockError(f"{bench}: {count} 'set levels' lines")
+        text, count = CLIP_LINE.subn("set clip_search = 0", text)
+        if count != 1:
+            raise BlockError(f"{bench}: {count} 'set clip_search' lines")
     return simulate(folder, bench, with_includes(text))
+
+
+class DeckLogs:
+    """Logs of the bench decks in one folder, each deck run once."""
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self.logs = {}
+
+    def __call__(self, bench):
+        if bench not in self.logs:
+            self.logs[bench] = bench_deck(self.folder, bench)
+        return self.logs[bench]
 
 
 def figure(log, name, source):
@@ -152,14 +176,84 @@ def gain_at_rest(points):
     return min(points, key=lambda point: abs(point[0]))[1]
 
 
-def step_lines(log, source):
-    """The phi2 steps with the decision high and low, and the settling of the
-    last one, from a step deck."""
-    steps = re.findall(r"(?m)^steps (.+)$", log)
-    settle = re.findall(r"(?m)^settle (.+)$", log)
+def second_order_points(points):
+    """The points of the second-order range, +-0.6 V per side, as the sweep first held."""
+    return [point for point in points if abs(point[0]) <= SPAN2_V * 1.02]
+
+
+def clip_level(log, source):
+    """Differential output at which the amplifier clips, the larger of its two sides.
+
+    The larger side is taken because a lower clip pulls an overloaded loop
+    back sooner, so the model's recovery rests on the side that helps least.
+    """
+    found = {}
+    for side, value in re.findall(r"(?m)^clip (\S+) (\S+)\s*$", log):
+        if side not in ("1", "-1") or side in found:
+            raise BlockError(f"{source}: clip line of side '{side}'")
+        found[side] = numbers(value, source)[0]
+    if sorted(found) != ["-1", "1"]:
+        raise BlockError(f"{source}: {len(found)} of 2 clip lines")
+    if not (found["1"] > 0 > found["-1"]):
+        raise BlockError(f"{source}: clip levels {found['1']:g} and {found['-1']:g} V")
+    return max(found["1"], -found["-1"])
+
+
+def input_capacitance_f(log, source):
+    found = re.findall(r"(?m)^input_ff (\S+)\s*$", log)
+    if len(found) != 1:
+        raise BlockError(f"{source}: {len(found)} lines 'input_ff value'")
+    value = numbers(found[0], source)[0]
+    if not value > 0:
+        raise BlockError(f"{source}: input capacitance {value:g} fF")
+    return value * 1e-15
+
+
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+               "p": 1e-12, "f": 1e-15}
+
+
+def spice_value(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?\w*", text.lower())
+    if not match:
+        raise BlockError(f"unreadable value '{text}'")
+    return float(match[1]) * SPICE_SCALE.get(match[2], 1.0)
+
+
+def net_wiring_f(netlist_text, cell, net):
+    """Capacitors of a subcircuit from one net to any other, as the netlist gives them."""
+    body = re.search(rf"(?ims)^\.subckt\s+{cell}\s.*?^\.ends", netlist_text)
+    if not body:
+        raise BlockError(f"the netlist holds no subcircuit {cell}")
+    total = 0.0
+    for line in body[0].splitlines():
+        words = line.split()
+        if len(words) >= 4 and words[0][0] in "cC" and net in (words[1].lower(), words[2].lower()):
+            total += spice_value(words[3])
+    return total
+
+
+def ota2_input_f(log):
+    """ota2's input node per side: the amplifier's gates and the wiring of both samplers."""
+    _, netlist = environment()
+    text = Path(netlist).read_text()
+    return (input_capacitance_f(log, "ota2_transfer")
+            + net_wiring_f(text, "sampler2", "sump") + net_wiring_f(text, "sampler3", "sump"))
+
+
+def step_lines(log, source, prefix=""):
+    """The steps with the decision high and low, and the settling of the
+    last one, from a step deck, from the lines that start with prefix."""
+    lead = f"{prefix} " if prefix else ""
+    steps = re.findall(rf"(?m)^{lead}steps (.+)$", log)
+    settle = re.findall(rf"(?m)^{lead}settle (.+)$", log)
     if len(steps) != 1 or len(settle) != 1:
-        raise BlockError(f"{source}: {len(steps)} lines 'steps ...' and {len(settle)} lines 'settle ...'")
-    first, second = numbers(steps[0], source)
+        raise BlockError(f"{source}: {len(steps)} lines '{lead}steps ...' and "
+                         f"{len(settle)} lines '{lead}settle ...'")
+    values = numbers(steps[0], source)
+    if len(values) != 2:
+        raise BlockError(f"{source}: steps line '{steps[0]}'")
+    first, second = values
     settle_values = numbers(settle[0].replace("phase", ""), source)
     if len(settle_values) != 2 or not 0 < settle_values[0] < settle_values[1]:
         raise BlockError(f"{source}: settle line '{settle[0]}'")
@@ -176,17 +270,17 @@ def settling_error(settle_ns, phase_ns):
     return SETTLE_BAND ** (phase_ns / settle_ns)
 
 
-def integrator(folder, amplifier, step_deck, sampled_v):
+def integrator(logs, amplifier, step_deck, sampled_v):
     """An integrator from its amplifier's gain sweep and its step deck.
 
     The step deck holds the sampled input at sampled_v and gives one phi2
     with the decision high (r u - rd D) and one with it low (r u + rd D),
     D being the reference.
     """
-    points = gain_points(bench_deck(folder, f"{amplifier}_transfer"), f"{amplifier}_transfer")
-    output_v, error_v = error_table(points)
+    points = gain_points(logs(f"{amplifier}_transfer"), f"{amplifier}_transfer")
+    output_v, error_v = error_table(second_order_points(points))
 
-    high, low, settle_ns, phase_ns = step_lines(bench_deck(folder, step_deck), step_deck)
+    high, low, settle_ns, phase_ns = step_lines(logs(step_deck), step_deck)
     ratio = (high + low) / (2 * sampled_v)
     dac_ratio = (low - high) / (2 * REFERENCE_V)
     if not (ratio > 0 and dac_ratio > 0):
@@ -199,19 +293,75 @@ def integrator(folder, amplifier, step_deck, sampled_v):
                 settling_error=settling_error(settle_ns, phase_ns))
 
 
-def int1_integrator(folder, parasitic_f):
+def int1_integrator(logs, parasitic_f):
     """int1: ota1's gain against output, sampler1's Cs1/Ci1 and settling."""
     return Integrator(parasitic_ratio=parasitic_f / CI1_F,
-                      **integrator(folder, "ota1", "int1_step", INT1_STEP_V))
+                      **integrator(logs, "ota1", "int1_step", INT1_STEP_V))
 
 
-def int2_integrator(folder):
+def int2_integrator(logs):
     """int2: ota2's gain against output, sampler2's Cs2/Ci2, Cd2/Ci2 and settling.
 
     The summing-node parasitic of int2 is left at zero: it enters only as
     (1 + rp)/A beside a leak that is already below 1e-4 per cycle.
     """
-    return Integrator(**integrator(folder, "ota2", "int2_step", INT2_STEP_V))
+    return Integrator(**integrator(logs, "ota2", "int2_step", INT2_STEP_V))
+
+
+# --------------------------------------------------------------------------
+# Third-order mode
+# --------------------------------------------------------------------------
+def wide_amplifier(logs, amplifier):
+    """Error table over the whole sweep (+-0.8 V per side) and the clip level.
+
+    The points of the clip search that lie inside the clip level extend the
+    table, so that the gain falls towards the clip as the deck found it.
+    """
+    source = f"{amplifier}_transfer"
+    log = logs(source)
+    points = gain_points(log, source)
+    clip_v = clip_level(log, source)
+    beyond = [tuple(numbers(text, source)) for text in re.findall(r"(?m)^clip_point (.+)$", log)]
+    if any(len(point) != 2 for point in beyond):
+        raise BlockError(f"{source}: garbled clip_point line")
+    outputs = {output for output, _ in points}
+    table = points + [point for point in beyond if abs(point[0]) < clip_v and point[0] not in outputs]
+    output_v, error_v = error_table(table)
+    return points, dict(output_v=output_v, error_v=error_v, clip_v=clip_v)
+
+
+def shared_ratios(log, prefix, points):
+    """Ratio and settling of an integrator whose sampling capacitor is also its DAC.
+
+    Input and DAC charge pass through the same capacitor, so the two ratios
+    are one, taken from the DAC step (rd D on either side of r u) and
+    corrected for the closed loop's gain error as in integrator().
+    """
+    high, low, settle_ns, phase_ns = step_lines(log, STEP3_DECK, prefix)
+    ratio = (low - high) / (2 * REFERENCE_V)
+    if not ratio > 0:
+        raise BlockError(f"{STEP3_DECK}: {prefix} steps {high:.5g} and {low:.5g} V do not fit an integrator")
+    ratio *= 1 + (1 + ratio) / gain_at_rest(points)
+    return dict(input_ratio=ratio, dac_ratio=ratio,
+                settling_error=settling_error(settle_ns, phase_ns))
+
+
+def third_order_integrators(logs, parasitic_f):
+    """int1, int2 and int3 of the third-order mode.
+
+    int1 is the second-order int1 with ota1's gain over the wider swing and
+    its clip.  int2 and int3 share ota2, whose input capacitance carries
+    each one's summing-node voltage into the other.
+    """
+    ota1_points, ota1 = wide_amplifier(logs, "ota1")
+    ota2_points, ota2 = wide_amplifier(logs, "ota2")
+    int1 = replace(int1_integrator(logs, parasitic_f), **ota1)
+
+    step_log = logs(STEP3_DECK)
+    input_f = ota2_input_f(logs("ota2_transfer"))
+    int2 = Integrator(memory_ratio=input_f / CI2_F, **ota2, **shared_ratios(step_log, "int2", ota2_points))
+    int3 = Integrator(memory_ratio=input_f / CI3_F, **ota2, **shared_ratios(step_log, "int3", ota2_points))
+    return int1, int2, int3
 
 
 # --------------------------------------------------------------------------
@@ -395,6 +545,10 @@ vcode_lo s_lo 0 0
 vcode_hi s_hi 0 {{vdd}}
 {code_resistors}
 
+* sampler2 in the second-order mode: p2s as p1, p2i high, p3i and p3s low
+xr_ph_hi s_hi ph_hi 0 rppd w=10u l=1.65u
+xr_ph_lo s_lo ph_lo 0 rppd w=10u l=1.65u
+
 * --------------------------------------------------------------------------
 * First integrator, trim, bias and sampler2 as load
 * --------------------------------------------------------------------------
@@ -404,8 +558,9 @@ xtrim c0 c1 c2 c3 c4 c5 trimp trimn ib_trim vrefp vrefn vdda 0 trimdac
 xint1 vinp vinn vrefp vrefn vcm o1p o1n trimp trimn ib_ota1 ib_nr
 + p1 p1_b p1i p1i_b p1s p1s_b p1b p1b_b pr pr_b ps ps_b pz pz_b
 + p2 p2_b p2p p2p_b p2n p2n_b pch pch_b vdda 0 int1
-xload o1p o1n vrefp vrefn vcm sum2p sum2n int2p int2n p1 p1_b p1b p1b_b
-+ p2 p2_b p2p p2p_b p2n p2n_b vdda 0 sampler2
+xload o1p o1n vrefp vrefn vcm sum2p sum2n int2p int2n ph_lo ph_hi p1 p1_b p1b p1b_b
++ p2 p2_b p2p p2p_b p2n p2n_b p1 p1_b ph_hi ph_lo ph_lo ph_hi ph_lo ph_hi
++ vdda 0 sampler2
 xr_sum2p sum2p vcm 0 rppd w=10u l=1.65u
 xr_sum2n sum2n vcm 0 rppd w=10u l=1.65u
 xr_int2p int2p vcm 0 rppd w=10u l=1.65u
@@ -527,16 +682,33 @@ def trim_offsets_mv(folder, vdd):
 # --------------------------------------------------------------------------
 # Whole parameter set
 # --------------------------------------------------------------------------
-def loop_parameters(folder, input_offset_v=None):
-    """Model parameters at the caller's corner from the short decks above."""
+def loop_parameters(folder, input_offset_v=None, order=2):
+    """Model parameters of one loop at the caller's corner from the short decks above."""
+    return mode_parameters(folder, input_offset_v, orders=(order,))[order]
+
+
+def mode_parameters(folder, input_offset_v=None, orders=(2, 3), logs=None):
+    """Model parameters of each loop order, every deck run once (also across
+    calls that share logs)."""
     folder = Path(folder)
+    logs = logs if logs is not None else DeckLogs(folder)
     terms = noise(folder)
     offsets = tuple(input_offset_v) if input_offset_v is not None else (0.0,) * CODES
-    return LoopParameters(int1=int1_integrator(folder, terms["cp_ff"] * 1e-15),
-                          int2=int2_integrator(folder),
-                          noise_v=noise_volts(terms),
-                          comparator_offset_v=comparator_offset_v(folder),
-                          input_offset_v=offsets)
+    common = dict(noise_v=noise_volts(terms), comparator_offset_v=comparator_offset_v(folder),
+                  input_offset_v=offsets)
+    parasitic_f = terms["cp_ff"] * 1e-15
+
+    parameters = {}
+    for order in orders:
+        if order == 2:
+            parameters[2] = LoopParameters(int1=int1_integrator(logs, parasitic_f),
+                                           int2=int2_integrator(logs), **common)
+        elif order == 3:
+            int1, int2, int3 = third_order_integrators(logs, parasitic_f)
+            parameters[3] = LoopParameters(int1=int1, int2=int2, int3=int3, order=3, **common)
+        else:
+            raise BlockError(f"order {order} is neither 2 nor 3")
+    return parameters
 
 
 def noise_volts(terms):
@@ -551,8 +723,11 @@ def save_parameters(parameters, path):
 def load_parameters(path):
     data = json.loads(Path(path).read_text())
     integrators = {}
-    for name in ("int1", "int2"):
-        fields = {key: value for key, value in data.pop(name).items() if key != "balance_v"}
+    for name in ("int1", "int2", "int3"):
+        fields = data.pop(name, None)
+        if fields is None and name == "int3":
+            continue
+        fields = {key: value for key, value in fields.items() if key != "balance_v"}
         integrators[name] = Integrator(**fields)
     return LoopParameters(**integrators, **data)
 

@@ -4,7 +4,9 @@
 """Bit-exact integer model of the decimator: comb by 32, FIR by 2, averages.
 
 Edge n is the n-th rising edge of clk at which the filter registers take a
-bit after reset.  Every sequence passed in holds one value per edge.
+bit after reset.  Every sequence passed in holds one value per edge: bits,
+cal_done and mode as edge n takes them, and order as the falling edge just
+before edge n takes it.
 """
 
 from bisect import bisect_right
@@ -60,6 +62,7 @@ class Case(NamedTuple):
     bits: np.ndarray
     cal_done: np.ndarray
     mode: np.ndarray
+    order: np.ndarray
 
 
 # --------------------------------------------------------------------------
@@ -167,27 +170,35 @@ def sequence(values, name, count=None):
     return array.astype(np.int64)
 
 
-def restart_edges(cal_done, mode_in_effect):
+def synchronised(values):
+    """A per-edge input as the second synchroniser flop holds it before each edge."""
+    return np.concatenate((np.zeros(SYNC_STAGES, np.int64), values[:-SYNC_STAGES]))[:values.size]
+
+
+def restart_edges(cal_done, mode_in_effect, order_in_effect=None):
     """Sorted edges at which the fill count restarts."""
-    return sorted({0, *change_edges(cal_done), *change_edges(mode_in_effect)})
+    orders = [] if order_in_effect is None else change_edges(order_in_effect)
+    return sorted({0, *change_edges(cal_done), *change_edges(mode_in_effect), *orders})
 
 
-def decimate(bits, cal_done=None, mode=None):
+def decimate(bits, cal_done=None, mode=None, order=None):
     """Words in output order, as the decimator flags them valid.
 
-    cal_done None means high at every edge, mode None means 0 at every edge.
-    mode is the raw input, taken through the two-flop synchroniser here.  An
-    output is listed when the edge 64m + 64 that takes its newest sample lies
-    within the sequence.
+    cal_done None means high at every edge, mode and order None mean 0 at
+    every edge.  mode and order are the raw inputs.  mode passes two
+    rising-edge flops, and order a falling-edge flop and two rising-edge
+    flops, which delays both by two edges in this indexing.  An output is
+    listed when the edge 64m + 64 that takes its newest sample lies within
+    the sequence.
     """
     bits = sequence(bits, "bits")
     count = bits.size
     cal_done = np.ones(count, np.int64) if cal_done is None else sequence(cal_done, "cal_done", count)
     mode = np.zeros(count, np.int64) if mode is None else sequence(mode, "mode", count)
+    order = np.zeros(count, np.int64) if order is None else sequence(order, "order", count)
 
-    # mode in effect after the synchroniser
-    in_effect = np.concatenate((np.zeros(SYNC_STAGES, np.int64), mode[:-SYNC_STAGES]))[:count]
-    restarts = restart_edges(cal_done, in_effect)
+    in_effect = synchronised(mode)
+    restarts = restart_edges(cal_done, in_effect, synchronised(order))
     values = filter_words(bits)
 
     outputs = []
@@ -242,18 +253,19 @@ def from_changes(edges, count, name, path):
     return values
 
 
-def write_case(path, bits, cal_done=None, mode=None, comments=()):
+def write_case(path, bits, cal_done=None, mode=None, comments=(), order=None):
     """Write a case file: header, comments, edge count, change edges, bit rows."""
     bits = sequence(bits, "bits")
     cal_done = np.ones(bits.size, np.int64) if cal_done is None else sequence(cal_done, "cal_done", bits.size)
     mode = np.zeros(bits.size, np.int64) if mode is None else sequence(mode, "mode", bits.size)
+    order = np.zeros(bits.size, np.int64) if order is None else sequence(order, "order", bits.size)
     text = "".join(map(str, bits.tolist()))
     lines = [CASE_HEADER]
     lines += [f"# {comment}" for comment in comments]
-    lines += [f"edges {bits.size}",
-              " ".join(["cal_done"] + [str(edge) for edge in change_edges(cal_done)]),
-              " ".join(["mode"] + [str(edge) for edge in change_edges(mode)]),
-              "bits"]
+    lines += [f"edges {bits.size}"]
+    lines += [" ".join([name] + [str(edge) for edge in change_edges(values)])
+              for name, values in (("cal_done", cal_done), ("mode", mode), ("order", order))]
+    lines += ["bits"]
     lines += bit_rows(text)
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -266,7 +278,10 @@ def parse_bits(rows, count, path):
 
 
 def read_case(path):
-    """Case of a case file, or of a plain bit file with cal_done high and mode 0."""
+    """Case of a case file, or of a plain bit file with cal_done high, mode and order 0.
+
+    A case file written before the order line reads as order low throughout.
+    """
     try:
         lines = Path(path).read_text(encoding="ascii").splitlines()
     except UnicodeDecodeError:
@@ -281,22 +296,29 @@ def read_case(path):
             bits = read_bits(path)
         except BitstreamError as error:
             raise DecimatorError(str(error)) from None
-        return Case(bits, np.ones(bits.size, np.int64), np.zeros(bits.size, np.int64))
+        zeros = np.zeros(bits.size, np.int64)
+        return Case(bits, np.ones(bits.size, np.int64), zeros, zeros.copy())
 
     if lines[0] != CASE_HEADER:
         raise DecimatorError(f"{path}: no '{CASE_HEADER}' header")
-    fields = [line.split() for line in lines[1:5]]
+
+    # the order line is optional
+    head = 5 if len(lines) > 4 and lines[4].split()[0] == "order" else 4
+    fields = [line.split() for line in lines[1:head + 1]]
     keys = [words[0] for words in fields]
-    if keys != ["edges", "cal_done", "mode", "bits"] or len(fields[3]) != 1:
-        raise DecimatorError(f"{path}: expected lines edges, cal_done, mode and bits after the header")
+    if keys not in (["edges", "cal_done", "mode", "bits"], ["edges", "cal_done", "mode", "order", "bits"]) \
+            or len(fields[-1]) != 1:
+        raise DecimatorError(f"{path}: expected lines edges, cal_done, mode, order (or none) and bits "
+                             "after the header")
     if len(fields[0]) != 2 or not fields[0][1].isdigit():
         raise DecimatorError(f"{path}: edge count '{' '.join(fields[0][1:])}' is not a number")
 
     count = int(fields[0][1])
-    bits = parse_bits(lines[5:], count, path)
+    bits = parse_bits(lines[head + 1:], count, path)
     cal_done = from_changes(fields[1][1:], count, "cal_done", path)
     mode = from_changes(fields[2][1:], count, "mode", path)
-    return Case(bits, cal_done, mode)
+    order = from_changes(fields[3][1:], count, "order", path) if head == 5 else np.zeros(count, np.int64)
+    return Case(bits, cal_done, mode, order)
 
 
 # --------------------------------------------------------------------------

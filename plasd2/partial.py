@@ -4,9 +4,10 @@
 """Partial-window figures of mod_dc runs that ngspice stopped early.
 
 Run as ``python3 -m plasd2.partial FOLDER ...`` from the project root, with
-the sign-off's run folders of mod_dc.  For each run it prints the counted
-cycles that finished, the transistors' ones density over them against the
-ideal loop's over the same cycles and input, and the model's density at the
+the sign-off's run folders of mod_dc and mod_dc3.  For each run it prints the
+counted cycles that finished, the transistors' ones density over them
+against the ideal loop's over the same cycles and input (the third-order
+loop where the run's order parameter is 1), and the model's density at the
 run's corner over the same cycles.  It exits non-zero when a run can't be
 read, a model deck fails, or the transistors differ from the ideal loop by
 more than the density row's 0.03.  Its figures feed no sign-off row.
@@ -40,6 +41,7 @@ class Partial:
     bits: list
     ideal: float
     model: float
+    order: int = 2
 
     @property
     def measured(self):
@@ -88,11 +90,21 @@ def deck_parameters(run_deck):
     values = {name.lower(): value for name, value in PARAM_LINE.findall(body)}
     values.update({name.lower(): value for name, value in PARAM_LINE.findall(head)})
     try:
-        return {name: float(values[name]) for name in ("xin", "vdd", "settle", "counted")}
+        found = {name: float(values[name]) for name in ("xin", "vdd", "settle", "counted")}
+        if "order" in values:
+            found["order"] = float(values["order"])
     except KeyError as missing:
         raise BitstreamError(f"{run_deck}: no .param {missing.args[0]}") from None
     except ValueError as error:
         raise BitstreamError(f"{run_deck}: {error}") from None
+    if found.get("order", 0) not in (0, 1):
+        raise BitstreamError(f"{run_deck}: order {found['order']:g} is neither 0 nor 1")
+    return found
+
+
+def loop_order(parameters):
+    """Loop order of a run: its order parameter high selects the third-order loop."""
+    return 3 if parameters.get("order", 0) == 1 else 2
 
 
 def stop_time(log_text):
@@ -127,8 +139,8 @@ def spice_init(folder):
     raise BitstreamError(f"{folder}: no spice/.spiceinit above the run folder")
 
 
-def ideal_loop_density(xin, settle, finished):
-    bits = run(ideal_parameters(), [xin * FULL_SCALE_V] * (settle + finished)).bits[settle:]
+def ideal_loop_density(xin, settle, finished, order=2):
+    bits = run(ideal_parameters(order=order), [xin * FULL_SCALE_V] * (settle + finished)).bits[settle:]
     return density(bits.tolist())
 
 
@@ -153,11 +165,12 @@ def judge(folder):
     os.environ["SIGNOFF_HEADER"] = str(benchpost.corner_header(work))
     os.environ["SIGNOFF_NETLIST"] = str(folder / "cells.spice")
     os.environ["SIGNOFF_VDD"] = f"{parameters['vdd']:g}"
-    modelled = benchpost.model_density(work, parameters["xin"], settle, len(bits))
+    order = loop_order(parameters)
+    modelled = benchpost.model_density(work, parameters["xin"], settle, len(bits), order)
 
-    return Partial(name=folder.name, xin=parameters["xin"], settle=settle, counted=counted,
+    return Partial(name=folder.name, xin=parameters["xin"], settle=settle, counted=counted, order=order,
                    stop_s=stop_s, bits=bits,
-                   ideal=ideal_loop_density(parameters["xin"], settle, len(bits)), model=modelled)
+                   ideal=ideal_loop_density(parameters["xin"], settle, len(bits), order), model=modelled)
 
 
 def report(partial):
@@ -165,7 +178,7 @@ def report(partial):
             else f"stopped at {partial.stop_s * 1e6:.1f} us")
     ones = sum(partial.bits)
     return "\n".join([
-        f"{partial.name}: xin = {partial.xin:+g}, {stop}, "
+        f"{partial.name}: order {partial.order}, xin = {partial.xin:+g}, {stop}, "
         f"{len(partial.bits)} of {partial.counted} counted cycles finished",
         f"  transistors  {ones} ones of {len(partial.bits)}, density {partial.measured:.5f}",
         f"  ideal loop   density {partial.ideal:.5f} over the same cycles "

@@ -13,6 +13,7 @@ module plasd2_dec (
     input  logic               bs,
     input  logic               cal_done,
     input  logic               mode,
+    input  logic               order,
     output logic signed [19:0] word,
     output logic               word_valid
 );
@@ -194,6 +195,26 @@ module plasd2_dec (
                          (filtered < WORD_MIN) ? WORD_MIN[19:0] : filtered[19:0];
 
     // ----------------------------------------------------------------------
+    // Order retiming
+    // ----------------------------------------------------------------------
+    // order is taken on the falling edge, where the modulator retimes it, so
+    // both switch loops at the same cycle boundary. The decision at the next
+    // rising edge is the new loop's first, and it arrives here as the bit of
+    // the edge after. The modulator's latch is open through phi2 and passes a
+    // later change at once, so the modulator may switch a cycle before this
+    // flop but never after it. order_sync then follows like mode_sync, which
+    // puts the restart one edge after the new loop's first bit.
+    logic       order_fall;
+    logic [1:0] order_sync;
+
+    always_ff @(negedge clk or negedge run_n) begin
+        if (!run_n)
+            order_fall <= 1'b0;
+        else
+            order_fall <= order;
+    end
+
+    // ----------------------------------------------------------------------
     // Restarts
     // ----------------------------------------------------------------------
     // age counts the edges since the latest restart and stops at CLEAN_AGE,
@@ -201,28 +222,32 @@ module plasd2_dec (
     // of cal_done restarts at the edge that first sees it, so the word
     // judged on that edge is held back. plasd2_cal raises cal_done on such
     // an edge (29,376), and that word holds the shorted input. A change of
-    // the synchronised mode is seen one flop early and restarts at the next
-    // edge.
+    // the synchronised mode or order is seen one flop early and restarts at
+    // the next edge.
     logic [1:0]  mode_sync;
     logic        cal_done_last;
     logic        cal_change;
     logic        mode_change;
+    logic        order_change;
     logic [11:0] age;
     logic        clean;
 
-    assign cal_change  = (cal_done != cal_done_last);
-    assign mode_change = (mode_sync[0] != mode_sync[1]);
-    assign clean       = cal_done && !cal_change && (age == CLEAN_AGE);
+    assign cal_change   = (cal_done != cal_done_last);
+    assign mode_change  = (mode_sync[0] != mode_sync[1]);
+    assign order_change = (order_sync[0] != order_sync[1]);
+    assign clean        = cal_done && !cal_change && (age == CLEAN_AGE);
 
     always_ff @(posedge clk or negedge run_n) begin
         if (!run_n) begin
             mode_sync     <= 2'b00;
+            order_sync    <= 2'b00;
             cal_done_last <= 1'b0;
             age           <= 12'd0;
         end else begin
             mode_sync     <= {mode_sync[0], mode};
+            order_sync    <= {order_sync[0], order_fall};
             cal_done_last <= cal_done;
-            if (mode_change)
+            if (mode_change || order_change)
                 age <= 12'd0;
             else if (cal_change)
                 age <= 12'd1;

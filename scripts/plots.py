@@ -130,8 +130,12 @@ def save(fig, args, title, source):
 # --------------------------------------------------------------------------
 # Spectrum at -3 dBFS
 # --------------------------------------------------------------------------
+MODE_NAMES = {2: "second-order mode", 3: "third-order mode"}
+BITS_FILES = {2: "bits.txt", 3: "bits_order3.txt"}
+
+
 def plot_spectrum(args):
-    path = find_file(args.input, "bits.txt")
+    path = find_file(args.input, BITS_FILES[args.order])
     bits = read_bits(path)
     tone_hz = coherent_frequency(TONE_HZ, bits.size)
     sndr = sndr_db(bits, tone_hz)
@@ -149,7 +153,7 @@ def plot_spectrum(args):
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("level (dBFS)")
     axis.grid(True, which="both", lw=0.3)
-    save(fig, args, f"Bit-stream spectrum, {tone_hz:.0f} Hz at -3 dBFS (model)",
+    save(fig, args, f"Bit-stream spectrum, {tone_hz:.0f} Hz at -3 dBFS, {MODE_NAMES[args.order]} (model)",
          str(path))
 
 
@@ -162,7 +166,7 @@ def read_sweep(path):
         raise PlotError(f"{path}: no such file")
     with path.open(newline="") as handle:
         rows = list(csv.DictReader(handle))
-    names = ("amplitude_dbfs", "sndr_db", "ideal_sndr_db")
+    names = ("amplitude_dbfs", "sndr_db", "ideal_sndr_db", "sndr_order3_db", "ideal_sndr_order3_db")
     try:
         table = np.array([[float(row[name]) for name in names] for row in rows])
     except (KeyError, TypeError, ValueError):
@@ -183,22 +187,30 @@ def zero_crossing(amplitudes, values):
 
 def plot_sweep(args):
     table = read_sweep(args.input)
-    amplitudes, modelled, ideal = table.T
-    peak = int(np.argmax(modelled))
-    crossing = zero_crossing(amplitudes, modelled)
+    amplitudes, modelled, ideal, modelled3, ideal3 = table.T
 
     fig, (axis,) = figure()
-    axis.plot(amplitudes, ideal, color="0.55", lw=1, label="ideal loop")
+    axis.plot(amplitudes, ideal, color="C0", lw=0.7, ls=":", label="ideal second-order loop")
+    axis.plot(amplitudes, ideal3, color="C1", lw=0.7, ls=":", label="ideal third-order loop")
     axis.plot(amplitudes, modelled, color="C0", lw=1.3, marker=".", ms=3,
-              label="model with block parameters")
+              label="second-order mode, model with block parameters")
+    axis.plot(amplitudes, modelled3, color="C1", lw=1.3, marker=".", ms=3,
+              label="third-order mode, model with block parameters")
     axis.plot(-3, 78, "v", color="C3", ms=6)
-    axis.annotate("78 dB at -3 dBFS (specification)", xy=(-3, 78), xytext=(-50, 88), color="C3",
-                  fontsize=8, arrowprops={"arrowstyle": "->", "color": "C3", "lw": 0.8})
-    axis.set_ylim(top=95)
-    text = f"peak {modelled[peak]:.1f} dB at {amplitudes[peak]:.0f} dBFS"
-    if crossing is not None:
-        text += f"\ndynamic range {-crossing:.1f} dB"
-    axis.text(amplitudes[0] + 1, 60, text, fontsize=9)
+    axis.annotate("78 dB at -3 dBFS (specification)", xy=(-3, 78), xytext=(-140, -100),
+                  textcoords="offset points", color="C3", fontsize=8,
+                  arrowprops={"arrowstyle": "->", "color": "C3", "lw": 0.8})
+    axis.set_ylim(bottom=min(0, modelled.min(), modelled3.min()) - 5, top=110)
+
+    lines = []
+    for name, values in (("second-order", modelled), ("third-order", modelled3)):
+        peak = int(np.argmax(values))
+        text = f"{name}: peak {values[peak]:.1f} dB at {amplitudes[peak]:.0f} dBFS"
+        crossing = zero_crossing(amplitudes, values)
+        if crossing is not None:
+            text += f", dynamic range {-crossing:.1f} dB"
+        lines.append(text)
+    axis.text(amplitudes[0] + 1, 95, "\n".join(lines), fontsize=9)
     axis.set_xlim(amplitudes[0], amplitudes[-1])
     axis.set_xlabel("input amplitude (dBFS)")
     axis.set_ylabel("SNDR in 1 kHz (dB)")
@@ -485,7 +497,9 @@ def main():
         return sub
 
     sub = command("spectrum", plot_spectrum, "spectrum.png", "spectrum of an sndr run's bits.txt")
-    sub.add_argument("input", help="sndr run folder or its bits.txt")
+    sub.add_argument("input", help="sndr run folder or its bits file")
+    sub.add_argument("--order", type=int, choices=(2, 3), default=2,
+                     help="loop order, 3 for bits_order3.txt")
     sub = command("sweep", plot_sweep, "sndr_sweep.png", "SNDR against amplitude")
     sub.add_argument("input", help="CSV of scripts/sndr_sweep.py")
     sub = command("density", plot_density, "density.png", "ones density against DC input")

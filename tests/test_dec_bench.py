@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from plasd2.decimator import write_case
+from plasd2.decimator import decimate, write_case
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -44,14 +44,42 @@ def test_short_case_passes(bench, capsys):
     assert "unknown_outputs = 0" in printed
 
 
+def test_order_change_case_passes(bench, capsys):
+    module, cases = bench
+    rng = np.random.default_rng(2)
+    edges = 9000
+    bits = (rng.random(edges) < 0.3).astype(int)
+    order = np.zeros(edges, int)
+    order[2942:6079] = 1
+    write_case(cases / "dec_case_order_random.txt", bits, order=order)
+    assert module.main() == 0
+    printed = capsys.readouterr().out
+    assert "words = 0\n" not in printed
+    assert "failures = 0" in printed
+
+
+def test_ignored_order_is_caught(bench, monkeypatch, capsys):
+    module, cases = bench
+    edges = 9000
+    bits = (np.arange(edges) % 10 < 3).astype(int)
+    order = np.zeros(edges, int)
+    order[2942:] = 1
+    write_case(cases / "dec_case_order_pattern.txt", bits, order=order)
+    monkeypatch.setattr(module, "decimate", lambda bits, cal_done, mode, order: decimate(bits, cal_done, mode))
+    assert module.main() == 0
+    printed = capsys.readouterr().out
+    assert "failures = 0" not in printed
+
+
 def test_no_case_fails(bench, capsys):
     module, _ = bench
     assert module.main() != 0
     assert "no case file" in capsys.readouterr().err
 
 
-def test_broken_case_fails(bench, capsys):
+@pytest.mark.parametrize("name", ["dec_garbled.txt", "dec_bad_order.txt"])
+def test_broken_case_fails(bench, capsys, name):
     module, cases = bench
-    shutil.copy(CASES / "dec_garbled.txt", cases / "dec_case_garbled.txt")
+    shutil.copy(CASES / name, cases / name.replace("dec_", "dec_case_"))
     assert module.main() != 0
-    assert "dec_case_garbled.txt" in capsys.readouterr().err
+    assert name.replace("dec_", "dec_case_") in capsys.readouterr().err

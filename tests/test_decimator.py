@@ -11,7 +11,7 @@ from plasd2 import decimator
 from plasd2.decimator import (AVERAGE, FULL_SCALE_WORD, ORDER, RATIO, TAPS, WORD_MAX,
                               DecimatorError, decimate, filter_words, first_clean_word,
                               read_case, taps, write_case)
-from plasd2.model import ideal_parameters, run, tone
+from plasd2.model import coherent_frequency, ideal_parameters, run, tone
 
 CASES = Path(__file__).parent / "cases"
 DC_TOLERANCE = FULL_SCALE_WORD // 1000
@@ -263,6 +263,98 @@ def test_average_is_the_rounded_mean_of_sixteen_words():
         assert word.value == rounded_quotient(every[word.index - AVERAGE + 1:word.index + 1].sum(), AVERAGE)
 
 
+# --------------------------------------------------------------------------
+# Order changes
+# --------------------------------------------------------------------------
+ORDER_BASE = 64 * 120
+
+
+def spliced(change, count):
+    """Density 0.9 up to the bit of edge change, density 0.1 from edge change + 1 on.
+
+    A change of order listed at edge c reaches the loop at the falling edge
+    before edge c, so the bit of edge c + 1 is the first of the new loop.
+    """
+    edges = np.arange(count)
+    return np.where(edges <= change, edges % 10 < 9, edges % 10 < 1).astype(np.int64)
+
+
+@pytest.mark.parametrize("offset", range(64))
+def test_order_change_restarts_the_fill_count(offset):
+    change = ORDER_BASE + offset
+    count = change + CHECK_EDGES
+    bits = spliced(change, count)
+    words = decimate(bits, None, None, step_at(change)(count))
+    before = [word for word in words if 64 * word.index + 60 <= change]
+    after = [word for word in words if 64 * word.index + 60 > change]
+
+    # the restart falls one edge after the new loop's first bit
+    assert before and after
+    assert after[0].index == first_clean_word(change + 2)
+    assert 64 * after[0].index - 2048 >= change + 1
+    assert all(later.index == earlier.index + 1 for earlier, later in zip(after, after[1:]))
+    assert all(abs(word.value - FULL_SCALE_WORD) <= ROUNDING for word in before)
+    assert all(abs(word.value + FULL_SCALE_WORD) <= ROUNDING for word in after)
+
+
+# At 62 and 63 edges past a multiple of 64 a restart one edge late or early
+# moves the first word.
+@pytest.mark.parametrize("offset, neighbour", [(62, 3), (63, 1)])
+def test_order_falling_restarts_as_rising_does(offset, neighbour):
+    change = ORDER_BASE + offset
+    count = change + CHECK_EDGES
+    order = 1 - step_at(change)(count)
+    words = decimate(spliced(change, count), None, None, order)
+    after = [word for word in words if 64 * word.index + 60 > change]
+    assert after[0].index == first_clean_word(change + 2)
+    assert first_clean_word(change + 2) != first_clean_word(change + neighbour)
+
+
+# An order change at edge b restarts at b + 2, a mode change at a at a + 2
+# and a cal_done change at a itself. Each pair restarts at the later one,
+# whichever comes first.
+@pytest.mark.parametrize("other, other_edge, order_edge, restart", [
+    ("mode", 6000, 6100, 6102),
+    ("mode", 6100, 6000, 6102),
+    ("cal_done", 6000, 6100, 6102),
+    ("cal_done", 6100, 6000, 6100),
+])
+def test_order_and_another_change_take_the_later_restart(other, other_edge, order_edge, restart):
+    count = 14000
+    bits = pattern(9, count)
+    order = step_at(order_edge)(count)
+    if other == "mode":
+        # mode high from reset and low from other_edge, so words follow
+        words = decimate(bits, None, 1 - step_at(other_edge)(count), order)
+    else:
+        words = decimate(bits, step_at(other_edge)(count), None, order)
+    after = [word for word in words if 64 * word.index + 64 > min(other_edge, order_edge)]
+    assert first_clean_word(restart) != first_clean_word(min(other_edge, order_edge) + 2)
+    assert after[0].index == first_clean_word(restart)
+    assert all(word.mode == 0 for word in after)
+
+
+def test_order_change_in_the_averaging_mode_starts_a_new_block():
+    count = 30000
+    change = 12000 + 37
+    bits = pattern(7, count)
+    words = decimate(bits, None, np.ones(count, np.int64), step_at(change)(count))
+    after = [word for word in words if 64 * word.index + 64 > change]
+    assert after and all(word.mode == 1 for word in words)
+    assert after[0].index == first_clean_word(change + 2) + AVERAGE - 1
+    assert all(later.index - earlier.index == AVERAGE for earlier, later in zip(after, after[1:]))
+
+
+@pytest.mark.parametrize("volts", [0.5, -0.3])
+def test_third_order_loop_reads_its_dc_input(volts):
+    count = 12000
+    bits = run(ideal_parameters(3), np.full(count, volts), seed=10).bits
+    words = decimate(bits, None, None, np.ones(count, np.int64))
+    assert len(words) > 100
+    assert words[0].index == first_clean_word(2)
+    assert all(abs(word.value - volts * FULL_SCALE_WORD) <= DC_TOLERANCE for word in words)
+
+
 def test_rounding_is_half_away_from_zero():
     values = np.array([-24, -8, -7, 7, 8, 24])
     assert decimator.rounded_shift(values, 4).tolist() == [-2, -1, 0, 0, 1, 2]
@@ -288,12 +380,24 @@ def test_bad_sequences_are_refused(bits, cal_done, mode, message):
         decimate(bits, cal_done, mode)
 
 
+@pytest.mark.parametrize("order, message", [
+    ([0, 2, 0], "order\\[1\\] is 2"),
+    ([0, 1], "order holds 2 edges"),
+    ([0.0, 1.0, 1.0], "order must hold integers"),
+    ("011", "order must be a sequence"),
+])
+def test_bad_order_sequences_are_refused(order, message):
+    with pytest.raises(DecimatorError, match=message):
+        decimate([0, 1, 1], None, None, order)
+
+
 @pytest.mark.parametrize("name, message", [
     ("bits_truncated.txt", "bits where 256 were announced"),
     ("bits_garbled.txt", "characters other than 0 and 1"),
     ("dec_truncated.txt", "bits where 8192 were announced"),
     ("dec_garbled.txt", "characters other than 0 and 1"),
     ("dec_bad_events.txt", "must rise strictly"),
+    ("dec_bad_order.txt", "order: invalid literal"),
 ])
 def test_broken_case_files_are_refused(name, message):
     with pytest.raises(DecimatorError, match=message):
@@ -312,25 +416,59 @@ def test_case_file_round_trip(tmp_path):
     assert "cal_done 130\nmode 400 700\n" in (tmp_path / "case.txt").read_text()
 
 
+def test_case_file_round_trip_with_order(tmp_path):
+    bits = pattern(3, 1000)
+    order = ((np.arange(1000) >= 250) & (np.arange(1000) < 700)).astype(np.int64)
+    write_case(tmp_path / "case.txt", bits, None, None, ["round trip"], order)
+    case = read_case(tmp_path / "case.txt")
+    assert np.array_equal(case.order, order)
+    assert case.mode.tolist() == [0] * 1000
+    assert "mode\norder 250 700\nbits\n" in (tmp_path / "case.txt").read_text()
+
+
+def test_case_file_without_order_reads_as_order_low(tmp_path):
+    text = (CASES / "dec_case_mode.txt").read_text()
+    assert "\norder\n" in text
+    (tmp_path / "old.txt").write_text(text.replace("\norder\n", "\n"))
+    old, new = read_case(tmp_path / "old.txt"), read_case(CASES / "dec_case_mode.txt")
+    assert old.order.tolist() == [0] * old.bits.size
+    assert all(np.array_equal(a, b) for a, b in zip(old, new))
+
+
+@pytest.mark.parametrize("line, message", [
+    ("order 300 x", "order: invalid literal"),
+    ("order 700 300", "order change edges must rise strictly"),
+    ("order 9000", "order change edges must lie in"),
+    ("ordre 300", "expected lines edges, cal_done, mode, order"),
+])
+def test_garbled_order_line_is_refused(tmp_path, line, message):
+    write_case(tmp_path / "case.txt", pattern(3, 1000), order=step_at(300)(1000))
+    text = (tmp_path / "case.txt").read_text().replace("order 300", line)
+    (tmp_path / "case.txt").write_text(text)
+    with pytest.raises(DecimatorError, match=message):
+        read_case(tmp_path / "case.txt")
+
+
 def test_plain_bit_file_reads_with_cal_done_high(tmp_path):
     from plasd2.spectrum import write_bits
     write_bits(tmp_path / "bits.txt", pattern(9, 640))
     case = read_case(tmp_path / "bits.txt")
     assert case.cal_done.tolist() == [1] * 640
     assert case.mode.tolist() == [0] * 640
+    assert case.order.tolist() == [0] * 640
 
 
 @pytest.mark.parametrize("path", sorted(CASES.glob("dec_case_*.txt")), ids=lambda path: path.name)
 def test_generated_cases_read_and_decimate(path):
     case = read_case(path)
-    words = decimate(case.bits, case.cal_done, case.mode)
+    words = decimate(case.bits, case.cal_done, case.mode, case.order)
     assert 2 ** 15 <= case.bits.size <= 2 ** 16
     assert words
     assert all(abs(word.value) <= WORD_MAX for word in words)
 
 
 def test_generated_cases_are_present():
-    assert len(sorted(CASES.glob("dec_case_*.txt"))) == 6
+    assert len(sorted(CASES.glob("dec_case_*.txt"))) == 8
 
 
 def test_short_case_gives_only_dc_words_after_cal_done():
@@ -339,6 +477,44 @@ def test_short_case_gives_only_dc_words_after_cal_done():
     reference = np.mean([word.value for word in decimate(run(ideal_parameters(), [1.0] * 20000).bits)])
     assert words[0].index == first_clean_word(int(np.argmax(case.cal_done)))
     assert all(abs(word.value - reference) <= DC_TOLERANCE for word in words)
+
+
+def test_order_case_flags_no_word_that_mixes_the_loops():
+    case = read_case(CASES / "dec_case_order.txt")
+    words = decimate(case.bits, case.cal_done, case.mode, case.order)
+    changes = decimator.change_edges(case.order)
+    assert len(changes) == 5
+    assert {change % 64 for change in changes} >= {62, 63}
+
+    # the bit of edge c + 1 is the new loop's first
+    for word in words:
+        oldest, newest = 64 * word.index - 2048 - (AVERAGE - 1) * 64 * word.mode, 64 * word.index + 60
+        assert not any(oldest < change + 1 <= newest for change in changes)
+
+    # words or averages between every pair of changes, in both loops
+    for start, end in zip(changes, changes[1:] + [case.bits.size]):
+        assert [word for word in words if start < 64 * word.index < end]
+
+
+def test_third_case_runs_the_third_order_loop():
+    case = read_case(CASES / "dec_case_third.txt")
+    words = decimate(case.bits, case.cal_done, case.mode, case.order)
+    assert case.order.tolist() == [1] * case.bits.size
+    assert words[0].index == first_clean_word(int(np.argmax(case.cal_done)))
+    assert all(word.mode == 0 for word in words)
+
+    # A -3 dBFS tone of 0.708 of full scale. Single words of the second-order
+    # loop reach 80 dB, those of the third-order loop without noise 94 dB.
+    frequency = coherent_frequency(250.0, case.bits.size)
+    edges = np.array([64 * word.index + 60 for word in words])
+    values = np.array([word.value for word in words], dtype=float)
+    phase = 2 * np.pi * frequency / 256e3 * edges
+    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(phase)])
+    fit, *_ = np.linalg.lstsq(basis, values, rcond=None)
+    amplitude = np.hypot(fit[0], fit[1])
+    residual = values - basis @ fit
+    assert amplitude / FULL_SCALE_WORD == pytest.approx(10 ** (-3 / 20), abs=0.002)
+    assert 20 * np.log10(amplitude / np.sqrt(2) / residual.std()) > 88
 
 
 def test_step_case_saturates_with_the_sign_of_the_step():

@@ -19,12 +19,13 @@ set_clock_uncertainty 0.1 [get_clocks clk]
 # rising edge, so its delays count from the rising edge before.
 set_input_delay -clock clk -min [expr {$half_period + 20.0}] [get_ports bs]
 set_input_delay -clock clk -max [expr {$half_period + 40.0}] [get_ports bs]
-set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {bs rst_n mode}]
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {bs rst_n mode order}]
 
-# rst_n reaches only the reset synchronisers and mode, written by the
-# monitor firmware at any time, only the first flop of a two-flop
-# synchroniser. Both are retimed to clk, so neither is timed against it.
-set_false_path -from [get_ports {rst_n mode}]
+# rst_n reaches only the reset synchronisers. mode and order, written by the
+# monitor firmware at any time, reach only the first flop of a synchroniser,
+# on the falling edge for order. All three are retimed to clk, so none is
+# timed against it.
+set_false_path -from [get_ports {rst_n mode order}]
 
 # --------------------------------------------------------------------------
 # Outputs

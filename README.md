@@ -1,26 +1,26 @@
 # plasd2
 
-plasd2 is the offset-nulling diagnostic ADC of an optical-transceiver chip: a second-order, single-bit, fully differential switched-capacitor delta-sigma modulator on IHP SG13G2. It converts a ±1 V differential input in a 1 kHz band at a 256 kHz clock (OSR 128) with 78 dB SNDR as its target, samples its input with active kT/C noise reduction, trims its own offset at start-up with a 6-bit current DAC, and hands the monitor firmware 20-bit words at 4 kS/s, or averages of 16 words at 250 S/s, from a fourth-order comb and a 63-tap droop-correcting FIR filter. The analog core runs on 3.3 V sg13_hv devices and the logic on 1.2 V sg13g2_stdcell cells.
+plasd2 is the offset-nulling diagnostic ADC of an optical-transceiver chip: a single-bit, fully differential switched-capacitor delta-sigma modulator on IHP SG13G2 whose loop is of second order, or of third order with its second amplifier shared between two integrators. It converts a ±1 V differential input in a 1 kHz band at a 256 kHz clock (OSR 128) with 78 dB SNDR as its target (86 dB in the third-order mode), samples its input with active kT/C noise reduction, trims its own offset at start-up with a 6-bit current DAC, and hands the monitor firmware 20-bit words at 4 kS/s, or averages of 16 words at 250 S/s, from a fourth-order comb and a 63-tap droop-correcting FIR filter. The analog core runs on 3.3 V sg13_hv devices and the logic on 1.2 V sg13g2_stdcell cells.
 
 ## 1. Block diagram
 
 The modulator is built from the blocks below, each a hand-written SPICE subcircuit under circuits/. The calibration controller plasd2_cal and the decimator plasd2_dec are synthesisable SystemVerilog under rtl/, placed and routed together as the logic top plasd2_logic.
 
 ```
-            +------------------- int1 ------------------+     +--------- int2 ---------+
- vinp/vinn -| sampler1 -- Cs1 -- ota1 (Ci1) -- outputs  |-----| sampler2 -- ota2 (Ci2) |--+
-            |    |  nramp + 2 x Cnr       ^ trimp/trimn |     +------------------------+  |
-            +----|------------------------|-------------+                                 |
-                 |                     trimdac <-- trim[5:0] (level_up)                   |
- vrefp/vrefn/vcm +--> both samplers                                     comparator <-----+
- ibias --> bias --> ota1, ota2, nramp, trimdac                               |
- clk --> clockgen --> level_up --> every switch phase      d <-- level_down <-+
+            +------------------- int1 ------------------+     +------------- int2 ---------------+
+ vinp/vinn -| sampler1 -- Cs1 -- ota1 (Ci1) -- outputs  |-----| sampler2 (Ci2) --+               |
+            |    |  nramp + 2 x Cnr       ^ trimp/trimn |     |                  +-- ota2 -------|--+
+            +----|------------------------|-------------+     | sampler3 (Ci3) --+ (p2i / p3i)   |  |
+                 |                     trimdac <-- trim[5:0]  +----------------------------------+  |
+ vrefp/vrefn/vcm +--> every sampler                          q, qb --^ (int2's DAC, order high)      |
+ ibias --> bias --> ota1, ota2, nramp, trimdac                          comparator <----------------+
+ clk, order --> clockgen --> level_up --> every switch phase    d <-- level_down <-+
                           +--> decision flip-flop --> bs --+--> plasd2_cal (SystemVerilog) --> trim[5:0], cal_short, cal_done
                                                            |        | cal_done
                                                            |        v
                                                            +--> plasd2_dec (SystemVerilog) --> word[19:0], word_valid
                                                                     ^
-                                                                    mode
+                                                                    mode, order
 ```
 
 ## 2. Results
