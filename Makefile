@@ -12,7 +12,7 @@ LOGIC   := logic_bench logic_flow dec_bench
 
 CROSSINGS        := crossings/crossings.toml
 CROSSING_CORNERS := fast_hot_low,slow_bcs,fast_wcs
-CROSSING_BENCHES := ota1_loop ota2_loop nr_excursion int1_settle comparator_delay \
+CROSSING_BENCHES := ota1_loop ota2_loop nr_excursion int1_settle int2_step3 comparator_delay \
                     clock_phases trim_sweep
 SAMPLES          ?= 20
 

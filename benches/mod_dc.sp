@@ -59,6 +59,24 @@ while k < $&settle + $&counted
   let k = k + 1
 end
 
+* The settling cycles go to a file of their own, which only the slow-corner
+* stand-in reads when a run stops before its first counted cycle.
+echo "bs" > settle_bits.txt
+echo "$&vddd_v" >> settle_bits.txt
+echo "$&settle" >> settle_bits.txt
+let k = 0
+while k < $&settle
+  let tk = $&t0 + (k + 0.75) * $&tper
+  let sample = -99
+  meas tran sample find v(bs) at=$&tk
+  if sample lt -1
+    echo "missing" >> settle_bits.txt
+  else
+    echo "$&sample" >> settle_bits.txt
+  end
+  let k = k + 1
+end
+
 * --------------------------------------------------------------------------
 * Power of supplies, references and bias over the counted cycles
 * --------------------------------------------------------------------------

@@ -560,3 +560,44 @@ an hour of CPU. The density over the held cycles was 0.90625 (ideal 0.90)
 and over the last 64 cycles 0.625 (ideal 0.62). recover_cycles was 0: every
 32-cycle window of the bit stream that starts after the step is within 2/32
 of the ideal density, so the loop leaves full scale without a stall.
+
+10. Third-order mode
+====================
+
+int2_step3 is the shortest bench of sampler3 and of the hand-over switches
+of sampler2. ``signoff sim crossings/crossings.toml int2_step3 --corner
+fast_hot_low,slow_bcs,fast_wcs`` on the circuit of commit be8b51a (every
+block of the bench schematic) gave the figures below. int2 settles in
+phi1 after p2i's rise, and the row int2_settling_order3 needs a margin of
+at least 0 ns before the falling clock edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - figure
+     - limit
+     - fast_hot_low
+     - slow_bcs
+     - fast_wcs
+   * - p2i after the rising edge (ns)
+     -
+     - 165.4
+     - 202.2
+     - 224.6
+   * - int2 settling (ns)
+     -
+     - 229.2
+     - 188.4
+     - 248.2
+   * - int2 margin to the falling edge (ns)
+     - >= 0
+     - 1558.5
+     - 1562.5
+     - 1480.3
+   * - int3 settling (ns)
+     -
+     - 209.7
+     - 173.5
+     - 238.5
+

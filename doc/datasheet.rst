@@ -10,9 +10,12 @@ plasd2 datasheet
 =========
 
 plasd2 is the offset-nulling diagnostic ADC of an optical-transceiver chip.
-It is a second-order, single-bit, fully differential switched-capacitor
-delta-sigma modulator on IHP SG13G2. The analog core runs on 3.3 V sg13_hv
-devices and the clock and decision logic on 1.2 V sg13g2_stdcell cells.
+It is a single-bit, fully differential switched-capacitor delta-sigma
+modulator on IHP SG13G2 with a second-order loop, or a third-order loop in
+which the second amplifier serves two integrators (section 11). The static
+input order selects the loop. The analog core runs on 3.3 V sg13_hv devices
+and the clock and decision logic on 1.2 V sg13g2_stdcell cells. Sections 1
+to 10 describe the second-order mode, which is the default.
 
 The modulator converts a ±1 V differential input in a 1 kHz band at a clock
 of 256 kHz (OSR 128) into a bit stream whose ones density is 0.5 + 0.4 xin
@@ -81,14 +84,14 @@ own.
 
 ::
 
-               +------------------- int1 ------------------+     +--------- int2 ---------+
-    vinp/vinn -| sampler1 -- Cs1 -- ota1 (Ci1) -- outputs  |-----| sampler2 -- ota2 (Ci2) |--+
-               |    |  nramp + 2 x Cnr       ^ trimp/trimn |     +------------------------+  |
-               +----|------------------------|-------------+                                 |
-                    |                     trimdac <-- trim[5:0] (level_up)                   |
-    vrefp/vrefn/vcm +--> both samplers                                     comparator <-----+
-    ibias --> bias --> ota1, ota2, nramp, trimdac                               |
-    clk --> clockgen --> level_up --> every switch phase      d <-- level_down <-+
+               +------------------- int1 ------------------+     +------------ int2 -------------+
+    vinp/vinn -| sampler1 -- Cs1 -- ota1 (Ci1) -- outputs  |-----| sampler2 (Cs2, Cd2, Ci2) --+  |
+               |    |  nramp + 2 x Cnr       ^ trimp/trimn |     |                 ota2 ------+--|--+
+               +----|------------------------|-------------+     | sampler3 (Cs3, Ci3) -------+  |  |
+                    |                     trimdac <-- trim[5:0]  +-------------------------------+  |
+    vrefp/vrefn/vcm +--> every sampler          q, qb (order high) --> sampler2                     |
+    ibias --> bias --> ota1, ota2, nramp, trimdac              comparator <-------------------------+
+    clk, order --> clockgen --> level_up --> every phase    d <-- level_down <-- q
                              +--> decision flip-flop --> bs
 
 The function of each block is given below.
@@ -112,16 +115,19 @@ The function of each block is given below.
      - 6-bit current DAC into ota1, unit current from a replica of the ota1
        input pair
    * - sampler2, ota2
-     - second integrator
+     - second integrator, and the switches that put ota2 on int2
+   * - sampler3
+     - third integrator's sampling, DAC and integrating capacitors and the
+       switches that put ota2 on int3, idle with order low
    * - comparator
      - StrongARM latch with an SR output latch on the second integrator's
        outputs
    * - bias
      - currents of ota1, ota2, nramp and trimdac from the 10 uA input
    * - clockgen, level_up, level_down
-     - non-overlapping phases from RC delays, level shifting between the
-       1.2 V and 3.3 V domains, retiming of cal_short and the decision
-       flip-flop
+     - non-overlapping phases from RC delays, the hand-over phases of the
+       third-order mode, level shifting between the 1.2 V and 3.3 V
+       domains, retiming of cal_short and order and the decision flip-flop
 
 3. Pins
 =======
@@ -167,6 +173,11 @@ sits outside it and drives trim0 to trim5 and cal_short.
      - VDDD
      - shorts the input to VCM, retimed inside so that it acts while p1 is
        low
+   * - order
+     - in
+     - VDDD
+     - low for the second-order loop, high for the third-order loop,
+       retimed inside like cal_short so that it acts at a cycle boundary
    * - bs
      - out
      - VDDD
@@ -986,6 +997,11 @@ The decimator has the pins below.
      - in
      - 0 for 4 kS/s words, 1 for 250 S/s averages; from the monitor
        firmware's register through a two-flop synchroniser
+   * - order
+     - in
+     - the modulator's loop order, the same signal as the modulator's
+       order pin; taken on the falling clock edge, where the modulator
+       retimes it, and then through two flip-flops as mode
    * - word[19:0]
      - out
      - signed output word, 0 after reset, held until the next output
@@ -995,7 +1011,7 @@ The decimator has the pins below.
 
 The logic top plasd2_logic (rtl/plasd2_logic.sv) holds plasd2_cal and
 plasd2_dec. cal_done runs from the controller into the decimator and also
-leaves the top as a pin. The top's inputs are clk, rst_n, bs and mode, and
+leaves the top as a pin. The top's inputs are clk, rst_n, bs, mode and order, and
 its outputs are trim[5:0], cal_short, cal_done, word[19:0] and word_valid.
 
 10.1 Filter arithmetic
@@ -1140,6 +1156,14 @@ A mode change restarts the count in the same way. The words made before it
 in the old mode are output as usual, and a block of the averaging mode that
 is not yet complete at a restart is dropped.
 
+A change of order restarts the count as well, so that no word that mixes
+the two loops is flagged valid. The decimator takes order on the falling
+clock edge, where the modulator retimes it, and then through the same two
+flip-flops as mode. The modulator's latch passes a change during phi2 at
+once, so the loop can change up to one cycle before the decimator sees it,
+never after, and a change of order at edge c restarts the count at edge
+c + 2, one edge after the first bit of the new loop.
+
 10.4 Results
 ------------
 
@@ -1207,8 +1231,8 @@ sndr bench's record, 250 Hz at -3 dBFS, decimated by the integer model.
 
 The logic top goes through the stock OpenROAD flow with flow/plasd2_logic,
 under the controller's constraints. bs is timed from the rising edge before
-it, and rst_n and mode are not timed against clk, because each passes a
-two-flop synchroniser first. Every output must settle
+it, and rst_n, mode and order are not timed against clk, because each
+passes a two-flop synchroniser first (order after a falling-edge flop). Every output must settle
 within half a period, and both Liberty corners of sg13g2_stdcell are timed
 with a 5 % derate. Synthesis gives about 176,400 um2 of cells with 1,531
 flip-flops, 1,152 of them in the sample buffer. That is about twice the

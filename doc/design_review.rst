@@ -17,7 +17,11 @@ R10 come from the first review of the plan. S1 comes from a second reading of
 the plan and the specification. R11 to R19 come from the review of the first
 whole circuit and of the plan for the drawn first integrator. R20 to R22 and
 R29 come from the review of the corners, layout, model and logic work. R23
-to R28 come from the review of the decimator's plan.
+to R28 come from the review of the decimator's plan. R30 to R34 come from
+the review of the third-order plan, and R35 to R37 from the review of the
+landings that closed the specification and built the decimator. R35, R36
+and the layout part of R37 belong to the drawing work that follows, and
+stand open.
 
 2. Findings
 ===========
@@ -352,3 +356,88 @@ The table below lists every finding.
        which recomputes the band and refuses a run that disagrees, and its
        tests
      - yes
+   * - R30
+     - The third-order range was overstated from noiseless runs: with b3 =
+       0.125 and 163 uV rms of noise per sample a DC input of 0.80 V lost
+       stability in 2 of 4 records of 2^18 cycles and a -1.9 dBFS sine in
+       1 of 6.
+     - serious
+     - b3 = a3 = 0.25, with every sampling capacitor also its
+       integrator's DAC capacitor (Cs2 for int2, Cs3 for int3). The range
+       is -2 dBFS and +-0.8 V, and ota1_transfer and ota2_transfer sweep
+       the gain against output to +-0.8 V per side at every corner; the
+       model takes its gain tables and clip levels from them.
+     - sndr (rows sndr_order3, word_sndr_loss_order3,
+       word_single_sndr_order3 at tt, slow and fast), tests/test_model3.py
+     - yes
+   * - R31
+     - A run-length overload detector missed the saturated limit cycle of
+       the b3 = 0.125 loop, which read 0.35 V for 0.5 V after overload
+       indefinitely.
+     - serious
+     - b3 = a3 removes the limit cycle, so the loop has no reset switch and
+       no overload detector and recovers through the amplifiers' own
+       clipping, which the model takes from the transfer decks.
+     - sndr (row overload_recovery_order3: 1.3 V for 10,000 cycles, then
+       0.5 V), tests/test_model3.py, make mod_recover3 outside CI
+     - yes
+   * - R32
+     - The third-order mode ran on transistors at tt only, and three more
+       160-cycle runs would end CI near its hard limit.
+     - serious
+     - mod_dc3 (mod_dc's deck with order high) at tt, slow and fast, one
+       input (xin = +0.5), 32 settling and 64 counted cycles, judged
+       against the ideal third-order loop over the same cycles, in a
+       configuration of its own so that CI starts the three runs at once.
+     - plasd2_order3 (rows density_order3, agreement_order3,
+       power_order3); CI wall time in the open items
+     - yes
+   * - R33
+     - The decision could reach Cs2's reference switches after int2's
+       phase starts, so that ota2 takes an extra 0.625 V step.
+     - minor
+     - ota2 stays on int3 until an RC tap after the rising edge, and int2's
+       reference follows the comparator's own latch outputs q and qb at
+       VDDA, with no gate or level shifter in between.
+     - clock_phases with order high (row decision_margin_order3, at least
+       50 ns at every corner)
+     - yes
+   * - R34
+     - The plan called the second-order mode unchanged in every device,
+       but the switches that the third-order mode needs stay in the netlist
+       in both modes.
+     - minor
+     - Every second-order row is judged again on the new netlist. ota2_loop
+       keeps the hand-over switches in series with Ci2 in its
+       second-order configuration.
+     - the whole sign-off
+     - yes
+   * - R35
+     - The drawn first integrator's wiring triples the 9 pF nodes'
+       excursion (308.9 mV on the extraction at fast against 92.1 mV on the
+       schematic) and blocks the halved Cc that would lift the cold-corner
+       noise reduction.
+     - serious
+     - Open: trace the coupling that sets the excursion and redraw
+       sampler1's wiring, then try the halved Cc again.
+     - nr_excursion on the extraction, ktc at slow and fast (drawing work)
+     - no
+   * - R36
+     - ota1's inputs see an unequal coupling to a CMFB refresh plate (2.99
+       fF from inn and 0.59 fF from inp to crnt).
+     - minor
+     - Open: route the CMFB plates symmetrically about the pair's axis.
+     - ota1_loop on the extraction (drawing work)
+     - no
+   * - R37
+     - int1_settle stepped its input in the middle of phi2, so on the
+       extraction the settling row timed a 5.4 mV coupling from the input
+       (bottom plate bpn to vinn, 21.7 fF), not the integrator.
+     - serious
+     - int1_settle steps its input 5 ns after the rising edge, while p1 and
+       p2 are both low, and prints the output's move at an input edge in
+       phi2 as feedthrough_pct in a cycle of its own. The layout repair
+       that removes the coupling is open for the drawing work.
+     - int1_settle in the models configuration (both orders) and in int1
+       (settle_ns, feedthrough_pct at tt, slow and fast)
+     - bench yes, layout no

@@ -5,7 +5,9 @@
 
 Run as ``python3 -m plasd2.partial FOLDER ...`` from the project root, with
 the sign-off's run folders of mod_dc and mod_dc3.  For each run it prints the
-counted cycles that finished, the transistors' ones density over them
+counted cycles that finished (or, for a run that stopped before its first
+counted cycle, the settling cycles that finished), the transistors' ones
+density over them
 against the ideal loop's over the same cycles and input (the third-order
 loop where the run's order parameter is 1), and the model's density at the
 run's corner over the same cycles.  It exits non-zero when a run can't be
@@ -42,6 +44,8 @@ class Partial:
     ideal: float
     model: float
     order: int = 2
+    start: int = 0
+    window: str = "counted"
 
     @property
     def measured(self):
@@ -59,12 +63,12 @@ class Partial:
 # --------------------------------------------------------------------------
 # Reading a stopped run
 # --------------------------------------------------------------------------
-def read_finished_samples(path, header="bs"):
+def read_finished_samples(path, header="bs", what="counted", allow_none=False):
     """Sampled voltages of the cycles that finished before a stop.
 
     The bench writes 'missing' for every sample past the end of the run, so
     missing samples may only follow the finished ones.  Anything else is an
-    error, as is a file with no finished sample at all.
+    error, as is a file with no finished sample at all unless allow_none.
     """
     supply, count, samples = sample_words(path, header)
     finished = 0
@@ -72,8 +76,8 @@ def read_finished_samples(path, header="bs"):
         finished += 1
     if any(word != "missing" for word in samples[finished:]):
         raise BitstreamError(f"{path}: a sample follows a missing one")
-    if finished == 0:
-        raise BitstreamError(f"{path}: no counted cycle finished")
+    if finished == 0 and not allow_none:
+        raise BitstreamError(f"{path}: no {what} cycle finished")
     try:
         values = [float(word) for word in samples[:finished]]
     except ValueError as error:
@@ -148,14 +152,21 @@ def judge(folder):
     """Figures of one run folder; the model's decks run in build/slow_partial."""
     folder = Path(folder).resolve()
     parameters = deck_parameters(folder / "run.sp")
-    supply, counted, values = read_finished_samples(folder / "bits.txt")
+    supply, counted, values = read_finished_samples(folder / "bits.txt", allow_none=True)
     if int(parameters["counted"]) != counted:
         raise BitstreamError(f"{folder}: bits.txt announces {counted} cycles, the deck {parameters['counted']:g}")
-    bits = decide(supply, values)
     settle = int(parameters["settle"])
     stop_s = stop_time((folder / "run.log").read_text(errors="replace"))
     if stop_s is None and len(values) < counted:
         raise BitstreamError(f"{folder}: samples are missing from a run that went to its end")
+
+    # A run that stopped before its first counted cycle is judged over the
+    # settling cycles that finished, from the first clock edge on.
+    start, window = settle, "counted"
+    if not values:
+        supply, _, values = read_finished_samples(folder / "settle_bits.txt", what="settling")
+        start, window = 0, "settling"
+    bits = decide(supply, values)
 
     work = (WORK / folder.name).resolve()
     work.mkdir(parents=True, exist_ok=True)
@@ -166,20 +177,24 @@ def judge(folder):
     os.environ["SIGNOFF_NETLIST"] = str(folder / "cells.spice")
     os.environ["SIGNOFF_VDD"] = f"{parameters['vdd']:g}"
     order = loop_order(parameters)
-    modelled = benchpost.model_density(work, parameters["xin"], settle, len(bits), order)
+    modelled = benchpost.model_density(work, parameters["xin"], start, len(bits), order)
 
     return Partial(name=folder.name, xin=parameters["xin"], settle=settle, counted=counted, order=order,
-                   stop_s=stop_s, bits=bits,
-                   ideal=ideal_loop_density(parameters["xin"], settle, len(bits), order), model=modelled)
+                   stop_s=stop_s, bits=bits, start=start, window=window,
+                   ideal=ideal_loop_density(parameters["xin"], start, len(bits), order), model=modelled)
 
 
 def report(partial):
     stop = ("ran to its end" if partial.stop_s is None
             else f"stopped at {partial.stop_s * 1e6:.1f} us")
     ones = sum(partial.bits)
+    if partial.window == "counted":
+        finished = f"{len(partial.bits)} of {partial.counted} counted cycles finished"
+    else:
+        finished = (f"no counted cycle finished, so the {len(partial.bits)} of {partial.settle} "
+                    f"settling cycles that finished are judged, from the first clock edge")
     return "\n".join([
-        f"{partial.name}: order {partial.order}, xin = {partial.xin:+g}, {stop}, "
-        f"{len(partial.bits)} of {partial.counted} counted cycles finished",
+        f"{partial.name}: order {partial.order}, xin = {partial.xin:+g}, {stop}, {finished}",
         f"  transistors  {ones} ones of {len(partial.bits)}, density {partial.measured:.5f}",
         f"  ideal loop   density {partial.ideal:.5f} over the same cycles "
         f"(nominal {ideal_density(partial.xin):.5f}), error {partial.error:.5f}, limit {DENSITY_LIMIT}",

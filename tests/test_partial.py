@@ -113,3 +113,53 @@ def test_file_without_a_supply_is_refused(tmp_path):
     path.write_text("bs\n0\n2\n1.07\nmissing\n")
     with pytest.raises(BitstreamError, match="supply"):
         partial.read_finished_samples(path)
+
+
+# --------------------------------------------------------------------------
+# Stop before the first counted cycle
+# --------------------------------------------------------------------------
+def test_no_finished_counted_cycle_is_allowed_when_asked(tmp_path):
+    path = tmp_path / "bits.txt"
+    path.write_text("bs\n1.08\n2\nmissing\nmissing\n")
+    assert partial.read_finished_samples(path, allow_none=True) == (pytest.approx(1.08), 2, [])
+
+
+def test_missing_settling_file_is_refused(tmp_path):
+    with pytest.raises(OSError):
+        partial.read_finished_samples(tmp_path / "settle_bits.txt", what="settling")
+
+
+def _stopped_in_settling(tmp_path, settling):
+    folder = tmp_path / "slow_xin_-0.3"
+    shutil.copytree(CASE, folder)
+    (folder / "bits.txt").write_text("bs\n1.08\n8\n" + "missing\n" * 8)
+    (folder / "settle_bits.txt").write_text(settling)
+    return folder
+
+
+def test_stop_in_settling_judges_the_finished_settling_cycles(tmp_path, monkeypatch):
+    folder = _stopped_in_settling(tmp_path, "bs\n1.08\n32\n1.07\n0.001\n1.07\n" + "missing\n" * 29)
+    spans = []
+
+    def model_density(work, xin, settle, count, order):
+        spans.append((settle, count))
+        return 2 / 3
+
+    monkeypatch.setattr(partial.benchpost, "model_density", model_density)
+    monkeypatch.setattr(partial, "spice_init", lambda folder: CASE / "run.log")
+    monkeypatch.setattr(partial, "WORK", tmp_path / "work")
+    run = partial.judge(folder)
+    assert run.window == "settling"
+    assert run.start == 0
+    assert run.bits == [1, 0, 1]
+    assert spans == [(0, 3)]
+    assert run.ideal == pytest.approx(partial.ideal_loop_density(-0.3, 0, 3))
+    assert "no counted cycle finished" in partial.report(run)
+    assert "3 of 32 settling cycles" in partial.report(run)
+
+
+def test_stop_in_settling_without_a_finished_cycle_is_refused(tmp_path, monkeypatch):
+    folder = _stopped_in_settling(tmp_path, "bs\n1.08\n32\n" + "missing\n" * 32)
+    monkeypatch.setattr(partial, "WORK", tmp_path / "work")
+    with pytest.raises(BitstreamError, match="no settling cycle"):
+        partial.judge(folder)

@@ -12,7 +12,7 @@ The modulator is built from the blocks below, each a hand-written SPICE subcircu
             |    |  nramp + 2 x Cnr       ^ trimp/trimn |     |                  +-- ota2 -------|--+
             +----|------------------------|-------------+     | sampler3 (Ci3) --+ (p2i / p3i)   |  |
                  |                     trimdac <-- trim[5:0]  +----------------------------------+  |
- vrefp/vrefn/vcm +--> every sampler                          q, qb --^ (int2's DAC, order high)      |
+ vrefp/vrefn/vcm +--> every sampler         comparator's q, qb --> sampler2 (order high)         |
  ibias --> bias --> ota1, ota2, nramp, trimdac                          comparator <----------------+
  clk, order --> clockgen --> level_up --> every switch phase    d <-- level_down <-+
                           +--> decision flip-flop --> bs --+--> plasd2_cal (SystemVerilog) --> trim[5:0], cal_short, cal_done
@@ -80,7 +80,7 @@ Sign-off run of configuration int1, verdict PASS.
 
 ## 3. Ports
 
-The top subcircuit plasd2 (circuits/plasd2.sp) has the ports below. The calibration controller sits outside it and drives trim and cal_short.
+The top subcircuit plasd2 (circuits/plasd2.sp) has the ports below. The calibration controller sits outside it and drives trim and cal_short; the logic top plasd2_logic takes order beside it, so that the decimator restarts its words on a change of loop.
 
 | port | direction | level | function |
 |---|---|---|---|
@@ -91,6 +91,7 @@ The top subcircuit plasd2 (circuits/plasd2.sp) has the ports below. The calibrat
 | clk | in | VDDD | 256 kHz, 50 % duty |
 | trim0 to trim5 | in | VDDD | trim code, 32 at midscale, a higher code moves the offset negative |
 | cal_short | in | VDDD | shorts the input to VCM, retimed inside so that it acts while p1 is low |
+| order | in | VDDD | low for the second-order loop, high for the third-order loop, retimed inside like cal_short so that it acts at a cycle boundary |
 | bs | out | VDDD | bit stream, changes 20 to 40 ns after the falling clock edge |
 | vdda, vddd, vss | supply | 3.0 to 3.6 V, 1.08 to 1.32 V, 0 V | |
 
@@ -103,9 +104,9 @@ make signoff
 make test
 ```
 
-`make BENCH CORNER=slow` runs one bench at one corner while designing (for example `make ota1_loop CORNER=fast`). `make layout` draws the first integrator from layout/int1.tcl into build/layout and writes doc/int1_layout.png. `make extracted` (which runs `make layout` first) extracts ota1, sampler1 and nramp with Magic through `signoff extract` and joins the fingers of each transistor into one multi-finger instance, as the schematic writes it (scripts/join_fingers.py); the models configuration simulates those netlists, which cuts the whole circuit's CPU time by about a third against one instance per finger. The sign-off needs both, and `make signoff` and CI run them first. `make results` rewrites the table above from the last sign-off report. Records too long for CI are make targets whose results are kept in the crossing record: `make crossings` (each block's shortest bench at the crossing corners), `make calibration` and `make comparator_offset` (20 mismatch samples), `make mod_fullscale` and `make mod_recover` (whole-circuit runs at ±0.9 of full scale and after a step). `make timestep_repro` reproduces the whole-circuit stop of the failure note on the whole-circuit timestep stop in a short run, and `make slow_partial`, which `make signoff` and CI run after the sign-off, prints the figures of the stopped slow-corner mod_dc runs over the counted cycles that finished. `make sndr`, `make logic_bench`, `make dec_bench` and `make logic_flow` run the model's SNDR bench (with the words of the integer decimator), the controller's testbenches, the decimator's testbenches against its integer model, and the flow of the logic top alone; `make sndr_sweep` records the model's SNDR against input amplitude, `make sndr_budget` prints the model's SNDR with one impairment at a time at every corner from the sndr runs of a sign-off folder, and `make datasheet_plots` redraws the datasheet's plots from a sign-off folder (the datasheet says which run made each).
+`make BENCH CORNER=slow` runs one bench at one corner while designing (for example `make ota1_loop CORNER=fast`). `make layout` draws the first integrator from layout/int1.tcl into build/layout and writes doc/int1_layout.png. `make extracted` (which runs `make layout` first) extracts ota1, sampler1 and nramp with Magic through `signoff extract` and joins the fingers of each transistor into one multi-finger instance, as the schematic writes it (scripts/join_fingers.py); the models configuration simulates those netlists, which cuts the whole circuit's CPU time by about a third against one instance per finger. The sign-off needs both, and `make signoff` and CI run them first. `make results` rewrites the table above from the last sign-off report. Records too long for CI are make targets whose results are kept in the crossing record: `make crossings` (each block's shortest bench at the crossing corners), `make calibration` and `make comparator_offset` (20 mismatch samples), `make mod_fullscale` and `make mod_recover` (whole-circuit runs at ±0.9 of full scale and after a step), and `make mod_recover3` (the whole circuit in the third-order mode at 1.3 V for 64 cycles, then 0.5 V). `make mod_dc3 CORNER=slow` runs the third-order whole-circuit run of the sign-off at one corner. `make timestep_repro` reproduces the whole-circuit stop of the failure note on the whole-circuit timestep stop in a short run, and `make slow_partial`, which `make signoff` and CI run after the sign-off, prints the figures of the stopped slow-corner mod_dc and mod_dc3 runs over the counted cycles that finished. `make sndr`, `make logic_bench`, `make dec_bench` and `make logic_flow` run the model's SNDR bench (with the words of the integer decimator), the controller's testbenches, the decimator's testbenches against its integer model, and the flow of the logic top alone; `make sndr_sweep` records the model's SNDR against input amplitude, `make sndr_budget` prints the model's SNDR with one impairment at a time at every corner from the sndr runs of a sign-off folder, and `make datasheet_plots` redraws the datasheet's plots from a sign-off folder (the datasheet says which run made each).
 
-The project needs `signoff`, the sign-off command installed on this kind of machine, together with ngspice, Magic, netgen, KLayout, Icarus Verilog, OpenROAD-flow-scripts under FLOW_HOME, the IHP SG13G2 kit under PDK_ROOT and Python 3 with pytest, NumPy and matplotlib (requirements.txt, installed by `make setup`). `signoff run signoff/plasd2.toml` judges every row of the specification on the transistors, `signoff run signoff/plasd2_cal.toml` judges the input short and the trim direction on one whole-circuit run (a configuration of its own, so that CI starts that long run at once beside the others), and `signoff run signoff/int1.toml` judges the drawn first integrator (DRC, LVS and its settling on the extracted layout). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list of open items, which CI prints.
+The project needs `signoff`, the sign-off command installed on this kind of machine, together with ngspice, Magic, netgen, KLayout, Icarus Verilog, OpenROAD-flow-scripts under FLOW_HOME, the IHP SG13G2 kit under PDK_ROOT and Python 3 with pytest, NumPy and matplotlib (requirements.txt, installed by `make setup`). `signoff run signoff/plasd2.toml` judges every row of the specification on the transistors, `signoff run signoff/plasd2_cal.toml` judges the input short and the trim direction on one whole-circuit run (a configuration of its own, so that CI starts that long run at once beside the others), `signoff run signoff/plasd2_order3.toml` judges the whole circuit in the third-order mode at every corner for the same reason, and `signoff run signoff/int1.toml` judges the drawn first integrator (DRC, LVS and its settling on the extracted layout). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list of open items, which CI prints.
 
 ## 5. Layout of the project
 
