@@ -234,8 +234,9 @@ while k < $&cycle + 2
     let settle = 1e9
   end
   * An output still outside the band just before the end of phi2 never
-  * settled within it, so it takes the whole phase.
-  if (tstart > 0) and (late > band)
+  * settled within it, and one whose last crossing of the band can't be
+  * found can't be timed, so either takes the whole phase.
+  if (tstart > 0) and ((late > band) or (tlast <= tstart))
     let settle = (tend - tstart) * 1e9
   end
   if settle > worst

@@ -429,14 +429,17 @@ The rows of the specification are listed below.
      - CI 8f46d11
 
 The density and agreement rows have no figure at the slow corner because
-both slow-corner whole-circuit runs stop in ngspice (section 11). Up to the
-stop, make slow_partial reads the same runs' bit streams. At xin = +0.3 the
-62 counted cycles that finished hold 39 ones (density 0.6290) against 0.6129
-for the ideal loop over the same cycles, and at xin = -0.3 the 28 finished
-cycles hold 11 ones (0.3929) against 0.3929. The model at the slow corner
-gives the same densities over the same cycles. These figures come from the
-transistors (sampler1, ota1 and nramp extracted) and stand in for the rows,
-which they do not feed. At tt and fast the model and the transistors differ
+both slow-corner whole-circuit runs stop in ngspice (section 12). Since the
+third-order switches joined the netlist the stop comes at 47.1 us with
+xin = +0.3 and at 54.9 us with xin = -0.3, inside the 32 settling cycles
+(it came at 375.2 and 242.4 us before), so no counted cycle finishes. Up to
+the stop, make slow_partial reads the same runs' bit streams of the settling
+cycles that finished, from the first clock edge. At xin = +0.3 the 10
+finished cycles hold 6 ones (density 0.6000) and at xin = -0.3 the 12
+finished cycles hold 5 ones (0.4167), each equal to the ideal loop over the
+same cycles and input, and the model at the slow corner gives the same
+densities. These figures come from the transistors (sampler1, ota1 and
+nramp extracted) and stand in for the rows, which they do not feed. At tt and fast the model and the transistors differ
 by at most one decision of 128. The ktc figures at every corner are in
 section 7.
 
@@ -834,7 +837,7 @@ With noise reduction the residual is 38 to 40 uV at every corner while
 plain sampling scales with temperature, so the slow corner misses the 2 dB
 aim. A noise budget per source at tt puts most of the residual in the input
 leg and bottom-plate switch term, which the noise reduction hardly lowers
-(28.9 uV against 32.6 uV plain). Its cause is open (section 11).
+(28.9 uV against 32.6 uV plain). Its cause is open (section 12).
 
 8. Calibration
 ==============
@@ -1260,7 +1263,109 @@ flow's time-out).
    integer decimator, CI sign-off run of commit 8abe9be). Plotted with ``python3
    scripts/dec_plots.py spectrum RUN_FOLDER``.
 
-11. Open items
+11. Third-order mode
+====================
+
+With order high a third integrator, int3, follows int2, and ota2 serves
+int2 in phi1 and int3 in phi2, so three integrators run on two amplifiers.
+ota1, sampler1, nramp and the trim are the same in both modes, so the
+first integrator, which sets the noise and carries the trim, is never
+shared. Every sampling capacitor is also its integrator's DAC capacitor,
+as Cs1 is, and the loop stays plain feedback with one comparator, which
+now decides on int3 while ota2 still holds it at the start of phi1. The
+loop equations of one cycle are y2 <- y2 + a2 y1 - b2 v in phi1, after the
+decision v of this rising edge, y1 <- y1 + a1 u - b1 v and
+y3 <- y3 + a3 y2 - b3 v in phi2. The quantization noise then falls far
+below the thermal noise, so the in-band error is set by the 14 to 16 uV of
+sampled and amplifier noise. The coefficients are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 15 40
+
+   * - coefficient
+     - second order
+     - third order
+     - capacitors per side
+   * - a1 = b1
+     - 0.25
+     - 0.25
+     - Cs1 1 pF, Ci1 4 pF
+   * - a2
+     - 0.25
+     - 0.25
+     - Cs2 0.5 pF, Ci2 2 pF
+   * - b2
+     - 0.125 (Cd2)
+     - 0.25 (Cs2)
+     - Cd2 0.25 pF, idle with order high
+   * - a3 = b3
+     - none
+     - 0.25
+     - Cs3 0.5 pF, Ci3 2 pF
+
+The third-order mode converts a sine up to -2 dBFS and a DC input up to
+±0.8 V of the ±1 V full scale. int1 and int2 then swing up to about ±0.75
+and ±0.64 V per side, so ota1_transfer and ota2_transfer sweep both
+amplifiers' gain against output to ±0.8 V per side, and the model takes
+its gain tables and its clip levels from them at every corner. The loop has
+no reset switch and no overload detector: it recovers through the
+amplifiers' own clipping (plasd2 design review, findings R30 and R31).
+
+11.1 Phases
+-----------
+
+Four phases are added to those of section 3. Each comes from clockgen at
+VDDD and reaches the switches through one level_up. The tap is an RC of
+102 kOhm into 2 pF from the delayed clock, gated by order so that it stands
+still in the second-order mode, and ota2 stays on int3 until it has
+passed, so that the decision has reached Cs2's reference switches before
+int2's phase starts (finding R33). int2's reference follows the
+comparator's SR-latch outputs q and qb at VDDA directly, so the decision
+needs no gate or level shifter of its own. p3p and p3n of the plan are
+p2p and p2n. The phases are listed below, with g the gap of section 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 22 30 38
+
+   * - phase
+     - order low
+     - order high
+     - drives
+   * - p3i
+     - low
+     - from p2's rise to the tap after the rising edge
+     - ota2 on int3's summing node and Ci3; Cs3's bottom plate on int3's
+       summing node; with p2, Cs2's bottom plate to VCM in phi2
+   * - p2i
+     - high
+     - from one gap after the tap to one gap after the falling edge
+     - ota2 on int2's summing node and Ci2; Cs3's bottom plate to VCM; in
+       series with p2, the second-order paths of Cs2 and Cd2
+   * - p3s
+     - low
+     - as p2i
+     - Cs3's top plate to int2; Cs2's top plate to its reference and its
+       bottom plate to int2's summing node
+   * - p2s
+     - as p1
+     - as p3i
+     - Cs2's top plate to int1's output
+
+«PHASE_TABLE»
+
+11.2 Results
+------------
+
+«RESULTS»
+
+11.3 Cost
+---------
+
+«COST»
+
+12. Open items
 ==============
 
 The items below were open after the CI sign-off runs of commits 92fe1c4, c209b6a, 8abe9be, ec16582, 8f46d11 and 7aa8264. Each
