@@ -601,3 +601,13 @@ at least 0 ns before the falling clock edge.
      - 173.5
      - 238.5
 
+``make mod_recover3``, that is ``signoff sim crossings/crossings.toml
+mod_recover3 --corner tt``, runs the whole circuit in the third-order mode
+at tt with ota1, sampler1 and nramp from their joined extraction: 64 cycles
+at 1.3 V differential, beyond full scale, then 192 cycles at 0.5 V. Its
+first run, on the circuit of commit be8b51a and beside a whole CI run on the
+same 8 cores, ran into the bench's 150-minute limit before its end, so it
+gave no bits and no cpu_s. A parse run of 2 and 4 cycles took 190 CPU
+seconds, about 25 CPU seconds per cycle, so the whole run needs about 105
+CPU minutes on a machine of its own. The model's overload row stands in
+for it (section 11 of the datasheet).

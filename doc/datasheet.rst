@@ -272,6 +272,16 @@ the crossing record (plasd2 crossing corners, section 1).
 5. Electrical characteristics
 =============================
 
+The netlist of the third-order mode (section 11) changed every
+second-order row's figure slightly. The README's results table gives the
+worst figure of every row in the CI run of commit 4b8f2eb; the SNDR rows
+read 83.19, 84.08 and 83.23 dB at tt, slow and fast there, ota2_stability
+89.25 deg at fast, int1_settling 404.4 ns on the leaves and 438.1 ns on
+the drawn int1 since the bench's input edge moved into phi1 (finding R37),
+and the slow-corner runs stop in their settling cycles (section 12). The
+tables of this section and of sections 6 to 8 keep the figures of the
+earlier runs that they name.
+
 Each figure below is the worst over the corners and samples of its row in
 the CI sign-off run of commit 92fe1c4 (``.ci/run`` in a fresh clone with an
 empty HOME, 55.9 minutes on 8 cores). The CI runs of commits 18e74e7
@@ -1315,7 +1325,7 @@ amplifiers' own clipping (plasd2 design review, findings R30 and R31).
 11.1 Phases
 -----------
 
-Four phases are added to those of section 3. Each comes from clockgen at
+Four phases are added to those of the second-order mode. Each comes from clockgen at
 VDDD and reaches the switches through one level_up. The tap is an RC of
 102 kOhm into 2 pF from the delayed clock, gated by order so that it stands
 still in the second-order mode, and ota2 stays on int3 until it has
@@ -1323,7 +1333,7 @@ passed, so that the decision has reached Cs2's reference switches before
 int2's phase starts (finding R33). int2's reference follows the
 comparator's SR-latch outputs q and qb at VDDA directly, so the decision
 needs no gate or level shifter of its own. p3p and p3n of the plan are
-p2p and p2n. The phases are listed below, with g the gap of section 3.
+p2p and p2n. The phases are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -1353,37 +1363,236 @@ p2p and p2n. The phases are listed below, with g the gap of section 3.
      - as p3i
      - Cs2's top plate to int1's output
 
-«PHASE_TABLE»
+The timing of the hand-over at each corner is listed below, from
+clock_phases with order high (the decision from the comparator at 1 mV
+through level_down) and from int2_step3 (clockgen, level_up and int2 with
+int1's output held), both on the schematic in the CI run of commit 4b8f2eb.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - figure (ns)
+     - tt
+     - slow
+     - fast
+   * - decision at Cs2's reference switches after the rising edge
+     - 17.6
+     - 27.2
+     - 13.4
+   * - p2i's rise after the rising edge
+     - 198.8
+     - 284.5
+     - 155.4
+   * - decision margin before p2i (row decision_margin_order3, at least 50)
+     - 171.2
+     - 241.8
+     - 134.0
+   * - int2 settled to 0.05 % after p2i's rise
+     - 223.4
+     - 217.5
+     - 216.4
+   * - phi1 left to int2 after p2i's rise
+     - 1754.3
+     - 1668.7
+     - 1797.7
+   * - int3 settled to 0.05 % in phi2
+     - 214.1
+     - 206.1
+     - 207.4
+
+The tap was meant to put p2i about 200 ns after the edge at the slow
+corner. A shorter tap made clock_phases stop in ngspice at slow (failure
+note on the shorter hand-over tap), so the tap stays at 285 ns there, which
+costs nothing that a row sees.
 
 11.2 Results
 ------------
 
-«RESULTS»
+The rows of the third-order mode are listed below with their worst value
+at each corner, from the CI run of commit 4b8f2eb. The transistor rows of
+mod_dc3 ran with ota1, sampler1 and nramp from their joined extraction and
+every other block from its schematic; at the slow corner the run stopped in
+ngspice at 78.3 us, in settling cycle 19 (section 12), and make
+slow_partial found the 18 settling cycles that finished equal to the ideal
+third-order loop and to the model (12 ones). The ota2 rows take the worse
+of its two configurations, on int2 in phi1 (config 2) and on int3 in phi2
+(config 3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 10 10 10 34
+
+   * - row
+     - limit
+     - tt
+     - slow
+     - fast
+     - source
+   * - density_order3
+     - <= 0.03
+     - 0
+     - stopped
+     - 0
+     - transistors (ota1, sampler1, nramp extracted), from the post step of each run
+   * - agreement_order3
+     - <= 0.02
+     - 0
+     - stopped
+     - 0
+     - model against transistors, from the post step of each run
+   * - power_order3
+     - <= 1500 uW
+     - 623.5
+     - not run
+     - not run
+     - transistors (ota1, sampler1, nramp extracted)
+   * - ota2_stability_order3
+     - >= 55 deg
+     - 89.8
+     - 90.35
+     - 89.36
+     - transistors (schematic)
+   * - ota2_cm_stability_order3
+     - >= 45 deg
+     - 89.4
+     - 89.7
+     - 89.2
+     - transistors (schematic)
+   * - int1_settling_order3
+     - <= 1500 ns
+     - 329.7
+     - 352.2
+     - 315.9
+     - transistors (ota1, sampler1, nramp extracted)
+   * - int2_settling_order3
+     - >= 0 ns
+     - 1531
+     - 1451
+     - 1581
+     - transistors (schematic)
+   * - decision_margin_order3
+     - >= 50 ns
+     - 171.2
+     - 241.8
+     - 134
+     - transistors (schematic)
+   * - sndr_order3
+     - >= 86 dB
+     - 90.37
+     - 91.36
+     - 89.73
+     - model
+   * - word_sndr_loss_order3
+     - within ±0.5 dB
+     - 0.13
+     - 0.093
+     - 0.077
+     - model and integer decimator
+   * - word_single_sndr_order3
+     - >= 78 dB
+     - 88.81
+     - 89.65
+     - 88.25
+     - model and integer decimator
+   * - overload_recovery_order3
+     - <= 2000
+     - 0
+     - 0
+     - 0
+     - model with measured clipping
+The model rows are computed from the sndr bench's record of 2^17 cycles at
+-3 dBFS and 250 Hz (ideal third-order loop 100.34 dB on the same record
+without noise), with the block parameters of its corner: int2 and int3
+ratios of 0.2484 to 0.2486 and 0.2456 to 0.2470, and int1, int2 and int3
+peaks of 0.585, 0.561 and 0.288 V per side at most. With the clipping that
+the transfer decks measure, the loop came back within the first 128-cycle
+window after 10,000 cycles at 1.3 V (row overload_recovery_order3). The
+amplifiers' gain against output is listed below, from the transfer decks of
+the same runs (ota1 extracted, ota2 schematic); the clip level is where the
+incremental gain has fallen 40 dB below its value at rest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - ota1 gain at rest
+     - 55,052
+     - 55,230
+     - 54,682
+   * - ota1 gain at +0.8 / -0.8 V per side
+     - 24,804 / 23,778
+     - 13,930 / 14,575
+     - 7,984 / 7,386
+   * - ota1 clip (V differential)
+     - +2.26 / -2.23
+     - +2.09 / -2.09
+     - +2.14 / -2.11
+   * - ota2 gain at rest
+     - 17,446
+     - 18,158
+     - 16,847
+   * - ota2 gain at ±0.8 V per side
+     - 1,956
+     - 8,196
+     - 476
+   * - ota2 clip (V differential)
+     - ±2.04
+     - ±2.17
+     - ±1.92
+
+Both amplifiers hold the ±0.8 V per side of the third-order range with a
+gain of at least 476 (53.6 dB, ota2 at fast), and the model with these
+tables meets the 86 dB row at every corner, so the range of -2 dBFS and
+±0.8 V stands. The SNDR against amplitude in both modes (doc/sndr_sweep.png)
+and the third-order spectrum at -3 dBFS (doc/spectrum_order3.png) come from
+the model with the parameters of the sndr run at tt of the same CI run
+(make sndr_sweep and scripts/plots.py spectrum --order 3).
 
 11.3 Cost
 ---------
 
-«COST»
+With order high the circuit draws 623.5 uW at tt, 4.0 uW more than with
+order low (619.5 uW, both from mod_dc runs of the CI run of commit
+4b8f2eb), against a budget of 40 uW. The third-order mode adds 140
+transistors to the whole circuit (695 against 555), and device evaluation
+sets the CPU time of a whole-circuit run, so every such run costs about a
+third more CPU than before, in both modes (failure note on the phase count
+of the third-order mode). In the CI run of commit 4b8f2eb mod_dc took 81.6
+to 82.7 CPU minutes at tt and fast (30.6 to 31.0 CPU s per cycle) and
+cal_polarity 82.5, and mod_dc3 took 68.5 and 69.5 CPU minutes over its 96
+cycles (42.8 and 43.4 CPU s per cycle), about 40 % more per cycle than the
+second-order mode on the same netlist against the 15 % of the plan. The
+whole CI run took 95.5 minutes against its 80-minute budget. Both stand in
+section 12.
 
 12. Open items
 ==============
 
-The items below were open after the CI sign-off runs of commits 92fe1c4, c209b6a, 8abe9be, ec16582, 8f46d11 and 7aa8264. Each
+The items below were open after the CI sign-off run of commit 4b8f2eb. Each
 stands in the project's list of open items, which CI prints.
 
 - The slow-corner whole-circuit runs do not finish. ngspice stops with a
-  timestep too small at 375.2 us with xin = +0.3 and at 242.4 us with
-  xin = -0.3 of the 631 us run, each 38 ns after a falling clock edge where
-  p2 rises. The kit's PSP 103.6 Verilog-A has no voltage limiting, so within
-  that step Newton iterates drive nramp's chopper gates to about 800 V and
-  int2 far beyond before a NaN (plasd2 design review, findings R11 and R20).
-  The density and agreement rows are judged at tt and fast, and at slow the
-  partial figures of section 5 stand in.
-- The model's SNDR misses the 84 dB stretch row by 0.6 and 0.7 dB at tt
-  and fast on the bench's record and meets it at slow (84.32 dB). Over 32
-  start phases and seeds the model averages 83.4 dB at every corner and the
-  ideal loop 84.06 dB, so the row lies at the loop's own quantization error
-  with the in-band noise (section 6).
+  timestep too small about 38 ns after a falling clock edge, where p2
+  rises, at 47.1 us (mod_dc, xin = +0.3), 54.9 us (xin = -0.3) and 78.3 us
+  (mod_dc3), inside the 32 settling cycles. The kit's PSP 103.6 Verilog-A
+  has no voltage limiting, so within that step Newton iterates run away to
+  a NaN (plasd2 design review, findings R11 and R20), and the stop moves
+  with any change of the netlist: it came at 375.2 and 242.4 us before the
+  third-order switches joined it, and at 2.2 us with Cs3's reference
+  switches gated by order. The density and agreement rows of both modes
+  are judged at tt and fast, and at slow make slow_partial judges the
+  settling cycles that finished (10, 12 and 18), where the transistors
+  equal the ideal loop and the model.
+- The model's SNDR misses the 84 dB stretch row of the second-order mode by
+  0.8 dB at tt and fast (83.19 and 83.23 dB) and meets it at slow
+  (84.08 dB). Over 32 start phases and seeds the ideal loop averages
+  84.06 dB, so the row lies at the loop's own quantization error with the
+  in-band noise (section 6). The third-order mode gives 89.73 to 91.36 dB.
 - The ktc bench gives 1.08 dB of sampling-phase reduction at slow against
   the 2 dB aim on the joined extraction of nramp and sampler1 (3.12 dB at
   tt, 4.26 dB at fast), its best figure after four recorded attempts.
@@ -1392,10 +1601,12 @@ stands in the project's list of open items, which CI prints.
   lowers. Cc halved and redrawn gave 4.46 dB at tt but took nr_excursion
   on the extraction from 308.9 to 580.9 mV against its 400 mV at fast, so
   the drawn Cc stays at 0.125 pF.
-- A 160-cycle whole-circuit run takes 54.8 to 56.5 CPU minutes at tt and
-  fast in the CI run of commit 7aa8264 beside the logic top's flow
-  (cal_polarity 54.9; 60.1 to 60.8 in that of 8f46d11 and 46.5 to 47.6 in
-  that of ec16582 with the same decks;
-  52.1 to 52.8 in that of 8abe9be; 44.8 to 45.5 in that of c209b6a, 51.4 to 52.2 in
-  that of 92fe1c4), against aims of 20 minutes at tt and 40 at every
-  corner.
+- A 160-cycle whole-circuit run takes 81.6 to 82.7 CPU minutes at tt and
+  fast in the CI run of commit 4b8f2eb (cal_polarity 82.5), against 54.8
+  to 56.5 before the third-order mode and aims of 20 minutes at tt and 40
+  at every corner.
+- mod_dc3 takes about 40 % more CPU per cycle than mod_dc on the same
+  netlist, against the 15 % of the plan (section 11.3).
+- CI took 95.5 minutes against its 80-minute budget.
+- make mod_recover3 ran into its 150-minute limit on a machine shared with a
+  whole CI run and has no figure in the crossing record yet.

@@ -27,55 +27,72 @@ The modulator is built from the blocks below, each a hand-written SPICE subcircu
 
 The table below is written by scripts/results_table.py from the reports of the last whole sign-off run, one table per configuration. Each figure names its source: the model, the transistors in ngspice (listing the blocks that the run took from their extracted layout, with the fingers of each transistor joined, while every other block is its schematic), or the extracted layout of the whole first integrator (configuration int1). The worst value is taken over the corners tt, slow (ss, 3.0 V, 1.08 V, -40 C) and fast (ff, 3.6 V, 1.32 V, 85 C). signoff words a row whose run still holds schematic blocks as "met on the schematic".
 
-The run was `.ci/run` in a fresh clone of commit 7aa8264 with an empty HOME, on 8 cores, in 60.0 minutes (the same table in 64.2 minutes for commit 8f46d11; 53.0 for commit ec16582 and 58.6 for commit 8abe9be, whose tables differ only in logic_hold). Every row that the run of commit 92fe1c4 judged, which the datasheet's figures name, has the same figure as there except logic_setup and logic_hold; the three logic_flow rows now judge the logic top with the calibration controller and the decimator. The decimator's words lose 0.035 dB at most against the bit stream's in-band SNDR, single words reach 80.0 dB at fast, and its RTL matches the integer model on all 3,299 words of the six test streams. Both slow-corner mod_dc runs stopped in ngspice with a timestep too small, at 375.2 us (xin = +0.3) and 242.4 us (xin = -0.3) of the 631 us run, because the kit's PSP Verilog-A bounds no Newton iterate (design review R20), so the density and agreement rows have no value there and stand in signoff/pending with reasons that start with 'tool:'. `make slow_partial`, run by CI after the sign-off, reads the same runs up to the stop: 39 ones of the 62 counted cycles that finished at xin = +0.3 (density error 0.016 against the ideal loop over the same cycles) and 11 of 28 at xin = -0.3 (error 0.000), with the model equal to the transistors over those cycles. At tt and fast the density error is at most 0.0106 (50 and 80 ones of 128 at xin = -0.3 and +0.3) and the model differs from the transistors by at most one decision of 128 (density_delta 0.0078). The tt and fast mod_dc runs took 54.8 to 56.5 CPU minutes each and cal_polarity 54.9 (60.1 to 60.8 and 60.0 in the run of commit 8f46d11), with decks and circuits unchanged since the run of commit ec16582, where they took 46.5 to 47.6 and 46.9 (44.8 to 45.5 and 44.4 in the run of commit c209b6a, before the logic top's flow shared the 8 cores with them); the logic top's flow took 35 CPU minutes and 15 minutes on four threads in this run, against 43 to 46 on two before. The model's SNDR is 83.43, 84.32 and 83.29 dB at tt, slow and fast, against 85.81 dB for the ideal loop on the same record, its best start phase, so the 84 dB stretch row is missed at tt and fast; over 32 start phases and seeds the ideal loop averages 84.06 dB and the model 83.4 dB at every corner (`make sndr_budget`). The ktc bench, now run with 10 fF on every net, gives 3.12 dB of sampling-phase noise reduction at tt on the extracted nramp and sampler1; outside CI it gives 1.08 dB at slow and 4.26 dB at fast, so the slow corner stays open after four recorded attempts. The datasheet gives every figure with its source and run, the model's parameters and the plots.
+The run was `.ci/run` in a fresh clone of commit 4b8f2eb with an empty HOME, on 8 cores, in 95.5 minutes, beside one whole-circuit run outside CI (make mod_recover3); it failed only on the planted fault bias_ota1_mirror, whose int1_settle run at fast gave no settling time and voided the row instead of failing it. Commit c625954 after it counts such a step as taking the whole phase, and the fault then fails the row at tt, slow and fast (1927, 1927 and 1927 ns with order low, signoff sim on the fault's patch outside CI); no other file that CI runs changed, but the whole of CI was not run again on it. The netlist now holds the third-order mode's switches, four new phases and sampler3, so every second-order row is a new result on it (design review R34): the SNDR model gives 83.19, 84.08 and 83.23 dB at tt, slow and fast (83.43, 84.32 and 83.29 before), and the third-order mode 90.37, 91.36 and 89.73 dB. mod_dc3 gives the ideal third-order loop's density 0.7031 at tt and fast, with the model equal to the transistors. The three slow-corner whole-circuit runs stop in ngspice with a timestep too small (design review R20), now at 47.1 and 54.9 us (mod_dc, xin = +0.3 and -0.3) and 78.3 us (mod_dc3), inside the settling cycles, so their density and agreement rows stand in signoff/pending with reasons that start with 'tool:'. `make slow_partial`, run by CI after the sign-off, judges the settling cycles that finished (10, 12 and 18): the transistors equal the ideal loop and the model over them. The added transistors (695 against 555 in the whole circuit) cost about a third more CPU in every whole-circuit run: 81.6 to 82.7 CPU minutes for mod_dc at tt and fast and 82.5 for cal_polarity, 68.5 and 69.5 for mod_dc3 (43 CPU s per cycle against 31 for mod_dc), so CI misses its 80-minute budget; both stand in the open items. The datasheet gives every figure with its source and run, the model's parameters and the plots.
 
 <!-- results:begin -->
-Sign-off run of configuration plasd2, verdict OPEN.
+Sign-off run of configuration plasd2, verdict FAIL.
 
 | row | limit | worst value | where | source | status |
 |---|---|---|---|---|---|
 | density_typical | ≤ 0.03 | 0.01063 | tt xin=-0.3 | transistors (sampler1, ota1, nramp extracted, the rest schematic) | pass |
 | density | ≤ 0.03 | not measured |  |  | error, open |
-| power | ≤ 1500 uW | 618.7 uW | tt xin=-0.3 | transistors (sampler1, ota1, nramp extracted, the rest schematic) | pass |
+| power | ≤ 1500 uW | 619.5 uW | tt xin=0.3 | transistors (sampler1, ota1, nramp extracted, the rest schematic) | pass |
 | ota1_gain | ≥ 66 dB | 94.76 dB | fast | transistors (ota1 extracted, the rest schematic) | pass |
 | ota1_phase_margin | ≥ 55 deg | 80.36 deg | fast | transistors (ota1 extracted, the rest schematic) | pass |
 | ota1_cm_stability | ≥ 45 deg | 87.43 deg | fast | transistors (ota1 extracted, the rest schematic) | pass |
-| int1_settling | ≤ 1500 ns | 1036 ns | fast | transistors (sampler1, ota1, nramp extracted, the rest schematic) | pass |
-| ota2_stability | ≥ 55 deg | 89.99 deg | fast | transistors (schematic) | pass |
-| ota2_cm_stability | ≥ 45 deg | 89.2 deg | fast | transistors (schematic) | pass |
+| int1_settling | ≤ 1500 ns | 404.4 ns | slow | transistors (sampler1, ota1, nramp extracted, the rest schematic) | pass |
+| ota2_stability | ≥ 55 deg | 89.25 deg | fast | transistors (schematic) | pass |
+| ota2_cm_stability | ≥ 45 deg | 89.33 deg | fast | transistors (schematic) | pass |
 | nr_stability | ≥ 45 deg | 95.83 deg | slow | transistors (sampler1, nramp extracted, the rest schematic) | pass |
 | noise | ≤ 20 uV | 16.02 uV | slow temp=85 | transistors, estimate (ota1 extracted, the rest schematic) | pass |
 | ktc_reduction | ≥ 2 dB | 3.124 dB | tt | transistors, estimate (sampler1, nramp extracted, the rest schematic) | stretch, met |
-| offset | ≤ 0.5 mV | 0.3076 mV | slow sample 7 | model, parameters from block decks (ota1, sampler1, nramp extracted, the rest schematic) | pass |
-| sndr | ≥ 78 dB | 83.29 dB | fast | model, parameters from block decks (ota1, sampler1, nramp extracted, the rest schematic) | pass |
-| sndr_stretch | ≥ 84 dB | 83.29 dB | fast | model, parameters from block decks (ota1, sampler1, nramp extracted, the rest schematic) | stretch, missed on the schematic |
+| offset | ≤ 0.5 mV | 0.3337 mV | slow sample 19 | model, parameters from block decks (ota1, sampler1, nramp extracted, the rest schematic) | pass |
+| sndr | ≥ 78 dB | 83.19 dB | tt | model, parameters from block decks (ota1, sampler1, nramp extracted, the rest schematic) | pass |
+| sndr_stretch | ≥ 84 dB | 83.19 dB | tt | model, parameters from block decks (ota1, sampler1, nramp extracted, the rest schematic) | stretch, missed on the schematic |
 | agreement | ≤ 0.02 | not measured |  |  | error, open |
 | logic_bench | ≤ 0 | 0 | tt | RTL (Icarus) | pass |
 | logic_reset | ≤ 0 | 0 | tt | RTL (Icarus) | pass |
 | logic_route | ≤ 0 | 0 | tt | routed netlist (OpenROAD flow) | pass |
 | logic_setup | ≥ 0 ns | 1905 ns | tt | routed netlist (OpenROAD flow) | pass |
-| logic_hold | ≥ 0 ns | 0.0617 ns | tt | routed netlist (OpenROAD flow) | pass |
+| logic_hold | ≥ 0 ns | 0.033 ns | tt | routed netlist (OpenROAD flow) | pass |
 | dec_bench | ≤ 0 | 0 | tt | RTL (Icarus) | pass |
 | dec_reset | ≤ 0 | 0 | tt | RTL (Icarus) | pass |
 | nr_cm_stability | ≥ 45 deg | 69.83 deg | fast | transistors (sampler1, nramp extracted, the rest schematic) | pass |
 | nr_excursion | ≤ 400 mV | 308.9 mV | fast sample 6 | transistors (sampler1, nramp extracted, the rest schematic) | pass |
-| word_sndr_loss | ≥ -0.5 dB, ≤ 0.5 dB | 0.035 dB | fast | model, parameters from block decks (ota1, sampler1, nramp extracted, the rest schematic) | pass |
-| word_single_sndr | ≥ 78 dB | 80 dB | fast | model, parameters from block decks (ota1, sampler1, nramp extracted, the rest schematic) | pass |
+| word_sndr_loss | ≥ -0.5 dB, ≤ 0.5 dB | -0.038 dB | tt | model, parameters from block decks (ota1, sampler1, nramp extracted, the rest schematic) | pass |
+| word_single_sndr | ≥ 78 dB | 80.1 dB | tt | model, parameters from block decks (ota1, sampler1, nramp extracted, the rest schematic) | pass |
 | offset_before | ≥ -16 mV, ≤ 16 mV | -1.522 mV | fast sample 3 | transistors (ota1, sampler1, nramp extracted, the rest schematic) | pass |
 | trim_step | ≤ 0.7 mV | 0.6838 mV | fast sample 8 | transistors (ota1, sampler1, nramp extracted, the rest schematic) | pass |
+| ota2_stability_order3 | ≥ 55 deg | 89.36 deg | fast config=3 | transistors (schematic) | pass |
+| ota2_cm_stability_order3 | ≥ 45 deg | 89.2 deg | fast config=3 | transistors (schematic) | pass |
+| int1_settling_order3 | ≤ 1500 ns | 352.2 ns | slow order=1 | transistors (sampler1, ota1, nramp extracted, the rest schematic) | pass |
+| int2_settling_order3 | ≥ 0 ns | 1451 ns | slow | transistors (schematic) | pass |
+| decision_margin_order3 | ≥ 50 ns | 134 ns | fast order=1 | transistors (schematic) | pass |
+| sndr_order3 | ≥ 86 dB | 89.73 dB | fast | model, parameters from block decks (ota1, sampler1, nramp extracted, the rest schematic) | pass |
+| word_sndr_loss_order3 | ≥ -0.5 dB, ≤ 0.5 dB | 0.13 dB | tt | model, parameters from block decks (ota1, sampler1, nramp extracted, the rest schematic) | pass |
+| word_single_sndr_order3 | ≥ 78 dB | 88.25 dB | fast | model, parameters from block decks (ota1, sampler1, nramp extracted, the rest schematic) | pass |
+| overload_recovery_order3 | ≤ 2000 | 0 | tt | model, parameters from block decks (ota1, sampler1, nramp extracted, the rest schematic) | pass |
 
 Sign-off run of configuration plasd2_cal, verdict PASS.
 
 | row | limit | worst value | where | source | status |
 |---|---|---|---|---|---|
-| input_short | ≤ 0.03 | 0.01705 | tt | transistors (sampler1, ota1, nramp extracted, the rest schematic) | pass |
+| input_short | ≤ 0.03 | 0.01799 | tt | transistors (sampler1, ota1, nramp extracted, the rest schematic) | pass |
 | trim_polarity | ≥ 0.008 | 0.02273 | tt | transistors (sampler1, ota1, nramp extracted, the rest schematic) | pass |
+
+Sign-off run of configuration plasd2_order3, verdict OPEN.
+
+| row | limit | worst value | where | source | status |
+|---|---|---|---|---|---|
+| density_order3 | ≤ 0.03 | not measured |  |  | error, open |
+| agreement_order3 | ≤ 0.02 | not measured |  |  | error, open |
+| power_order3 | ≤ 1500 uW | 623.5 uW | tt counted=64 order=1 xin=0.5 | transistors (sampler1, ota1, nramp extracted, the rest schematic) | pass |
 
 Sign-off run of configuration int1, verdict PASS.
 
 | row | limit | worst value | where | source | status |
 |---|---|---|---|---|---|
-| int1_settling | ≤ 1500 ns | 1039 ns | fast | extracted layout | pass |
+| int1_settling | ≤ 1500 ns | 438.1 ns | slow | extracted layout | pass |
 <!-- results:end -->
 
 ## 3. Ports
