@@ -62,7 +62,7 @@ def mod_dc(folder, xin):
     }
 
 
-def ideal_window_density(xin, settle, counted, order):
+def ideal_loop_density(xin, settle, counted, order=2):
     """Ones density of the ideal loop over the counted cycles, from zero state."""
     bits = run(ideal_parameters(order=order), [xin * FULL_SCALE_V] * (settle + counted)).bits[settle:]
     return density(bits.tolist())
@@ -77,7 +77,7 @@ def mod_dc3(folder, xin):
         raise ValueError(f"mod_dc3 ran with order = {order}, not 1")
     bits = bits_of(folder / "bits.txt")
     measured = density(bits)
-    ideal = ideal_window_density(xin, settle_cycles(), len(bits), order=3)
+    ideal = ideal_loop_density(xin, settle_cycles(), len(bits), order=3)
     cpu = cpu_seconds((folder / "run.log").read_text(errors="replace"))
     return {
         "bits": len(bits),

@@ -23,8 +23,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from plasd2 import benchpost, blocks
-from plasd2.bitstream import FULL_SCALE_V, BitstreamError, decide, density, ideal_density, sample_words
-from plasd2.model import ideal_parameters, run
+from plasd2.bitstream import BitstreamError, decide, density, ideal_density, sample_words
 
 DENSITY_LIMIT = 0.03
 WORK          = Path("build/slow_partial")
@@ -143,11 +142,6 @@ def spice_init(folder):
     raise BitstreamError(f"{folder}: no spice/.spiceinit above the run folder")
 
 
-def ideal_loop_density(xin, settle, finished, order=2):
-    bits = run(ideal_parameters(order=order), [xin * FULL_SCALE_V] * (settle + finished)).bits[settle:]
-    return density(bits.tolist())
-
-
 def judge(folder):
     """Figures of one run folder; the model's decks run in build/slow_partial."""
     folder = Path(folder).resolve()
@@ -181,7 +175,7 @@ def judge(folder):
 
     return Partial(name=folder.name, xin=parameters["xin"], settle=settle, counted=counted, order=order,
                    stop_s=stop_s, bits=bits, start=start, window=window,
-                   ideal=ideal_loop_density(parameters["xin"], start, len(bits), order), model=modelled)
+                   ideal=benchpost.ideal_loop_density(parameters["xin"], start, len(bits), order), model=modelled)
 
 
 def report(partial):

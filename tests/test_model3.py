@@ -333,7 +333,7 @@ def test_stopped_run_of_order_high_uses_the_third_order_loop(tmp_path):
     values = partial.deck_parameters(tmp_path / "run.sp")
     assert partial.loop_order(values) == 3
     assert partial.loop_order(partial.deck_parameters(CASES / "stopped_run" / "run.sp")) == 2
-    assert partial.ideal_loop_density(0.5, 32, 64, order=3) == pytest.approx(45 / 64)
+    assert partial.benchpost.ideal_loop_density(0.5, 32, 64, order=3) == pytest.approx(45 / 64)
     (tmp_path / "run.sp").write_text(deck.replace(".include cells.spice", ".param order = 2\n.include cells.spice", 1))
     with pytest.raises(BitstreamError):
         partial.deck_parameters(tmp_path / "run.sp")

@@ -87,7 +87,7 @@ def test_stop_without_a_time_is_refused():
 # --------------------------------------------------------------------------
 @pytest.mark.parametrize("xin", [0.3, -0.3])
 def test_ideal_loop_density_near_nominal(xin):
-    assert partial.ideal_loop_density(xin, 32, 128) == pytest.approx(ideal_density(xin), abs=1 / 128)
+    assert partial.benchpost.ideal_loop_density(xin, 32, 128) == pytest.approx(ideal_density(xin), abs=1 / 128)
 
 
 @pytest.mark.parametrize("measured, ideal", [([1, 1, 1, 0], 0.5), ([0, 0, 0, 1], 0.5)])
@@ -153,7 +153,7 @@ def test_stop_in_settling_judges_the_finished_settling_cycles(tmp_path, monkeypa
     assert run.start == 0
     assert run.bits == [1, 0, 1]
     assert spans == [(0, 3)]
-    assert run.ideal == pytest.approx(partial.ideal_loop_density(-0.3, 0, 3))
+    assert run.ideal == pytest.approx(partial.benchpost.ideal_loop_density(-0.3, 0, 3))
     assert "no counted cycle finished" in partial.report(run)
     assert "3 of 32 settling cycles" in partial.report(run)
 
