@@ -72,7 +72,8 @@ are in section 5.
    * - input-referred noise, 1 Hz to 1 kHz, 85 C
      - at most 20 uVrms
    * - input offset after calibration
-     - at most 0.5 mV
+     - at most 0.5 mV, at the supply and temperature of the calibration
+       (section 8)
    * - total power at tt
      - at most 1500 uW
 
@@ -181,7 +182,8 @@ sits outside it and drives trim0 to trim5 and cal_short.
    * - bs
      - out
      - VDDD
-     - bit stream, changes 20 to 40 ns after the falling clock edge
+     - bit stream, changes when p2 rises, two RC delay gaps after the
+       falling clock edge, and is stable at the rising edge
    * - vdda
      - supply
      - 3.0 to 3.6 V
@@ -387,7 +389,8 @@ The rows of the specification are listed below.
      - <= 0.5 mV
      - 0.3076 mV
      - slow, sample 7 (20 samples at each corner)
-     - model with transistor offsets (ota1, sampler1, nramp extracted)
+     - model's search on the calibration bench's offsets (ota1, sampler1,
+       nramp extracted), at the supply and temperature of the calibration
      - CI 92fe1c4
    * - sndr
      - >= 78 dB
@@ -457,6 +460,15 @@ The project adds the rows below to the specification's, and judges the
 calibration path and the drawn first integrator in configurations of their
 own.
 
+offset_before and trim_step are found by operating points of ota1 in its
+phi2 loop with trimdac at each code, so they give ota1's DC offset and its
+step per code, not the modulator's. The offset row's search adds the charge
+injection of int1 under bench phase sources that open every phi2 switch at
+the same instant. With the clock generator's own phases the modulator's
+offset before trim fails the ±16 mV of offset_before, and one code moves the
+offset at the modulator's input further than trim_step (plasd2 design
+review, finding R38).
+
 .. list-table::
    :header-rows: 1
    :widths: 17 13 14 14 30 12
@@ -483,13 +495,15 @@ own.
      - within ±16 mV
      - -1.522 mV
      - fast, sample 3 (60 samples over tt, slow, fast)
-     - transistors (ota1, sampler1, nramp extracted)
+     - transistors, DC offset of ota1 with trimdac at code 32 (ota1
+       extracted)
      - CI 92fe1c4
    * - trim_step
      - <= 0.70 mV
      - 0.6838 mV
      - fast, sample 8 (60 samples)
-     - transistors (ota1, sampler1, nramp extracted)
+     - transistors, largest step of ota1's DC offset between neighbouring
+       codes (ota1 extracted)
      - CI 92fe1c4
    * - input_short
      - <= 0.03
@@ -889,13 +903,15 @@ The timing of the search is given below.
 
 The calibration bench takes, for each mismatch sample, the ota1 input offset
 at all 64 trim codes by operating points and the charge injection of the
-switches from a four-cycle transient of int1, and runs the search on the
+switches from a four-cycle transient of int1, driven by bench phase sources
+that open every phi2 switch at the same instant, and runs the search on the
 model with those offsets. The model of the search takes the sample's noise
 and the amplifiers' gain at rest from their decks and keeps the capacitor
 ratios of the plan, since neither the ratios, the gain against output nor
-the comparator offset moves the DC density that the search nulls. The trim DAC figures are in section 5
-(offset_before, trim_step). The residual offset after the search over 20
-samples at each corner is given below.
+the comparator offset moves the DC density that the search nulls. ota1's DC
+offset and step with trimdac are in section 5 (offset_before, trim_step).
+The residual offset after the search over 20 samples at each corner is
+given below.
 
 .. list-table::
    :header-rows: 1
@@ -909,17 +925,26 @@ samples at each corner is given below.
      - 0.305
      - 0.308
      - 0.281
-   * - offset before trim at code 32, worst (mV)
+   * - DC offset of ota1 at code 32, worst (mV)
      - see offset_before in section 5
      -
      - 
 
 The residuals come from the CI sign-off run of commit 92fe1c4. They stay
-below half of the 0.68 mV trim step at every corner. Figure 5 shows the
-search of sample 1 at tt (seed 1, ota1, sampler1 and nramp from their joined
-extraction) in the same run. The sample had an offset of -0.839 mV at code 32 and
-2.01 mV of charge injection. The search ended at code 34 with a residual
-offset of -0.147 mV.
+below half of ota1's largest DC trim step of 0.68 mV at every corner. They
+are residuals of the model on the bench's offsets. With the clock
+generator's own phases the modulator's offset before trim fails the ±16 mV
+of offset_before, and one code moves the offset at the input further than
+trim_step (section 5). Figure 5 shows the search of sample 1 at tt (seed 1,
+ota1, sampler1 and nramp from their joined extraction) in the same run. The
+bench gave the sample a DC offset of ota1 of -0.839 mV at code 32 and
+2.01 mV of charge injection under its phase sources. The search ended at
+code 34 with a residual offset of -0.147 mV.
+
+The offset after calibration holds at the supply and temperature at which
+the calibration ran. The charge that the DAC phases couple into Cs1 moves
+with both, so the calibration must be run again, by a reset of plasd2_cal,
+after the supply or the temperature has moved.
 
 .. figure:: calibration.png
    :width: 800px
@@ -1573,8 +1598,8 @@ section 12.
 12. Open items
 ==============
 
-The items below were open after the CI sign-off run of commit 4b8f2eb. Each
-stands in the project's list of open items, which CI prints.
+The items below are open, with the figures of the CI sign-off run of commit
+4b8f2eb. Each stands in the project's list of open items, which CI prints.
 
 - The slow-corner whole-circuit runs do not finish. ngspice stops with a
   timestep too small about 38 ns after a falling clock edge, where p2
@@ -1607,6 +1632,28 @@ stands in the project's list of open items, which CI prints.
   at every corner.
 - mod_dc3 takes about 40 % more CPU per cycle than mod_dc on the same
   netlist, against the 15 % of the plan (section 11.3).
-- CI took 95.5 minutes against its 80-minute budget.
+- CI took 95.5 minutes against its 80-minute budget. On a host that gave
+  the sndr bench about 2.3 times its CPU time, the CI run of commit 4380691
+  took 145 minutes, and every whole-circuit run at tt and fast, ktc at tt
+  and the logic flow ran into their time-outs. A looser step control (a
+  40 ns step ceiling with trtol 10) took 17 to 18 % fewer Newton
+  iterations in short runs, but stopped the third-order run at tt within
+  its second cycle, so the whole-circuit decks keep a 10 ns ceiling and
+  trtol 7. On the slower host, with the whole-circuit
+  time-outs at 180 minutes, the CI run of commit 11058b9 took 204
+  minutes: each whole-circuit run at tt and fast reported 144 to 178
+  minutes of analysis time, with the same densities, density errors,
+  power and calibration-path figures as the CI run of commit 4b8f2eb.
+  The trapezoidal rule, which takes less CPU than gear in short runs,
+  stopped the third-order run at tt within its first clock cycle. The CI
+  run of commit accbb0d on the same host took 197 minutes with the same
+  verdicts and figures, and 132 to 165 minutes of analysis time for each
+  whole-circuit run at tt and fast.
 - make mod_recover3 ran into its 150-minute limit on a machine shared with a
   whole CI run and has no figure in the crossing record yet.
+- With the clock generator's own phases, p2p and p2n fall before p2 at the
+  end of phi2, and the DAC phase's edge couples into Cs1's top plate. The
+  modulator's offset before trim then fails the ±16 mV of offset_before,
+  and one code moves the offset at its input further than trim_step. No
+  bench measures the modulator's own offset before trim yet (plasd2 design
+  review, finding R38).

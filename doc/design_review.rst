@@ -441,3 +441,11 @@ The table below lists every finding.
      - int1_settle in the models configuration (both orders) and in int1
        (settle_ns, feedthrough_pct at tt, slow and fast)
      - bench yes, layout no
+   * - R38
+     - At the end of phi2 p2p and p2n fall before p2, so the DAC phase edge
+       couples into Cs1's top plate and the offset before trim leaves
+       ±16 mV.
+     - minor
+     - Open: let p2 fall first.
+     - no bench yet
+     - no

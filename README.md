@@ -27,10 +27,12 @@ The modulator is built from the blocks below, each a hand-written SPICE subcircu
 
 The table below is written by scripts/results_table.py from the reports of the last whole sign-off run, one table per configuration. Each figure names its source: the model, the transistors in ngspice (listing the blocks that the run took from their extracted layout, with the fingers of each transistor joined, while every other block is its schematic), or the extracted layout of the whole first integrator (configuration int1). The worst value is taken over the corners tt, slow (ss, 3.0 V, 1.08 V, -40 C) and fast (ff, 3.6 V, 1.32 V, 85 C). signoff words a row whose run still holds schematic blocks as "met on the schematic".
 
-The run was `.ci/run` in a fresh clone of commit 4b8f2eb with an empty HOME, on 8 cores, in 95.5 minutes, beside one whole-circuit run outside CI (make mod_recover3); it failed only on the planted fault bias_ota1_mirror, whose int1_settle run at fast gave no settling time and voided the row instead of failing it. Commit c625954 after it counts such a step as taking the whole phase, and the fault then fails the row at tt, slow and fast (1927, 1927 and 1927 ns with order low, signoff sim on the fault's patch outside CI); no other file that CI runs changed, but the whole of CI was not run again on it. The netlist now holds the third-order mode's switches, four new phases and sampler3, so every second-order row is a new result on it (design review R34): the SNDR model gives 83.19, 84.08 and 83.23 dB at tt, slow and fast (83.43, 84.32 and 83.29 before), and the third-order mode 90.37, 91.36 and 89.73 dB. mod_dc3 gives the ideal third-order loop's density 0.7031 at tt and fast, with the model equal to the transistors. The three slow-corner whole-circuit runs stop in ngspice with a timestep too small (design review R20), now at 47.1 and 54.9 us (mod_dc, xin = +0.3 and -0.3) and 78.3 us (mod_dc3), inside the settling cycles, so their density and agreement rows stand in signoff/pending with reasons that start with 'tool:'. `make slow_partial`, run by CI after the sign-off, judges the settling cycles that finished (10, 12 and 18): the transistors equal the ideal loop and the model over them. The added transistors (695 against 555 in the whole circuit) cost about a third more CPU in every whole-circuit run: 81.6 to 82.7 CPU minutes for mod_dc at tt and fast and 82.5 for cal_polarity, 68.5 and 69.5 for mod_dc3 (43 CPU s per cycle against 31 for mod_dc), so CI misses its 80-minute budget; both stand in the open items. The datasheet gives every figure with its source and run, the model's parameters and the plots.
+The run was `.ci/run` in a fresh clone of commit accbb0d with an empty HOME and the shared documents beside it, on 8 cores of a slower machine of the same kind. Seven short ngspice runs outside CI shared the machine for its first ten minutes. It passed (exit 0) in 197 minutes, far past CI's 120 and the 80-minute budget: int1 and plasd2_cal signed off, plasd2 and plasd2_order3 open on their pending rows alone, the lock items passed and the planted faults 5 of 5. Its circuits are those of commit 4b8f2eb, and it gave the same figures: the SNDR model 83.19, 84.08 and 83.23 dB at tt, slow and fast, the third-order mode 89.73 dB at worst, and mod_dc3 the ideal third-order loop's density 0.7031 at tt and fast, with the model equal to the transistors. ktc at tt ran into its 80-minute time-out, so its stretch row reads not measured here (3.124 dB at tt in the CI run of commit 4b8f2eb). The three slow-corner whole-circuit runs stop in ngspice with a timestep too small (design review R20), at 47.1 and 54.9 us (mod_dc, xin = +0.3 and -0.3) and 78.3 us (mod_dc3), inside the settling cycles, so their density and agreement rows stand in signoff/pending with reasons that start with 'tool:'. `make slow_partial`, run by CI after the sign-off, judges the settling cycles that finished (10, 12 and 18): the transistors equal the ideal loop and the model over them. Each whole-circuit run at tt and fast reported 132 to 165 minutes of analysis time on this machine, against 68.5 to 82.7 CPU minutes in the CI run of commit 4b8f2eb, so CI misses its budget; both stand in the open items. The datasheet gives every figure with its source and run, the model's parameters and the plots.
+
+The rows offset_before and trim_step give ota1's DC offset with the trim DAC at code 32 and its largest step per code, by operating points, and the offset row gives the model's search on those offsets with int1's charge injection under bench phase sources that open every phi2 switch together. None of the three is the modulator's own offset or step, which the datasheet describes in sections 5 and 8 together with the conditions under which the offset after calibration holds.
 
 <!-- results:begin -->
-Sign-off run of configuration plasd2, verdict FAIL.
+Sign-off run of configuration plasd2, verdict OPEN.
 
 | row | limit | worst value | where | source | status |
 |---|---|---|---|---|---|
@@ -45,7 +47,7 @@ Sign-off run of configuration plasd2, verdict FAIL.
 | ota2_cm_stability | ≥ 45 deg | 89.33 deg | fast | transistors (schematic) | pass |
 | nr_stability | ≥ 45 deg | 95.83 deg | slow | transistors (sampler1, nramp extracted, the rest schematic) | pass |
 | noise | ≤ 20 uV | 16.02 uV | slow temp=85 | transistors, estimate (ota1 extracted, the rest schematic) | pass |
-| ktc_reduction | ≥ 2 dB | 3.124 dB | tt | transistors, estimate (sampler1, nramp extracted, the rest schematic) | stretch, met |
+| ktc_reduction | ≥ 2 dB | not measured |  |  | stretch, not measured |
 | offset | ≤ 0.5 mV | 0.3337 mV | slow sample 19 | model, parameters from block decks (ota1, sampler1, nramp extracted, the rest schematic) | pass |
 | sndr | ≥ 78 dB | 83.19 dB | tt | model, parameters from block decks (ota1, sampler1, nramp extracted, the rest schematic) | pass |
 | sndr_stretch | ≥ 84 dB | 83.19 dB | tt | model, parameters from block decks (ota1, sampler1, nramp extracted, the rest schematic) | stretch, missed on the schematic |
@@ -109,7 +111,7 @@ The top subcircuit plasd2 (circuits/plasd2.sp) has the ports below. The calibrat
 | trim0 to trim5 | in | VDDD | trim code, 32 at midscale, a higher code moves the offset negative |
 | cal_short | in | VDDD | shorts the input to VCM, retimed inside so that it acts while p1 is low |
 | order | in | VDDD | low for the second-order loop, high for the third-order loop, retimed inside like cal_short so that it acts at a cycle boundary |
-| bs | out | VDDD | bit stream, changes 20 to 40 ns after the falling clock edge |
+| bs | out | VDDD | bit stream, changes when p2 rises, two RC delay gaps after the falling clock edge, and is stable at the rising edge |
 | vdda, vddd, vss | supply | 3.0 to 3.6 V, 1.08 to 1.32 V, 0 V | |
 
 ## 4. Set-up and use
