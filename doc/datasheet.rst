@@ -1648,7 +1648,11 @@ The items below are open, with the figures of the CI sign-off run of commit
   stopped the third-order run at tt within its first clock cycle. The CI
   run of commit accbb0d on the same host took 197 minutes with the same
   verdicts and figures, and 132 to 165 minutes of analysis time for each
-  whole-circuit run at tt and fast.
+  whole-circuit run at tt and fast. On a faster machine of the same kind,
+  with nothing else running, the CI run of commit 1cdcde9 took 90.0
+  minutes with the same verdicts and figures: 71.5 to 73.7 minutes of
+  analysis time for mod_dc at tt and fast, 72.0 for cal_polarity and 59.0
+  and 59.3 for mod_dc3, and ktc at tt finished with 3.124 dB.
 - make mod_recover3 ran into its 150-minute limit on a machine shared with a
   whole CI run and has no figure in the crossing record yet.
 - With the clock generator's own phases, p2p and p2n fall before p2 at the

@@ -27,7 +27,7 @@ The modulator is built from the blocks below, each a hand-written SPICE subcircu
 
 The table below is written by scripts/results_table.py from the reports of the last whole sign-off run, one table per configuration. Each figure names its source: the model, the transistors in ngspice (listing the blocks that the run took from their extracted layout, with the fingers of each transistor joined, while every other block is its schematic), or the extracted layout of the whole first integrator (configuration int1). The worst value is taken over the corners tt, slow (ss, 3.0 V, 1.08 V, -40 C) and fast (ff, 3.6 V, 1.32 V, 85 C). signoff words a row whose run still holds schematic blocks as "met on the schematic".
 
-The run was `.ci/run` in a fresh clone of commit accbb0d with an empty HOME and the shared documents beside it, on 8 cores of a slower machine of the same kind. Seven short ngspice runs outside CI shared the machine for its first ten minutes. It passed (exit 0) in 197 minutes, far past CI's 120 and the 80-minute budget: int1 and plasd2_cal signed off, plasd2 and plasd2_order3 open on their pending rows alone, the lock items passed and the planted faults 5 of 5. Its circuits are those of commit 4b8f2eb, and it gave the same figures: the SNDR model 83.19, 84.08 and 83.23 dB at tt, slow and fast, the third-order mode 89.73 dB at worst, and mod_dc3 the ideal third-order loop's density 0.7031 at tt and fast, with the model equal to the transistors. ktc at tt ran into its 80-minute time-out, so its stretch row reads not measured here (3.124 dB at tt in the CI run of commit 4b8f2eb). The three slow-corner whole-circuit runs stop in ngspice with a timestep too small (design review R20), at 47.1 and 54.9 us (mod_dc, xin = +0.3 and -0.3) and 78.3 us (mod_dc3), inside the settling cycles, so their density and agreement rows stand in signoff/pending with reasons that start with 'tool:'. `make slow_partial`, run by CI after the sign-off, judges the settling cycles that finished (10, 12 and 18): the transistors equal the ideal loop and the model over them. Each whole-circuit run at tt and fast reported 132 to 165 minutes of analysis time on this machine, against 68.5 to 82.7 CPU minutes in the CI run of commit 4b8f2eb, so CI misses its budget; both stand in the open items. The datasheet gives every figure with its source and run, the model's parameters and the plots.
+The run was `.ci/run` in a fresh clone of commit 1cdcde9 with an empty HOME and the shared documents beside it, on 8 cores, with nothing else running. It passed (exit 0) in 90.0 minutes, within CI's 120 but past the 80-minute budget: int1 and plasd2_cal signed off, plasd2 and plasd2_order3 open on their pending rows alone, the lock items passed and the planted faults 5 of 5. Its circuits are those of commit 4b8f2eb, and it gave the same figures: the SNDR model 83.19, 84.08 and 83.23 dB at tt, slow and fast, the third-order mode 89.73 dB at worst, and mod_dc3 the ideal third-order loop's density 0.7031 at tt and fast, with the model equal to the transistors. The three slow-corner whole-circuit runs stop in ngspice with a timestep too small (design review R20), at 47.1 and 54.9 us (mod_dc, xin = +0.3 and -0.3) and 78.3 us (mod_dc3), inside the settling cycles, so their density and agreement rows stand in signoff/pending with reasons that start with 'tool:'. `make slow_partial`, run by CI after the sign-off, judges the settling cycles that finished (10, 12 and 18): the transistors equal the ideal loop and the model over them. Each whole-circuit run at tt and fast reported 59.0 to 73.7 minutes of analysis time. On a slower machine of the same kind the same circuits took 132 to 165 minutes each and CI 197 minutes (commit accbb0d), so whether CI keeps within its 120 minutes depends on the machine; both stand in the open items. The datasheet gives every figure with its source and run, the model's parameters and the plots.
 
 The rows offset_before and trim_step give ota1's DC offset with the trim DAC at code 32 and its largest step per code, by operating points, and the offset row gives the model's search on those offsets with int1's charge injection under bench phase sources that open every phi2 switch together. None of the three is the modulator's own offset or step, which the datasheet describes in sections 5 and 8 together with the conditions under which the offset after calibration holds.
 
@@ -47,7 +47,7 @@ Sign-off run of configuration plasd2, verdict OPEN.
 | ota2_cm_stability | ≥ 45 deg | 89.33 deg | fast | transistors (schematic) | pass |
 | nr_stability | ≥ 45 deg | 95.83 deg | slow | transistors (sampler1, nramp extracted, the rest schematic) | pass |
 | noise | ≤ 20 uV | 16.02 uV | slow temp=85 | transistors, estimate (ota1 extracted, the rest schematic) | pass |
-| ktc_reduction | ≥ 2 dB | not measured |  |  | stretch, not measured |
+| ktc_reduction | ≥ 2 dB | 3.124 dB | tt | transistors, estimate (sampler1, nramp extracted, the rest schematic) | stretch, met |
 | offset | ≤ 0.5 mV | 0.3337 mV | slow sample 19 | model, parameters from block decks (ota1, sampler1, nramp extracted, the rest schematic) | pass |
 | sndr | ≥ 78 dB | 83.19 dB | tt | model, parameters from block decks (ota1, sampler1, nramp extracted, the rest schematic) | pass |
 | sndr_stretch | ≥ 84 dB | 83.19 dB | tt | model, parameters from block decks (ota1, sampler1, nramp extracted, the rest schematic) | stretch, missed on the schematic |
