@@ -7,8 +7,9 @@
 // Second-order loop of the modulator in reals
 // --------------------------------------------------------------------------
 // The input is the offset left at the applied trim code. The comparator
-// decides on the falling edge and bs follows 20 to 40 ns later, so that bs
-// is stable at the rising edge, as in the circuit.
+// decides on the falling edge and this model moves bs 20 to 40 ns later. In
+// the circuit bs changes when p2 rises, two RC delay gaps after the falling
+// edge; in both, bs is stable at the rising edge, where the logic takes it.
 module plasd2_loop_model #(
     parameter real OFFSET_AT_CODE_ZERO = 0.0,
     parameter real STEP                = 0.68e-3
